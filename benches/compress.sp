@@ -1,0 +1,40 @@
+selkie-lna compress: input P1dB at 1.95 GHz from six 40 ns power steps
+.include ../spice/lna_rf.spice
+.include mixer_load.spice
+
+.param vdd=1.8 lg=10.2n
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vmix vdd_mix 0 {vdd}
+ibench 0 iref_src 50u
+rshunt iref_src 0 1meg
+cshunt iref_src 0 1p
+viref iref_src iref 0
+
+* Enable held on, precharge held off, through driver resistance
+ven en_src 0 {vdd}
+rben en_src bias_en 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+
+* EMF peaks for -40, -28, -22, -18, -14 and -10 dBm available, 0.5 ns ramps between steps
+venvelope envelope 0 pwl(0 6.32456m 40n 6.32456m 40.5n 25.1785m 80n 25.1785m 80.5n 50.2377m
++ 120n 50.2377m 120.5n 79.6214m 160n 79.6214m 160.5n 126.191m 200n 126.191m 200.5n 200m 240n 200m)
+bemf emf 0 v = v(envelope)*sin(2*3.14159265358979*1.95e9*time)
+rsrc emf port 50
+xlg port rf_in lna_coil l={lg} q=50
+
+xdut rf_in out iref bias_en pre vdd 0 lna_rf
+xmix out vdd_mix 0 mixer_load
+
+.control
+set num_threads=1
+save v(emf) v(out) l.xdut.xls.lcoil#branch
+tran 2p 240n 0 5p
+let i_m1 = i(l.xdut.xls.lcoil)
+set wr_singlescale
+set wr_vecnames
+wrdata compress.txt v(emf) v(out) i_m1
+.endc
+.end

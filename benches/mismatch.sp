@@ -1,0 +1,39 @@
+selkie-lna mismatch: input-device bias current against 48 times the reference
+.include ../spice/lna_rf.spice
+.include mixer_load.spice
+
+.param vdd=1.8 lg=10.2n
+
+* Supplies and reference, the pin current read through viref
+vdd vdd 0 {vdd}
+vmix vdd_mix 0 {vdd}
+ibench 0 iref_src 50u
+rshunt iref_src 0 1meg
+cshunt iref_src 0 1p
+viref iref_src iref 0
+
+* Enable held on, precharge held off, through driver resistance
+ven en_src 0 {vdd}
+rben en_src bias_en 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+
+* Quiet 50 ohm port
+rsrc port_emf port 50
+vemf port_emf 0 0
+xlg port rf_in lna_coil l={lg} q=50
+
+xdut rf_in out iref bias_en pre vdd 0 lna_rf
+xmix out vdd_mix 0 mixer_load
+
+.control
+set num_threads=1
+save l.xdut.xls.lcoil#branch viref#branch
+tran 1n 400n
+meas tran im1_a avg i(l.xdut.xls.lcoil) from=300n to=400n
+meas tran iref_a avg i(viref) from=300n to=400n
+let ibias_error_pct = 100*(im1_a/(48*iref_a) - 1)
+let im1_ma = im1_a*1e3
+print ibias_error_pct im1_ma
+.endc
+.end

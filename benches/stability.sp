@@ -1,0 +1,36 @@
+selkie-lna stability: Rollett K and B1 from 0.1 to 10 GHz, mixer removed
+.include ../spice/lna_rf.spice
+
+.param vdd=1.8 lg=10.2n
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+ibench 0 iref_src 50u
+rshunt iref_src 0 1meg
+cshunt iref_src 0 1p
+viref iref_src iref 0
+
+* Enable held on, precharge held off, through driver resistance
+ven en_src 0 {vdd}
+rben en_src bias_en 1k
+vpre pre_src 0 0
+rpre pre_src pre 1k
+
+* Port 1 behind the off-chip gate coil, port 2 straight at the output
+vport1 port 0 dc 0 ac 1 portnum 1 z0 50
+xlg port rf_in lna_coil l={lg} q=50
+vport2 out 0 dc 0 ac 1 portnum 2 z0 50
+
+xdut rf_in out iref bias_en pre vdd 0 lna_rf
+
+.control
+set num_threads=1
+sp dec 50 0.1e9 10e9
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
+let b1 = 1 + mag(s_1_1)^2 - mag(s_2_2)^2 - mag(delta)^2
+let k_min = vecmin(k)
+let b1_min = vecmin(b1)
+print k_min b1_min
+.endc
+.end

@@ -1,0 +1,41 @@
+selkie-lna wake: whole circuit woken by its sequencer, -40 dBm at 2.14 GHz
+.include ../spice/selkie_lna.spice
+.include mixer_load.spice
+
+.param vdd=1.8 lg=10.2n
+
+* Supplies and reference
+vdd vdd 0 {vdd}
+vmix vdd_mix 0 {vdd}
+ibench 0 iref_src 50u
+rshunt iref_src 0 1meg
+cshunt iref_src 0 1p
+viref iref_src iref 0
+
+* 26 MHz modem clock with 1 ns edges, rising edges at multiples of its period
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 18.23n 38.4615n)
+rclk clk_src clk 100
+* Reset released at 0.1 us, en 1 ns after the clock edge at 192.3 ns, the slowest phase
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 193.3n 0 194.3n {vdd})
+rben en_src en 1k
+
+* -40 dBm available from the 50 ohm port
+vemf emf 0 sin(0 6.32456m 2.14e9)
+rsrc emf port 50
+xlg port rf_in lna_coil l={lg} q=50
+
+xdut rf_in out iref clk en rst_n rdy vdd 0 selkie_lna
+xmix out vdd_mix 0 mixer_load
+crdy rdy 0 20f
+
+.control
+set num_threads=1
+save v(emf) v(out) v(en) v(rdy)
+tran 5p 1.8u 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(emf) v(out) v(en) v(rdy)
+.endc
+.end

@@ -1,0 +1,67 @@
+Design review
+=============
+
+The architecture was reviewed once before design work, by reviewers who had no part in the plan and worked from the requirements and the plan alone. Each finding below was fixed in the plan before any circuit was written. The last column names the test or run that covers it, and says where that run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - The mismatch budget used the bare nfet_01v8 threshold coefficient, without the kit's factor of 1.42 at L = 0.15 um and without the PMOS mirror stage. A 1:8 replica of 9 um^2 gives 10.9 to 12% at three sigma against the 10% limit.
+     - Replica at 1:4 and at least 18 um^2 (drawn 125/0.15 um, 18.75 um^2). NMOS mirror units of 20 um^2, PMOS units of 40 um^2.
+     - ``mismatch`` bench, 30 fixed-seed samples at typical in every sign-off run. The 300-sample run outside CI is not done yet.
+   * - DR-2
+     - serious
+     - The DC drop on the series resistance of Ls (2.7 ohm under 2.4 mA) lowers M1's current by 10%, and the reference source's 1 Mohm shunt loses 2.5 to 7% of iref.
+     - A replica source resistor of four times the Ls resistance (kit poly, 22 um^2). Nominal is 48 times the current measured into the iref pin.
+     - ``mismatch`` bench with no mismatch at typical: -0.5% (README).
+   * - DR-3
+     - serious
+     - With +8 dB in stage 1, the stage-1 load and M3 add 0.35 to 0.43 and about 0.3 to F, giving 4.1 to 4.6 dB at ss_hot.
+     - Gain moved into stage 1, budget kept in F.
+     - ``ac`` bench at every corner prints ``f_rd1``, ``f_l1`` and ``f_m3``. At ss_hot they read 0.14, 0.03 and 0.29, and the noise figure 3.0 dB (schematic).
+   * - DR-4
+     - serious
+     - ngspice puts a resistor's noise at its instance ``temp`` plus tnom in Celsius, so a true 4.00 dB reads 3.77 or 4.16 dB.
+     - Noiseless port resistor and F = 1 + S_out / (4 k 290 K 50 ohm abs(H)^2).
+     - ``tests/test_noise_pad.py``: the same calculation on a matched 6 dB pad reads 6.56, 6.11 and 5.57 dB at 70, 27 and -20 C.
+   * - DR-5
+     - serious
+     - The mixer load on vdd counted its own 1 to 2 mA in the supply current.
+     - Mixer load on its own supply ``vdd_mix``. M3's replica ratio set at M3's real Vsd.
+     - ``supply`` bench at typical (enabled) and at every corner for the power-down current.
+   * - DR-6
+     - minor
+     - The model's AM-AM curve taken at 2.14 GHz and judged at 1.95 GHz.
+     - AM-AM from a slow ramp at 1.95 GHz, apart from the six compared steps.
+     - The model bench at ss_hot and ff_cold. Not built yet, listed in ``signoff/pending``.
+   * - DR-7
+     - minor
+     - The CI time estimate left out the faults, the analog configuration and the build.
+     - Faults aimed only at short benches. The wake bench shortened to 1.8 us.
+     - The timed whole run at 8 cores is recorded in the README. The 2-core time is not recorded yet.
+   * - DR-8
+     - minor
+     - With a late or stopped clock ``pre`` stays asserted and ``rdy`` never rises. The wake bench put ``en`` on the clock grid, and nothing checked the gain at ``rdy``.
+     - ``clk`` must run while ``en`` is high. The wake bench puts ``en`` 1 ns after a rising edge and prints the gain error at ``rdy``.
+     - ``wake`` bench at every corner (``rdy_gain_error_db``). The Icarus smoke bench holds the clock while ``en`` is high. The late-clock case of the self-checking logic bench is not built yet.
+   * - DR-9
+     - minor
+     - Enable inputs tied on could leave the precharge switches closed across Rb1.
+     - RF benches hold ``bias_en`` high and ``pre`` low through 1 kohm.
+     - ``ac`` bench at typical.
+
+Changes after the review
+------------------------
+
+Two changes were made to the plan during the first circuit. Neither has had a second review yet.
+
+* The NMOS and PMOS mirrors are not cascoded, because the cascoded PMOS mirror did not fit in 1.7 V (design note "Cascoded bias mirrors did not fit in 1.7 V"). Their systematic error is covered by the ``mismatch`` bench without mismatch.
+* M3 and its replica use L = 0.25 um, because at 0.15 um M3's current followed the supply (design note "Stage-2 current followed the supply"). Covered by the ``supply`` bench.

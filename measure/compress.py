@@ -1,0 +1,114 @@
+"""Input P1dB and gain expansion from the six-step compression transient."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure import MeasureError, main
+from measure.waveform import average, fit_tone, read, window
+
+FREQUENCY = 1.95e9
+STEP_LENGTH = 40e-9
+STEP_COUNT = 6
+WINDOW_LENGTH = 20e-9
+SOURCE_OHMS = 50.0
+
+
+def available_dbm(emf_peak):
+    return 10 * math.log10(emf_peak ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
+def voltage_gain_db(out_peak, emf_peak):
+    return 20 * math.log10(out_peak / (emf_peak / 2))
+
+
+def p1db_from_steps(pin_dbm, gain_db):
+    """Input power where the gain first falls 1 dB below the first step's, interpolated between steps."""
+    pin = np.asarray(pin_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    if pin.shape != gain.shape or pin.ndim != 1 or len(pin) < 2:
+        raise MeasureError("need matching lists of at least two input powers and gains")
+    if not (np.isfinite(pin).all() and np.isfinite(gain).all()):
+        raise MeasureError("input power or gain is not finite")
+    if (np.diff(pin) <= 0).any():
+        raise MeasureError("input power does not rise from step to step")
+
+    target = gain[0] - 1.0
+    below = np.nonzero(gain <= target)[0]
+    if len(below) == 0:
+        raise MeasureError(f"gain never falls 1 dB below {gain[0]:.3f} dB up to {pin[-1]:.2f} dBm, "
+                           "so there is no P1dB to report (we do not extrapolate)")
+    k = below[0]
+    fraction = (target - gain[k - 1]) / (gain[k] - gain[k - 1])
+    return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1]))
+
+
+def expansion_from_steps(pin_dbm, gain_db, p1db_dbm):
+    pin = np.asarray(pin_dbm, dtype=float)
+    gain = np.asarray(gain_db, dtype=float)
+    rise = gain[pin < p1db_dbm] - gain[0]
+    return float(max(0.0, rise.max(initial=0.0)))
+
+
+def worst(values, sense):
+    """Worst corner of a corner-to-figure map for a limit that is a min or a max."""
+    if sense not in ("min", "max"):
+        raise MeasureError(f"limit sense must be min or max, not {sense!r}")
+    if not values:
+        raise MeasureError("no corners to choose from")
+    for corner, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"corner {corner} has no finite figure ({value})")
+    pick = min if sense == "min" else max
+    corner = pick(values, key=values.get)
+    return corner, values[corner]
+
+
+def current_name(column):
+    inner = column[2:-1] if column.endswith(")") else column[2:]
+    return re.sub(r"[^a-z0-9]", "", inner.lower())
+
+
+def measure(folder):
+    waveform = read(os.path.join(folder, "compress.txt"))
+    time = waveform.time
+    emf = waveform.column("v(emf)")
+    out = waveform.column("v(out)")
+    currents = {}
+    for column in waveform.names:
+        if column.lower().startswith(("i(", "i_")):
+            name = current_name(column)
+            if not name or name in currents:
+                raise MeasureError(f"current column {column} gives an empty or repeated figure name")
+            currents[name] = waveform.column(column)
+
+    pin = []
+    gain = []
+    step_figures = {}
+    for k in range(1, STEP_COUNT + 1):
+        stop = k * STEP_LENGTH
+        span = window(time, stop - WINDOW_LENGTH, stop, FREQUENCY, minimum_samples=64)
+        _, emf_phasor = fit_tone(time[span], emf[span], FREQUENCY)
+        _, out_phasor = fit_tone(time[span], out[span], FREQUENCY)
+        if abs(emf_phasor) <= 0:
+            raise MeasureError(f"step {k} has no 1.95 GHz EMF")
+        if abs(out_phasor) <= 0:
+            raise MeasureError(f"step {k} has no 1.95 GHz output")
+        pin.append(available_dbm(abs(emf_phasor)))
+        gain.append(voltage_gain_db(abs(out_phasor), abs(emf_phasor)))
+        step_figures[f"step{k}_pin_dbm"] = pin[-1]
+        step_figures[f"step{k}_gain_db"] = gain[-1]
+        for name, current in currents.items():
+            step_figures[f"step{k}_{name}_ma"] = 1e3 * average(time, current, span)
+
+    p1db = p1db_from_steps(pin, gain)
+    figures = {"p1db_dbm": p1db, "expansion_db": expansion_from_steps(pin, gain, p1db)}
+    figures.update(step_figures)
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))

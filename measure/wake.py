@@ -1,0 +1,106 @@
+"""Wake-up time and settled gain from the enable transient."""
+
+import os
+import sys
+
+import numpy as np
+
+from measure import MeasureError, main
+from measure.waveform import fit_tone, read
+
+FREQUENCY = 2.14e9
+SETTLED_LENGTH = 200e-9
+BAND_DB = 0.5
+LOGIC_HIGH_MIN = 0.5
+MINIMUM_SAMPLES = 8
+
+
+def rising_edge(time, value):
+    """First rising crossing of half the final value, or None when the signal never rises."""
+    final = value[-1]
+    if final < LOGIC_HIGH_MIN:
+        return None
+    level = 0.5 * final
+    crossings = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    if len(crossings) == 0:
+        return None
+    i = crossings[0]
+    fraction = (level - value[i]) / (value[i + 1] - value[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def cycle_gains(time, emf, out):
+    """Gain in dB over consecutive windows of one RF period, with the centre time of each."""
+    period = 1.0 / FREQUENCY
+    count = int(np.floor((time[-1] - time[0]) / period * (1 + 1e-12)))
+    if count < 1:
+        raise MeasureError("record is shorter than one RF period")
+    if np.max(np.diff(time)) >= 0.5 * period:
+        raise MeasureError(f"time step too coarse for {FREQUENCY / 1e9:g} GHz")
+    bounds = time[0] + period * np.arange(count + 1)
+    index = np.searchsorted(time, bounds, side="left")
+
+    centres = 0.5 * (bounds[:-1] + bounds[1:])
+    gains = np.empty(count)
+    for n in range(count):
+        span = slice(index[n], index[n + 1])
+        if index[n + 1] - index[n] < MINIMUM_SAMPLES:
+            raise MeasureError(f"{index[n + 1] - index[n]} samples in the RF period at "
+                               f"{centres[n] * 1e9:.3f} ns, need {MINIMUM_SAMPLES}")
+        _, emf_phasor = fit_tone(time[span], emf[span], FREQUENCY)
+        _, out_phasor = fit_tone(time[span], out[span], FREQUENCY)
+        if abs(emf_phasor) <= 0:
+            raise MeasureError(f"no 2.14 GHz EMF in the RF period at {centres[n] * 1e9:.3f} ns")
+        with np.errstate(divide="ignore"):
+            gains[n] = 20 * np.log10(abs(out_phasor) / (abs(emf_phasor) / 2))
+    return centres, gains
+
+
+def measure(folder):
+    waveform = read(os.path.join(folder, "wake.txt"))
+    time = waveform.time
+    centres, gains = cycle_gains(time, waveform.column("v(emf)"), waveform.column("v(out)"))
+
+    edge = rising_edge(time, waveform.column("v(en)"))
+    if edge is None:
+        raise MeasureError("en never rises through half its final value")
+
+    end = time[-1]
+    last_start = end - SETTLED_LENGTH
+    before_start = end - 2 * SETTLED_LENGTH
+    if before_start < edge:
+        raise MeasureError(f"the last 400 ns of the record start before the enable edge at {edge * 1e9:.1f} ns")
+    last = gains[centres >= last_start]
+    before = gains[(centres >= before_start) & (centres < last_start)]
+    if not (np.isfinite(last).all() and np.isfinite(before).all()):
+        raise MeasureError("no output in the last 400 ns of the record")
+    settled = float(np.mean(last))
+    drift = settled - float(np.mean(before))
+
+    # Windows before the edge are the amplifier asleep and take no part in the band test.
+    awake = np.nonzero(centres >= edge)[0]
+    outside = awake[np.abs(gains[awake] - settled) > BAND_DB]
+    settle_index = awake[0] if len(outside) == 0 else outside[-1] + 1
+    if settle_index >= len(centres) or centres[settle_index] > last_start:
+        raise MeasureError(f"gain is not within {BAND_DB} dB of its settled {settled:.3f} dB "
+                           f"by the start of the last 200 ns, so it never settled")
+
+    figures = {
+        "wake_ns": 1e9 * (centres[settle_index] - edge),
+        "gain_db": settled,
+        "drift_db": drift,
+    }
+
+    ready = rising_edge(time, waveform.column("v(rdy)"))
+    if ready is None:
+        print("note: rdy never rises, so rdy_ns and rdy_gain_error_db are not reported", file=sys.stderr)
+    else:
+        period = 1.0 / FREQUENCY
+        n = int(np.clip(np.floor((ready - time[0]) / period), 0, len(gains) - 1))
+        figures["rdy_ns"] = 1e9 * (ready - edge)
+        figures["rdy_gain_error_db"] = float(gains[n] - settled)
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))

@@ -1,0 +1,69 @@
+// Wake-up sequencer for the LNA enable network.
+//
+// bias_en and pre follow en through gates alone, so the bias network starts
+// and its nodes precharge without waiting for the clock. en also reaches the
+// clk domain through a two-flop synchronizer, after which a saturating counter
+// ends the precharge after PRE_CYCLES and raises rdy after READY_CYCLES. A low
+// en or rst_n clears every flop at once, so all outputs drop without a clock.
+
+module lna_wake #(
+  parameter int PRE_CYCLES   = 6,
+  parameter int READY_CYCLES = 16
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  output logic bias_en,
+  output logic pre,
+  output logic rdy
+);
+
+  localparam int WIDTH = $clog2(READY_CYCLES + 1);
+
+  if (PRE_CYCLES < 1 || PRE_CYCLES > READY_CYCLES) begin : g_bad_cycles
+    $error("lna_wake needs 1 <= PRE_CYCLES <= READY_CYCLES");
+  end
+
+  logic             clear_n;
+  logic [1:0]       sync;
+  logic [WIDTH-1:0] count;
+  logic             pre_done;
+
+  // Combined asynchronous clear
+  // en itself releases the clear, so recovery time can be missed at any phase
+  // of clk. That is safe because only the first synchronizer flop then sees a
+  // changing input. Every other flop holds a D of 0 until sync[1] rises.
+  assign clear_n = rst_n & en;
+
+  // Synchronizer
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) sync <= '0;
+    else          sync <= {sync[0], en};
+  end
+
+  // Cycle counter, held at READY_CYCLES
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n)
+      count <= '0;
+    else if (sync[1] && count != READY_CYCLES[WIDTH-1:0])
+      count <= count + 1'b1;
+  end
+
+  // Registered end of precharge and ready
+  // Both come from flops so that counter transitions cannot glitch pre or rdy.
+  // This adds one edge, so pre falls PRE_CYCLES + 2 to PRE_CYCLES + 3 cycles
+  // after en, depending on the phase of en against clk.
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      pre_done <= 1'b0;
+      rdy      <= 1'b0;
+    end else begin
+      pre_done <= count >= PRE_CYCLES[WIDTH-1:0];
+      rdy      <= count == READY_CYCLES[WIDTH-1:0];
+    end
+  end
+
+  assign bias_en = clear_n;
+  assign pre     = clear_n & ~pre_done;
+
+endmodule

@@ -1,0 +1,8 @@
+* selkie_lna: the RF core with its wake-up sequencer at gate level
+.include lna_rf.spice
+.include ../build/wake/lna_wake.spice
+
+.subckt selkie_lna rf_in rf_out iref clk en rst_n rdy vdd vss
+xwake clk rst_n en bias_en pre rdy vdd vss lna_wake
+xrf rf_in rf_out iref bias_en pre vdd vss lna_rf
+.ends selkie_lna

@@ -1,0 +1,239 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, compress, waveform  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STEPS_DBM = np.array([-40.0, -28.0, -22.0, -18.0, -14.0, -10.0])
+THETA = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+
+
+def run_cli(module, folder):
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    result = subprocess.run([sys.executable, "-m", f"measure.{module}", str(folder)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def emf_peak(dbm):
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(dbm) / 10))
+
+
+def jittered_time(stop, step, seed):
+    rng = np.random.default_rng(seed)
+    count = int(round(stop / step))
+    time = np.arange(count + 1) * step
+    time[1:-1] += rng.uniform(-0.4, 0.4, count - 1) * step
+    return time
+
+
+def write_columns(path, names, columns):
+    header = " ".join(names)
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e", header=header, comments="")
+
+
+def tanh_amplifier(gain, vsat, cubic=0.0, sign=1.0):
+    def transfer(emf):
+        u = gain * emf / 2 / vsat
+        return sign * vsat * np.tanh(u + cubic * u ** 3)
+    return transfer
+
+
+def write_compress(folder, transfer, seed=1):
+    time = jittered_time(240e-9, 10e-12, seed)
+    step = np.minimum(np.floor(time / 40e-9), 5).astype(int)
+    peak = emf_peak(STEPS_DBM)[step]
+    omega = 2 * np.pi * compress.FREQUENCY
+    emf = peak * np.sin(omega * time + 0.3)
+    current = 2e-3 + 1e-3 * (peak / peak.max()) ** 2 + 0.5e-3 * np.sin(2 * omega * time)
+    write_columns(folder / "compress.txt", ["time", "v(emf)", "v(out)", "i(vm1)"],
+                  [time, emf, transfer(emf), current])
+    return 1e3 * (2e-3 + 1e-3 * (emf_peak(STEPS_DBM) / emf_peak(STEPS_DBM).max()) ** 2)
+
+
+def curve_gain_db(dbm, transfer):
+    peak = emf_peak(dbm)
+    fundamental = 2 * np.mean(transfer(peak * np.sin(THETA)) * np.sin(THETA))
+    return 20 * np.log10(abs(fundamental) / (peak / 2))
+
+
+def true_p1db(transfer):
+    target = curve_gain_db(-40.0, transfer) - 1.0
+    low, high = -40.0, 0.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if curve_gain_db(middle, transfer) > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def vsat_for_p1db(dbm, gain):
+    # P1dB scales nearly as vsat / gain, and G0 taken at -40 dBm makes it slightly off, so we iterate.
+    vsat = 1.0
+    for _ in range(8):
+        vsat *= 10 ** ((dbm - true_p1db(tanh_amplifier(gain, vsat))) / 20)
+    return vsat
+
+
+# Compression
+
+def test_tanh_steps_match_the_curve(tmp_path):
+    transfer = tanh_amplifier(10.0, vsat_for_p1db(-20.0, 10.0))
+    current_ma = write_compress(tmp_path, transfer)
+    code, figures, stderr = run_cli("compress", tmp_path)
+    assert code == 0, stderr
+
+    gains = [curve_gain_db(p, transfer) for p in STEPS_DBM]
+    for k in range(6):
+        assert figures[f"step{k + 1}_pin_dbm"] == pytest.approx(STEPS_DBM[k], abs=0.01)
+        assert figures[f"step{k + 1}_gain_db"] == pytest.approx(gains[k], abs=0.01)
+        assert figures[f"step{k + 1}_vm1_ma"] == pytest.approx(current_ma[k], abs=0.01)
+    assert figures["p1db_dbm"] == pytest.approx(compress.p1db_from_steps(STEPS_DBM, gains), abs=0.02)
+    assert figures["expansion_db"] == 0.0
+
+
+# Listed misses. The step plan puts -20 and -16 dBm halfway between levels 4 dB apart, where
+# interpolating gain in dB against dBm reads a tanh curve's P1dB 0.37 dB low, against 0.3 dB asked here.
+MISSED_BY_INTERPOLATION = pytest.mark.xfail(strict=True, reason="straight-line interpolation between steps reads 0.37 dB low")
+
+
+@pytest.mark.parametrize("target", [pytest.param(-20.0, marks=MISSED_BY_INTERPOLATION),
+                                    pytest.param(-16.0, marks=MISSED_BY_INTERPOLATION)])
+def test_tanh_p1db_against_true_curve(tmp_path, target):
+    transfer = tanh_amplifier(10.0, vsat_for_p1db(target, 10.0))
+    assert true_p1db(transfer) == pytest.approx(target, abs=1e-3)
+    write_compress(tmp_path, transfer)
+    code, figures, stderr = run_cli("compress", tmp_path)
+    assert code == 0, stderr
+    assert figures["p1db_dbm"] == pytest.approx(target, abs=0.3)
+
+
+def test_doubled_gain_and_inverted_output(tmp_path):
+    vsat = vsat_for_p1db(-16.0, 10.0)
+    results = {}
+    for name, transfer in [("base", tanh_amplifier(10.0, vsat)), ("double", tanh_amplifier(20.0, vsat)),
+                           ("inverted", tanh_amplifier(10.0, vsat, sign=-1.0))]:
+        folder = tmp_path / name
+        folder.mkdir()
+        write_compress(folder, transfer, seed=len(results) + 1)
+        code, figures, stderr = run_cli("compress", folder)
+        assert code == 0, stderr
+        results[name] = figures
+
+    base, double = results["base"], results["double"]
+    assert double["step1_gain_db"] - base["step1_gain_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
+    expected = [compress.p1db_from_steps(STEPS_DBM, [curve_gain_db(p, tanh_amplifier(g, vsat)) for p in STEPS_DBM])
+                for g in (10.0, 20.0)]
+    shift = base["p1db_dbm"] - double["p1db_dbm"]
+    assert shift == pytest.approx(expected[0] - expected[1], abs=0.05)
+    assert shift == pytest.approx(20 * math.log10(2), abs=1.0)
+    assert results["inverted"]["p1db_dbm"] == pytest.approx(base["p1db_dbm"], abs=0.01)
+
+
+def test_expansion_before_compression(tmp_path):
+    transfer = tanh_amplifier(10.0, vsat_for_p1db(-18.0, 10.0), cubic=0.6)
+    write_compress(tmp_path, transfer)
+    code, figures, stderr = run_cli("compress", tmp_path)
+    assert code == 0, stderr
+
+    gains = np.array([curve_gain_db(p, transfer) for p in STEPS_DBM])
+    p1db = compress.p1db_from_steps(STEPS_DBM, gains)
+    expected = max(gains[STEPS_DBM < p1db]) - gains[0]
+    assert expected > 0.2
+    assert figures["expansion_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_no_compression_fails(tmp_path):
+    write_compress(tmp_path, tanh_amplifier(10.0, 20.0))
+    code, figures, stderr = run_cli("compress", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert stderr.startswith("error:") and "never falls 1 dB" in stderr
+
+
+# Worst-corner pick
+
+@pytest.mark.parametrize("order", [["tt", "ss", "ff"], ["ff", "ss", "tt"]])
+def test_worst_corner(order):
+    figures = {"tt": -17.2, "ss": -19.5, "ff": -15.8}
+    values = {corner: figures[corner] for corner in order}
+    assert compress.worst(values, "min") == ("ss", -19.5)
+    assert compress.worst(values, "max") == ("ff", -15.8)
+    with pytest.raises(MeasureError):
+        compress.worst({"tt": 1.0, "ss": float("nan")}, "min")
+
+
+# Damaged waveform files
+
+@pytest.mark.parametrize("case", ["measure_truncated", "measure_short_row", "measure_garbled", "measure_nan"])
+def test_damaged_file_fails(case):
+    with pytest.raises(waveform.WaveformError):
+        waveform.read(str(CASES / case / "compress.txt"))
+    code, figures, stderr = run_cli("compress", CASES / case)
+    assert code != 0
+    assert figures == {}
+    assert stderr.startswith("error:")
+
+
+def test_empty_and_missing_files_fail(tmp_path):
+    (tmp_path / "compress.txt").write_text("")
+    with pytest.raises(waveform.WaveformError):
+        waveform.read(str(tmp_path / "compress.txt"))
+    code, _, stderr = run_cli("compress", tmp_path)
+    assert code != 0 and stderr.startswith("error:")
+    code, _, stderr = run_cli("compress", tmp_path / "absent")
+    assert code != 0 and stderr.startswith("error:")
+
+
+# Wake
+
+WAKE_FREQUENCY = 2.14e9
+EDGE = 0.2e-6
+TAU = 50e-9
+
+
+def write_wake(folder, amplitude_gain):
+    time = jittered_time(1.8e-6, 20e-12, seed=7)
+    emf = emf_peak(-40.0) * np.sin(2 * np.pi * WAKE_FREQUENCY * time)
+    enable = 1.8 * np.clip((time - EDGE + 50e-12) / 100e-12, 0, 1)
+    ready = 1.8 * np.clip((time - 0.5e-6 + 50e-12) / 100e-12, 0, 1)
+    out = amplitude_gain(time) * emf / 2
+    write_columns(folder / "wake.txt", ["time", "v(emf)", "v(out)", "v(en)", "v(rdy)"],
+                  [time, emf, out, enable, ready])
+
+
+def test_wake_exponential(tmp_path):
+    gain = 10.0
+    write_wake(tmp_path, lambda t: gain * np.maximum(1 - np.exp(-np.maximum(t - EDGE, 0) / TAU), 1e-3))
+    code, figures, stderr = run_cli("wake", tmp_path)
+    assert code == 0, stderr
+
+    expected_ns = -1e9 * TAU * math.log(1 - 10 ** (-0.5 / 20))
+    assert abs(figures["wake_ns"] - expected_ns) <= 1e9 / WAKE_FREQUENCY
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["drift_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["rdy_ns"] == pytest.approx(300.0, abs=0.05)
+    assert figures["rdy_gain_error_db"] == pytest.approx(20 * math.log10(1 - math.exp(-300e-9 / TAU)), abs=0.01)
+
+
+def test_wake_never_settles(tmp_path):
+    write_wake(tmp_path, lambda t: 10.0 * np.maximum(((t - EDGE) / 1.6e-6) ** 2 * (t > EDGE), 1e-3))
+    code, figures, stderr = run_cli("wake", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert stderr.startswith("error:") and "never settled" in stderr
