@@ -1,22 +1,10 @@
 selkie-lna ac: gain, noise figure and S11 at 2.14 GHz
 .include ../spice/lna_rf.spice
 .include mixer_load.spice
+.include supplies.spice
+.include enabled.spice
 
 .param vdd=1.8 lg=10.2n
-
-* Supplies and reference
-vdd vdd 0 {vdd}
-vmix vdd_mix 0 {vdd}
-ibench 0 iref_src 50u
-rshunt iref_src 0 1meg
-cshunt iref_src 0 1p
-viref iref_src iref 0
-
-* Enable held on, precharge held off, through driver resistance
-ven en_src 0 {vdd}
-rben en_src bias_en 1k
-vpre pre_src 0 0
-rpre pre_src pre 1k
 
 * 50 ohm port, noiseless so F is referred to 290 K, and the off-chip gate coil
 vemf emf 0 dc 0 ac 1

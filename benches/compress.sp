@@ -1,22 +1,10 @@
 selkie-lna compress: input P1dB at 1.95 GHz from six 40 ns power steps
 .include ../spice/lna_rf.spice
 .include mixer_load.spice
+.include supplies.spice
+.include enabled.spice
 
 .param vdd=1.8 lg=10.2n
-
-* Supplies and reference
-vdd vdd 0 {vdd}
-vmix vdd_mix 0 {vdd}
-ibench 0 iref_src 50u
-rshunt iref_src 0 1meg
-cshunt iref_src 0 1p
-viref iref_src iref 0
-
-* Enable held on, precharge held off, through driver resistance
-ven en_src 0 {vdd}
-rben en_src bias_en 1k
-vpre pre_src 0 0
-rpre pre_src pre 1k
 
 * EMF peaks for -40, -28, -22, -18, -14 and -10 dBm available, 0.5 ns ramps between steps
 venvelope envelope 0 pwl(0 6.32456m 40n 6.32456m 40.5n 25.1785m 80n 25.1785m 80.5n 50.2377m

@@ -1,22 +1,10 @@
 selkie-lna mismatch: input-device bias current against 48 times the reference
 .include ../spice/lna_rf.spice
 .include mixer_load.spice
+.include supplies.spice
+.include enabled.spice
 
 .param vdd=1.8 lg=10.2n
-
-* Supplies and reference, the pin current read through viref
-vdd vdd 0 {vdd}
-vmix vdd_mix 0 {vdd}
-ibench 0 iref_src 50u
-rshunt iref_src 0 1meg
-cshunt iref_src 0 1p
-viref iref_src iref 0
-
-* Enable held on, precharge held off, through driver resistance
-ven en_src 0 {vdd}
-rben en_src bias_en 1k
-vpre pre_src 0 0
-rpre pre_src pre 1k
 
 * Quiet 50 ohm port
 rsrc port_emf port 50

@@ -1,20 +1,9 @@
 selkie-lna stability: Rollett K and B1 from 0.1 to 10 GHz, mixer removed
 .include ../spice/lna_rf.spice
+.include supplies.spice
+.include enabled.spice
 
 .param vdd=1.8 lg=10.2n
-
-* Supplies and reference
-vdd vdd 0 {vdd}
-ibench 0 iref_src 50u
-rshunt iref_src 0 1meg
-cshunt iref_src 0 1p
-viref iref_src iref 0
-
-* Enable held on, precharge held off, through driver resistance
-ven en_src 0 {vdd}
-rben en_src bias_en 1k
-vpre pre_src 0 0
-rpre pre_src pre 1k
 
 * Port 1 behind the off-chip gate coil, port 2 straight at the output
 vport1 port 0 dc 0 ac 1 portnum 1 z0 50

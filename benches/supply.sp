@@ -1,16 +1,9 @@
 selkie-lna supply: enabled and power-down current of the IP's own supply
 .include ../spice/lna_rf.spice
 .include mixer_load.spice
+.include supplies.spice
 
 .param vdd=1.8 lg=10.2n
-
-* Supplies and reference
-vdd vdd 0 {vdd}
-vmix vdd_mix 0 {vdd}
-ibench 0 iref_src 50u
-rshunt iref_src 0 1meg
-cshunt iref_src 0 1p
-viref iref_src iref 0
 
 * Enable high, then power-down at 1 us with a 1 ns edge
 ven en_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)

@@ -1,16 +1,9 @@
 selkie-lna wake: whole circuit woken by its sequencer, -40 dBm at 2.14 GHz
 .include ../spice/selkie_lna.spice
 .include mixer_load.spice
+.include supplies.spice
 
 .param vdd=1.8 lg=10.2n
-
-* Supplies and reference
-vdd vdd 0 {vdd}
-vmix vdd_mix 0 {vdd}
-ibench 0 iref_src 50u
-rshunt iref_src 0 1meg
-cshunt iref_src 0 1p
-viref iref_src iref 0
 
 * 26 MHz modem clock with 1 ns edges, rising edges at multiples of its period
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 18.23n 38.4615n)
@@ -33,7 +26,7 @@ crdy rdy 0 20f
 .control
 set num_threads=1
 save v(emf) v(out) v(en) v(rdy)
-tran 5p 1.8u 0 10p
+tran 5p 1.8u 0 15p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(emf) v(out) v(en) v(rdy)
