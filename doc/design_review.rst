@@ -61,7 +61,36 @@ The architecture was reviewed once before design work, by reviewers who had no p
 Changes after the review
 ------------------------
 
-Two changes were made to the plan during the first circuit. Neither has had a second review yet.
+The first circuit changed the plan in four places. The NMOS and PMOS mirrors are not cascoded, because the cascoded PMOS mirror did not fit in 1.7 V (design note "Cascoded bias mirrors did not fit in 1.7 V"). The only cascoded mirror left is the replica pair, M1r with M2r on vcas, which mirrors into M1 with M2. The M1 replica is drawn at 1:3.84 (design note "M1 ran 4% above its replica ratio"). M3 and its replica use L = 0.25 um (design note "Stage-2 current followed the supply"). The stage-1 load is 90 ohm and L2 is 8.5 nH (design notes "Stage 2 noise with a 50 ohm stage-1 load" and "Compression beyond the last power step").
 
-* The NMOS and PMOS mirrors are not cascoded, because the cascoded PMOS mirror did not fit in 1.7 V (design note "Cascoded bias mirrors did not fit in 1.7 V"). Their systematic error is covered by the ``mismatch`` bench without mismatch.
-* M3 and its replica use L = 0.25 um, because at 0.15 um M3's current followed the supply (design note "Stage-2 current followed the supply"). Covered by the ``supply`` bench.
+These changes had a second review of the same kind, by a reviewer who had no part in them and worked from the requirements and the changed plan alone. It found no serious fault. Its minor findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-10
+     - minor
+     - The plain mirrors' systematic error is under 1.5% only at typical. At ss, -20 C and 1.7 V the chain reads -3.7%, mostly from the NMOS output whose Vds is 0.44 V against the reference diode's 0.83 V.
+     - None now. The mismatch row is held at typical, where the whole chain reads -0.56% without mismatch. A level shift on the reference diode is the remedy if the corner spread must shrink.
+     - ``signoff sim signoff/selkie_lna.toml mismatch --samples 0``, run by hand at every corner: -0.56% at typical, -3.3% at ss_cold, -1.4% at ss_hot, +6.9% at ff_hot, +4.1% at ff_cold.
+   * - DR-11
+     - minor
+     - The 1:3.84 replica ratio corrects the DIBL error only at typical. M1 runs from 0.95 (ss, -20 C, 1.7 V) to 1.08 (ff, 70 C, 1.9 V) of nominal.
+     - None. Gain, noise and compression are simulated at every corner with the real bias, and all rows hold.
+     - ``ac``, ``compress`` and ``supply`` benches at every corner.
+   * - DR-12
+     - minor
+     - The plan's supply budget (6.2 mA, M3 at 2.8 mA) no longer matches the circuit.
+     - The README gives the simulated figure, 5.71 mA at typical.
+     - ``supply`` bench at typical.
+   * - DR-13
+     - minor
+     - With L2 at 9 nH the worst input P1dB, -16.3 dBm at ss_cold, missed the -16 dBm stretch row.
+     - L2 is 8.5 nH. The worst P1dB is now -15.2 dBm.
+     - ``compress`` bench at every corner.

@@ -53,20 +53,6 @@ def expansion_from_steps(pin_dbm, gain_db, p1db_dbm):
     return float(max(0.0, rise.max(initial=0.0)))
 
 
-def worst(values, sense):
-    """Worst corner of a corner-to-figure map for a limit that is a min or a max."""
-    if sense not in ("min", "max"):
-        raise MeasureError(f"limit sense must be min or max, not {sense!r}")
-    if not values:
-        raise MeasureError("no corners to choose from")
-    for corner, value in values.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"corner {corner} has no finite figure ({value})")
-    pick = min if sense == "min" else max
-    corner = pick(values, key=values.get)
-    return corner, values[corner]
-
-
 def current_name(column):
     inner = column[2:-1] if column.endswith(")") else column[2:]
     return re.sub(r"[^a-z0-9]", "", inner.lower())

@@ -9,5 +9,5 @@ xls src vss lna_coil l=0.8n q=4
 * L1 tunes d1 at 2.14 GHz against stage 2's input
 xl1 vdd d1 lna_coil l=8n q=4
 * L2 sets stage 2's gain and the output swing
-xl2 d2 vss lna_coil l=9n q=4
+xl2 d2 vss lna_coil l=8.5n q=4
 .ends lna_rf

@@ -166,16 +166,15 @@ def test_no_compression_fails(tmp_path):
     assert stderr.startswith("error:") and "never falls 1 dB" in stderr
 
 
-# Worst-corner pick
+# Greatest-rise pick
 
-@pytest.mark.parametrize("order", [["tt", "ss", "ff"], ["ff", "ss", "tt"]])
-def test_worst_corner(order):
-    figures = {"tt": -17.2, "ss": -19.5, "ff": -15.8}
-    values = {corner: figures[corner] for corner in order}
-    assert compress.worst(values, "min") == ("ss", -19.5)
-    assert compress.worst(values, "max") == ("ff", -15.8)
-    with pytest.raises(MeasureError):
-        compress.worst({"tt": 1.0, "ss": float("nan")}, "min")
+@pytest.mark.parametrize("rises", [(0.1, 0.3), (0.3, 0.1)])
+def test_expansion_takes_the_greatest_rise(rises):
+    pin = [-40.0, -28.0, -22.0, -18.0, -14.0, -10.0]
+    gain = [20.0, 20.0 + rises[0], 20.0 + rises[1], 19.8, 18.5, 17.0]
+    p1db = compress.p1db_from_steps(pin, gain)
+    assert p1db == pytest.approx(-18.0 + 4.0 * 0.8 / 1.3)
+    assert compress.expansion_from_steps(pin, gain, p1db) == pytest.approx(0.3)
 
 
 # Damaged waveform files

@@ -2,7 +2,7 @@
 
 selkie-lna is a 2.14 GHz low-noise amplifier IP on SKY130 for the cellular modem of a wearable cardiac monitor. The modem's own transmitter leaks up to -27 dBm into the amplifier's input in the 1.92 to 1.98 GHz band, so the amplifier is built for a high input 1 dB compression point while keeping gain, noise figure and input match. It wakes from power-down in well under a microsecond for duty-cycled reception. It runs from one 1.7 to 1.9 V supply from -20 to 70 C.
 
-The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. In the compression run at the typical corner, M1's average current rises from 2.35 mA at -40 dBm to 6.6 mA at -10 dBm. A pfet_01v8 common-source second stage with an inductive load restores the gain. A mirror bias generator runs from a 50 uA reference current, and an enable network with power-down clamps and bias-node precharge is driven by a small SystemVerilog sequencer.
+The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. In the compression run at the typical corner, M1's average current rises from 2.35 mA at -40 dBm to 6.6 mA at -10 dBm. A pfet_01v8 common-source second stage with an inductive load restores the gain. The bias generator mirrors a 50 uA reference current into a replica of the input device with its own cascode, and that cascoded pair mirrors into M1 and M2. An enable network with power-down clamps and bias-node precharge is driven by a small SystemVerilog sequencer.
 
 ```
                   +------------------------------- lna_core -------------------------------+
@@ -16,7 +16,7 @@ The first stage is an inductively degenerated nfet_01v8 cascode biased near thre
                   |  lna_enable: clamps on iref, vp, vb1, g1, vb2, g2; precharge across Rb1, Rb2 |
                   +-------------------------|--------------------|-----------------|--------+
                                            src                   d1                d2
-                                Ls 0.8 nH (Q 4) to vss   L1 8 nH (Q 4) from vdd   L2 9 nH (Q 4) to vss
+                                Ls 0.8 nH (Q 4) to vss   L1 8 nH (Q 4) from vdd   L2 8.5 nH (Q 4) to vss
 
   clk, rst_n, en --> lna_wake (sky130_fd_sc_hd gates) --> bias_en, pre --> lna_enable;  rdy --> modem
 ```
@@ -27,19 +27,19 @@ Every figure below comes from one whole sign-off run, `signoff run signoff/selki
 
 | Figure | Specification | Worst (corner) | Range over corners | Source |
 |---|---|---|---|---|
-| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 18.7 dB (ff_hot) | 18.7 to 21.8 dB | schematic |
-| Noise figure at 2.14 GHz | at most 4.0 dB | 3.21 dB (ff_hot) | 1.93 to 3.21 dB | schematic |
+| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 18.1 dB (ff_hot) | 18.1 to 21.2 dB | schematic |
+| Noise figure at 2.14 GHz | at most 4.0 dB | 3.22 dB (ff_hot) | 1.93 to 3.22 dB | schematic |
 | S11 at 2.14 GHz | at most -8 dB | -14.3 dB (ff_hot) | -18.1 to -14.3 dB | schematic |
-| Input P1dB at 1.95 GHz | at least -20 dBm | -16.25 dBm (ss_cold) | -16.25 to -12.69 dBm | schematic |
+| Input P1dB at 1.95 GHz | at least -20 dBm | -15.22 dBm (ss_cold) | -15.22 to -11.66 dBm | schematic |
 | Gain expansion below P1dB | at most 0.5 dB | 0.00 dB | 0.00 dB | schematic |
 | Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 347 ns (ss_cold) | 346 to 347 ns | schematic |
 | M1 bias current error, three sigma of 30 samples | within 10% | -6.5% (tt) | -6.5 to +4.7% | schematic |
 | Enabled supply current at 1.8 V | at most 7.5 mA | 5.71 mA (tt) | | schematic |
-| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 167 (ff_cold) | 167 to 302 | schematic |
-| Least B1, 0.1 to 10 GHz | above 0 | 0.012 (ff_cold) | 0.012 to 0.020 | schematic |
-| Whole-circuit settled transient gain | at least 12 dB | 18.8 dB (ff_hot) | 18.8 to 21.8 dB | schematic |
+| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 171 (ff_cold) | 171 to 313 | schematic |
+| Least B1, 0.1 to 10 GHz | above 0 | 0.011 (ff_cold) | 0.011 to 0.019 | schematic |
+| Whole-circuit settled transient gain | at least 12 dB | 18.2 dB (ff_hot) | 18.2 to 21.2 dB | schematic |
 
-The stretch rows are printed by the same run and gate nothing. The noise figure at the typical corner is 2.60 dB against the stretch of 3.0 dB (met). Input P1dB reaches -16 dBm at four corners and misses it at ss_cold by 0.25 dB. The real-number model, the logic bench, the reset test and the digital flow are not built yet, so their rows stand in `signoff/pending`.
+The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.60 dB against 3.0 dB, and input P1dB is -15.22 dBm or better at every corner against -16 dBm. The real-number model, the logic bench, the reset test and the digital flow are not built yet, so their rows stand in `signoff/pending`.
 
 The P1dB figure is interpolated linearly (gain in dB against input power in dBm) between the two power steps that bracket the 1 dB drop. On a tanh-shaped curve this reads up to 0.38 dB below the true P1dB when it falls halfway between steps 4 dB apart. The extraction's own test of that case is kept as a listed miss (see Tests).
 
@@ -47,9 +47,9 @@ Other figures from the same benches, also on the schematic:
 
 | Figure | Value | Run |
 |---|---|---|
-| M1 bias error with no mismatch, typical | -0.56% | `signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt` |
+| M1 bias error with no mismatch | -0.56% at typical, -3.3% to +6.9% over the other corners | `signoff sim signoff/selkie_lna.toml mismatch --samples 0` |
 | Power-down current of vdd, 70 C | 0.016 uA (ss_hot), 0.17 uA (ff_hot) | `signoff sim signoff/selkie_lna.toml supply --corner ss_hot,ff_hot` |
-| Gain error at the `rdy` edge | 0.07 to 0.09 dB | `wake` bench in the sign-off run |
+| Gain error at the `rdy` edge | 0.075 to 0.093 dB | `wake` bench in the sign-off run |
 | Noise factor added by Rd1, L1 loss and M3, ss_hot | 0.14, 0.03, 0.29 | `ac` bench in the sign-off run |
 
 ## Running it
@@ -65,6 +65,10 @@ The tests (the build, the Icarus smoke bench of the sequencer, and the Python te
 The whole sign-off, as CI runs it:
 
     make signoff
+
+## CI
+
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole run on a clean clone took 418 s on this 8-core machine. The time on 2 cores is not recorded yet.
 
 ## Tools
 
@@ -97,7 +101,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 ## Tests
 
-`make test` runs the extraction tests (a tanh-compressed tone of known P1dB, unequal gains in both orders for the worst pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs.
+`make test` runs the extraction tests (a tanh-compressed tone of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs.
 
 Two cases are listed misses, which pytest reports as expected failures and which do not fail CI. The tanh curves whose P1dB lies at -20 and -16 dBm, halfway between two power steps, are read 0.37 dB low against the 0.3 dB that the test asks.
 
