@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, compress, waveform  # noqa: E402
+from measure import compress, waveform  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 STEPS_DBM = np.array([-40.0, -28.0, -22.0, -18.0, -14.0, -10.0])
