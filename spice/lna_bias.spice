@@ -30,11 +30,4 @@ xmv2 xv xv vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.3
 xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcb2 vb2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* Wire load estimates, removed once the core is extracted
-cw_vb1 vb1 vss 30f
-cw_vb2 vb2 vss 30f
-cw_vcas vcas vss 30f
-cw_iref iref vss 20f
-cw_vp vp vss 20f
 .ends lna_bias

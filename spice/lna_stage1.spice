@@ -2,8 +2,8 @@
 .subckt lna_stage1 rf_in g1 src d1 vb1 vcas vdd vss
 
 * DC block and gate feed
-xcin1 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin2 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin1 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin2 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 10 kohm keeps its noise current small beside the 50 ohm source
 xrb1 vb1 g1 vss sky130_fd_pr__res_high_po w=1 l=30
 
@@ -14,10 +14,4 @@ xm2 d1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 p
 
 * Load damping across L1, about 90 ohm
 xrd1 vdd d1 vss sky130_fd_pr__res_high_po w=12 l=2
-
-* Wire load estimates, removed once the core is extracted
-cw_g1 g1 vss 20f
-cw_x1 x1 vss 20f
-cw_d1 d1 vss 30f
-cw_src src vss 30f
 .ends lna_stage1
