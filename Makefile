@@ -10,6 +10,7 @@ SIGNOFF_JOBS ?= 4
 all: build
 
 include mk/wake.mk
+include mk/sweeps.mk
 
 build: wake
 

@@ -23,17 +23,10 @@ let s11_db = db((zin-50)/(zin+50))
 let nf_habs = mag(v(rf_out)/v(emf))
 print gain_db s11_db nf_habs
 
-* Output noise with every generator listed, for the shares below
-noise v(rf_out) vemf lin 1 2.14e9 2.14e9 1
+* Output noise density against the noiseless port
+noise v(rf_out) vemf lin 1 2.14e9 2.14e9
 setplot noise1
 let nf_sout = onoise_spectrum*onoise_spectrum
 print nf_sout
-
-* Noise factor added by the stage-1 load and by stage 2, against 290 K in 50 ohm
-let reference = 4*1.380649e-23*290*50*ac1.nf_habs^2
-let f_rd1 = (onoise_r.xdut.xcore.xstage1.xrd1.rbody^2 + onoise_r.xdut.xcore.xstage1.xrd1.rhead^2)/reference
-let f_l1 = onoise_r.xdut.xl1.rcoil^2/reference
-let f_m3 = onoise.m.xdut.xcore.xstage2.xm3.msky130_fd_pr__pfet_01v8^2/reference
-print f_rd1 f_l1 f_m3
 .endc
 .end

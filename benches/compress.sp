@@ -6,9 +6,10 @@ selkie-lna compress: input P1dB at 1.95 GHz from six 40 ns power steps
 
 .param vdd=1.8 lg=10.2n
 
-* EMF peaks for -40, -28, -22, -18, -14 and -10 dBm available, 0.5 ns ramps between steps
-venvelope envelope 0 pwl(0 6.32456m 40n 6.32456m 40.5n 25.1785m 80n 25.1785m 80.5n 50.2377m
-+ 120n 50.2377m 120.5n 79.6214m 160n 79.6214m 160.5n 126.191m 200n 126.191m 200.5n 200m 240n 200m)
+* EMF peaks for -40, -20, -16, -12, -8 and -4 dBm available, 0.5 ns ramps between steps
+* The limits' own levels are steps, so the pass or fail reading at -20 and -16 dBm is exact
+venvelope envelope 0 pwl(0 6.32456m 40n 6.32456m 40.5n 63.2456m 80n 63.2456m 80.5n 100.237m
++ 120n 100.237m 120.5n 158.866m 160n 158.866m 160.5n 251.785m 200n 251.785m 200.5n 399.052m 240n 399.052m)
 bemf emf 0 v = v(envelope)*sin(2*3.14159265358979*1.95e9*time)
 rsrc emf port 50
 xlg port rf_in lna_coil l={lg} q=50

@@ -28,11 +28,13 @@ meas tran idd_pd_a avg i(vdd) from=1.7u to=2u
 meas tran im1_a avg i(l.xdut.xls.lcoil) from=0.7u to=1u
 meas tran im3_a avg i(l.xdut.xl2.lcoil) from=0.7u to=1u
 meas tran iref_a avg i(viref) from=0.7u to=1u
+meas tran iref_pd_a avg i(viref) from=1.7u to=2u
 let idd_ma = -idd_a*1e3
 let idd_pd_ua = -idd_pd_a*1e6
 let im1_ma = im1_a*1e3
 let im3_ma = im3_a*1e3
 let iref_ua = iref_a*1e6
-print idd_ma idd_pd_ua im1_ma im3_ma iref_ua
+let iref_pd_ua = iref_pd_a*1e6
+print idd_ma idd_pd_ua iref_pd_ua im1_ma im3_ma iref_ua
 .endc
 .end

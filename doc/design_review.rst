@@ -94,3 +94,93 @@ These changes had a second review of the same kind, by a reviewer who had no par
      - With L2 at 9 nH the worst input P1dB, -16.3 dBm at ss_cold, missed the -16 dBm stretch row.
      - L2 is 8.5 nH. The worst P1dB is now -15.2 dBm.
      - ``compress`` bench at every corner.
+
+Layout, model and logic plan
+----------------------------
+
+The plan for the drawn core, the model and the logic had a review of the same kind, by one reviewer who had no part in it and worked from the requirements, the changed plan, the first circuit's netlists and benches and the sign-off command's help. It found five serious and three minor faults. The layout rows are closed here, and the model and logic rows stay open until those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-14
+     - serious
+     - Once the core is extracted, the ``ac`` bench's noise-share vectors name devices that no longer exist, ngspice prints "no such vector" and every ``ac`` figure is void at every corner.
+     - The ``ac`` deck names no device inside the core. The shares of Rd1, L1's loss and M3 moved to ``benches/noise_shares.sp``, run on the schematic only by ``make noise-shares``.
+     - ``ac`` bench on the extracted core at every corner in the sign-off run.
+   * - DR-15
+     - serious
+     - The circuit fault patched the schematic alone. With the core drawn, the simulated netlist comes from the layout, so the fault would not move the supply current.
+     - The fault's patch changes the schematic and the layout script alike, and its build remakes the layout.
+     - ``faults`` check of the sign-off run, on the extracted core.
+   * - DR-16
+     - serious
+     - Magic lists a MIM's top plate first, so coupling caps written bottom plate first fail LVS.
+     - The schematic lists Cin (g1, rf_in), Cc (g2, d1) and Cout (rf_out, d2), top plate first, with the bottom plate on the driven side.
+     - LVS of ``lna_core``.
+   * - DR-17
+     - serious
+     - Magic extracts one device per finger, about 335 MOS devices against 31, which could push a whole run past the CPU budget.
+     - Time one compress run on the sign-off command's own extraction first, and sign off on a finger-merged extraction of the same layout only if the budget breaks.
+     - The timed compress run and the whole run's CPU minutes in the README.
+   * - DR-18
+     - serious
+     - The logic bench would check the model's gain at ``rdy`` with no wake-up parameters, because benches share no results.
+     - The logic bench takes its wake-up parameters from its own short ``lna_rf`` transient at typical.
+     - Logic bench, not built yet (``signoff/pending``).
+   * - DR-19
+     - minor
+     - The drawn core's configuration had no locked limits file of its name.
+     - ``lna_core.limits.toml`` is locked and included by ``signoff/lna_core.toml``.
+     - Lock check of the sign-off run.
+   * - DR-20
+     - minor
+     - An end dummy with its gate on vss and one diffusion on src is no shorted dummy, so LVS counts an extra device.
+     - Every dummy has its gate, source and drain on one net.
+     - LVS of ``lna_core``.
+   * - DR-21
+     - minor
+     - A 36 dB ramp in 400 ns is about as fast as the gate feed's 41 ns time constant, so agreement with the 40 ns steps does not prove a quasi-static curve.
+     - No such claim is made. The datasheet will say what the comparison shows.
+     - Model bench, not built yet (``signoff/pending``).
+
+Review of the first circuit
+---------------------------
+
+These repairs came from a review of the first circuit's netlists, its whole sign-off run on a clean clone and its waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-1
+     - serious
+     - The top compression step (-10 dBm) was 1.7 dB above ff_hot's P1dB, so a corner that compresses later had no figure, and 4 dB steps read a tanh curve 0.37 dB low where the limits fall.
+     - Steps at -40, -20, -16, -12, -8 and -4 dBm. The limits are steps themselves, so the reading there is exact. The top step is -4 dBm because the passives-against-transistors crossing (ss, low resistance and capacitance, 70 C) had lost only 0.8 dB at -7 dBm on the schematic.
+     - ``compress`` bench at every corner and at the crossings. The extraction's tests: tanh curves with P1dB at -20 and -16 dBm now read within 0.3 dB, and the curve at -18 dBm, halfway between steps, is the listed miss (0.37 dB low).
+   * - R-2
+     - serious
+     - The wake bench took 944 to 960 s a corner, 79 of the run's 82 CPU minutes.
+     - See the design note "Wake bench cost".
+     - The wake bench's time in the README and the whole run timed on 2 cores.
+   * - R-3
+     - minor
+     - In power-down the reference's 50 uA keeps flowing into its clamp, 300 times what vdd draws at ff_hot, and the power-down figure hid it.
+     - The ``supply`` bench prints ``iref_pd_ua`` beside ``idd_pd_ua``. The README says that the system must switch the reference off for the lowest standby current.
+     - ``supply`` bench at the 70 C corners.
+   * - R-4
+     - minor
+     - ``make tt`` took 12 min 13 s, nearly all of it the wake bench, and the README did not say so.
+     - Its wall time is recorded beside the command.
+     - README.

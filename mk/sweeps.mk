@@ -1,0 +1,21 @@
+# Runs outside CI: range crossings, 300-sample mismatch, schematic noise shares
+
+CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+CROSSING_BENCHES := ac stability supply compress
+SHARE_CORNERS := tt,ss_hot,ff_hot
+
+.PHONY: crossings mismatch-300 noise-shares
+
+# signoff sim exits 0 when a row is missed, so the table records misses as well as passes
+crossings: build
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)
+	python3 scripts/sweep_table.py "build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec" \
+	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" > doc/crossings.md
+
+mismatch-300: build
+	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --corner tt --samples 300
+	python3 scripts/sweep_table.py build/signoff/selkie_lna.sim.mismatch/spec \
+	  "Made by \`make mismatch-300\`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300" > doc/mismatch-300.md
+
+noise-shares: build
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml noise_shares --schematic --corner $(SHARE_CORNERS)
