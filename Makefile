@@ -11,8 +11,9 @@ all: build
 
 include mk/wake.mk
 include mk/sweeps.mk
+include mk/layout.mk
 
-build: wake
+build: wake layout extract
 
 test: build test-rtl
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,641 @@
+# selkie-lna core layout, drawn from the sky130A device generators
+
+drc off
+snap internal
+set root [pwd]
+cellname rename (UNNAMED) lna_core
+edit
+load lna_core
+box 0 0 0 0
+
+# Drawing helpers
+
+proc um {value} { return [format %.3fum $value] }
+
+proc at {x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc mcon {x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; sky130::mcon_draw }
+proc via1 {x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; sky130::via1_draw }
+proc via2 {x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; sky130::via2_draw }
+proc via3 {x1 y1 x2 y2} { at $x1 $y1 $x2 $y2; sky130::via3_draw }
+
+# Bare via1 cut area, for stripes that already run past it
+proc cut1 {x1 y1 x2 y2} { rect via1 $x1 $y1 $x2 $y2 }
+
+# Stack of vias from met1 up to met3 (or met4) on one square
+proc stack {x y {top 3} {half 0.2}} {
+    via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set x1 [expr {$x - 0.25}]; set x2 [expr {$x + 0.25}]
+    set y1 [expr {$y - 0.25}]; set y2 [expr {$y + 0.25}]
+    if {$top >= 3} { via2 $x1 $y1 $x2 $y2 }
+    if {$top >= 4} { via3 $x1 $y1 $x2 $y2 }
+}
+
+# Place a generated device with its bounding box centred on (cx, cy)
+proc place {gen name cx cy args} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$args
+    select cell $name
+    set b [box values]
+    set w [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
+    set h [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
+    move to [um [expr {$cx - $w / 2.0}]] [um [expr {$cy - $h / 2.0}]]
+    select clear
+    return [list $w $h]
+}
+
+proc label_at {net layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make
+}
+
+# Finger arrays
+#
+# One generated row of w = 5 um fingers. Stripe k (0..nf) is a source or
+# drain column of met1. Gate j (0..nf-1) has its poly contact at the bottom
+# for even j and at the top for odd j, because the generator staggers the
+# contacts of short gates. Gates 0 and nf-1 are dummies, each tied with its
+# two stripes to the inner stripe's net.
+#
+# The gate ring is a met1 frame around the row that joins the real gate
+# contacts. Each inner stripe drops through via1 onto the lower (-1) or the
+# upper (1) met2 plate; odd and even stripes go to opposite plates.
+
+array set fet {
+    nfet,pitch 0.48 nfet,padlo 2.66 nfet,padhi 2.89
+    pfet,pitch 0.54 pfet,padlo 2.705 pfet,padhi 2.935
+}
+
+proc finger_row {kind name cx cy nf l {gates {}}} {
+    global fet
+    set pitch $fet($kind,pitch)
+    set padlo $fet($kind,padlo)
+    set padhi $fet($kind,padhi)
+    place sky130_fd_pr__${kind}_01v8 $name $cx $cy w 5 l $l nf $nf guard 0
+    set x0 [expr {$cx - $nf * $pitch / 2.0}]
+    set xn [expr {$cx + $nf * $pitch / 2.0}]
+
+    # Dummy gates tied to their stripes
+    foreach {j s1 s2} [list 0 0 1 [expr {$nf - 1}] [expr {$nf - 1}] $nf] {
+        set xa [expr {$x0 + $s1 * $pitch - 0.115}]
+        set xb [expr {$x0 + $s2 * $pitch + 0.115}]
+        if {$j % 2 == 0} {
+            rect m1 $xa [expr {$cy - $padhi}] $xb [expr {$cy - 2.5}]
+        } else {
+            rect m1 $xa [expr {$cy + 2.5}] $xb [expr {$cy + $padhi}]
+        }
+    }
+
+    # Gate contacts of real fingers, all on the ring unless listed in gates
+    set bandlo [expr {$padhi + 0.16}]
+    set bandhi [expr {$bandlo + 0.55}]
+    for {set j 1} {$j < $nf - 1} {incr j} {
+        if {[lsearch $gates $j] >= 0} continue
+        set xg [expr {$x0 + ($j + 0.5) * $pitch}]
+        if {$j % 2 == 0} {
+            rect m1 [expr {$xg - 0.145}] [expr {$cy - $bandhi}] [expr {$xg + 0.145}] [expr {$cy - $padlo}]
+        } else {
+            rect m1 [expr {$xg - 0.145}] [expr {$cy + $padlo}] [expr {$xg + 0.145}] [expr {$cy + $bandhi}]
+        }
+    }
+    set rx0 [expr {$x0 - 1.115}]
+    set rx1 [expr {$xn + 1.115}]
+    rect m1 $rx0 [expr {$cy + $bandlo}] $rx1 [expr {$cy + $bandhi}]
+    rect m1 $rx0 [expr {$cy - $bandhi}] $rx1 [expr {$cy - $bandlo}]
+    rect m1 $rx0 [expr {$cy - $bandhi}] [expr {$rx0 + 0.5}] [expr {$cy + $bandhi}]
+    rect m1 [expr {$rx1 - 0.5}] [expr {$cy - $bandhi}] $rx1 [expr {$cy + $bandhi}]
+    return [list $x0 $xn $pitch $bandhi]
+}
+
+# Via1 from a stripe to the lower (side -1) or upper (side 1) plate
+proc stripe_via {x cy side} {
+    if {$side < 0} {
+        via1 [expr {$x - 0.13}] [expr {$cy - 2.3}] [expr {$x + 0.13}] [expr {$cy - 0.3}]
+    } else {
+        via1 [expr {$x - 0.13}] [expr {$cy + 0.3}] [expr {$x + 0.13}] [expr {$cy + 2.3}]
+    }
+}
+
+proc stripe_vias {row cy odd} {
+    lassign $row x0 xn pitch
+    set nf [expr {round(($xn - $x0) / $pitch)}]
+    for {set k 1} {$k < $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        stripe_via $x $cy [expr {$k % 2 ? $odd : -$odd}]
+    }
+}
+
+proc plate {row cy side {grow 0.2}} {
+    lassign $row x0 xn
+    if {$side < 0} {
+        rect m2 [expr {$x0 - $grow}] [expr {$cy - 2.4}] [expr {$xn + $grow}] [expr {$cy - 0.2}]
+    } else {
+        rect m2 [expr {$x0 - $grow}] [expr {$cy + 0.2}] [expr {$xn + $grow}] [expr {$cy + 2.4}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Stage 1 and the M1 replica: two rows, M2 above M1, replica halves beside them
+
+set xc 0.0
+set y1 0.0
+set y2 7.8
+set gap 3.0
+
+set m1row [finger_row nfet xm1 $xc $y1 98 0.15]
+set m2row [finger_row nfet xm2 $xc $y2 98 0.15]
+set mainhalf [expr {49 * 0.48 + 1.115}]
+
+# Replica halves: 12 and 13 fingers of M1r, 12 and 12 of M2r, plus dummies
+set rl [expr {$xc - $mainhalf - $gap - (7 * 0.48 + 1.115)}]
+set rr [expr {$xc + $mainhalf + $gap + (7.5 * 0.48 + 1.115)}]
+set m1rl [finger_row nfet xm1r_left $rl $y1 14 0.15]
+set m1rr [finger_row nfet xm1r_right $rr $y1 15 0.15]
+set m2rl [finger_row nfet xm2r_left $rl $y2 14 0.15]
+set m2rr [finger_row nfet xm2r_right [expr {$rr - 0.24}] $y2 14 0.15]
+
+# Source low, drain high in both rows
+foreach row [list $m1row $m1rl $m1rr] {
+    stripe_vias $row $y1 -1
+    plate $row $y1 -1
+    plate $row $y1 1
+}
+foreach row [list $m2row $m2rl $m2rr] {
+    stripe_vias $row $y2 -1
+    plate $row $y2 -1
+    plate $row $y2 1
+}
+
+# x1 and xr: M1 drain plate to M2 source plate
+foreach {lower upper} [list $m1row $m2row $m1rl $m2rl $m1rr $m2rr] {
+    set xa [expr {max([lindex $lower 0], [lindex $upper 0]) - 0.2}]
+    set xb [expr {min([lindex $lower 1], [lindex $upper 1]) + 0.2}]
+    rect m2 $xa [expr {$y1 + 0.2}] $xb [expr {$y2 - 0.2}]
+}
+
+# Tap rings, drawn on their contact centreline with met1 over the whole ring
+proc tap_ring {kind x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    if {$kind eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        mcon [expr {$xa + 0.3}] [expr {$ya - 0.085}] [expr {$xb - 0.3}] [expr {$yb + 0.085}]
+    }
+    foreach {xa ya xb yb} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        mcon [expr {$xa - 0.085}] [expr {$ya + 0.3}] [expr {$xb + 0.085}] [expr {$yb - 0.3}]
+    }
+    rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y1 + 0.2}]
+    rect m1 [expr {$x1 - 0.2}] [expr {$y2 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x1 + 0.2}] [expr {$y2 + 0.2}]
+    rect m1 [expr {$x2 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+}
+
+set nleft [expr {[lindex $m1rl 0] - 1.115}]
+set nright [expr {[lindex $m1rr 1] + 1.115}]
+set ring1 [list [expr {$nleft - 1.6}] [expr {$y1 - 3.6 - 1.6}] [expr {$nright + 1.6}] [expr {$y2 + 3.6 + 1.6}]]
+tap_ring p {*}$ring1
+
+# vcas: M2 and M2r gate rings bridged across the gaps
+rect m1 [expr {[lindex $m2rl 1] + 1.0}] [expr {$y2 - 1.0}] [expr {[lindex $m2row 0] - 1.0}] [expr {$y2 + 1.0}]
+rect m1 [expr {[lindex $m2row 1] + 1.0}] [expr {$y2 - 1.0}] [expr {[lindex $m2rr 0] - 1.0}] [expr {$y2 + 1.0}]
+
+# vb1: each M2r drain plate down the outer side onto its M1r gate ring
+set xa [expr {[lindex $m1rl 0] - 1.115}]
+rect m2 $xa [expr {$y1 - 1.0}] [expr {$xa + 0.5}] [expr {$y2 + 2.4}]
+rect m2 $xa [expr {$y2 + 0.2}] [expr {[lindex $m2rl 1] + 0.2}] [expr {$y2 + 2.4}]
+via1 [expr {$xa + 0.11}] [expr {$y1 - 0.9}] [expr {$xa + 0.39}] [expr {$y1 + 0.9}]
+set xb [expr {[lindex $m1rr 1] + 1.115}]
+rect m2 [expr {$xb - 0.5}] [expr {$y1 - 1.0}] $xb [expr {$y2 + 2.4}]
+rect m2 [expr {[lindex $m2rr 0] - 0.2}] [expr {$y2 + 0.2}] $xb [expr {$y2 + 2.4}]
+via1 [expr {$xb - 0.39}] [expr {$y1 - 0.9}] [expr {$xb - 0.11}] [expr {$y1 + 0.9}]
+
+# ---------------------------------------------------------------------------
+# Stage 2: M3 with the M3r fingers (gates 16 to 19) at its centre
+
+set y3 26.0
+set m3row [finger_row pfet xm3 $xc $y3 36 0.25 {16 17 18 19}]
+lassign $m3row p0 pn
+set ps 0.54
+proc pstripe {k} { global p0 ps; return [expr {$p0 + $k * $ps}] }
+
+# M3r gate and drain, vb2, joined inside the row
+rect m1 [expr {[pstripe 17] - 0.115}] [expr {$y3 + 2.5}] [expr {[pstripe 17] + 0.115}] [expr {$y3 + 2.935}]
+rect m1 [expr {[pstripe 17] - 0.115}] [expr {$y3 + 2.705}] [expr {[pstripe 19] + 0.415}] [expr {$y3 + 2.935}]
+rect m1 [expr {[pstripe 17] - 0.115}] [expr {$y3 - 2.705}] [expr {[pstripe 17] + 0.115}] [expr {$y3 - 2.5}]
+rect m1 [expr {[pstripe 16] + 0.125}] [expr {$y3 - 2.935}] [expr {[pstripe 18] + 0.415}] [expr {$y3 - 2.705}]
+
+# Drains high (d2 either side, vb2 in the middle), vdd low
+stripe_vias $m3row $y3 1
+plate $m3row $y3 -1
+rect m2 [expr {$p0 - 0.2}] [expr {$y3 + 0.2}] [expr {[pstripe 15] + 0.3}] [expr {$y3 + 2.4}]
+rect m2 [expr {[pstripe 17] - 0.3}] [expr {$y3 + 0.2}] [expr {[pstripe 19] + 0.3}] [expr {$y3 + 2.4}]
+rect m2 [expr {[pstripe 21] - 0.3}] [expr {$y3 + 0.2}] [expr {$pn + 0.2}] [expr {$y3 + 2.4}]
+
+# vdd plate down onto the well ring
+rect m2 -6.0 [expr {$y3 - 5.445}] 6.0 [expr {$y3 - 2.4}]
+
+set ring3 [list [expr {$p0 - 1.115 - 1.6}] [expr {$y3 - 3.645 - 1.6}] [expr {$pn + 1.115 + 1.6}] [expr {$y3 + 3.645 + 1.6}]]
+tap_ring n {*}$ring3
+via1 -6.0 [expr {[lindex $ring3 1] - 0.13}] 6.0 [expr {[lindex $ring3 1] + 0.13}]
+
+# ---------------------------------------------------------------------------
+# Single-finger switches in a row inside their own tap ring
+#
+# Every device is nf = 1 with its drain stripe on the left and its source on
+# the right. Gates leave upwards and drains or sources downwards on met2
+# stubs, each to a met3 track of its net above or below the ring. A source
+# on the ring's own supply drops onto the ring instead.
+
+array set pad {nfet 0.16 pfet 0.205}
+
+proc switch_row {kind x0 yc devices gatenets sdnets} {
+    global pad
+    set rail [expr {$kind eq "nfet" ? "vss" : "vdd"}]
+    set wmax 0
+    foreach device $devices { set wmax [expr {max($wmax, [lindex $device 1])}] }
+    set n [llength $devices]
+    set xa [expr {$x0 - 1.3}]
+    set xb [expr {$x0 + ($n - 1) * 3.0 + 1.3}]
+    set yb [expr {$yc - $wmax / 2.0 - 1.0}]
+    set yt [expr {$yc + $wmax / 2.0 + 1.0}]
+    tap_ring [expr {$kind eq "nfet" ? "p" : "n"}] $xa $yb $xb $yt
+
+    set x $x0
+    foreach device $devices {
+        lassign $device name w drain gate source
+        place sky130_fd_pr__${kind}_01v8 $name $x $yc w $w l 0.15 nf 1 guard 0 botc 0
+        set ypad [expr {$yc + $w / 2.0 + $pad($kind) + 0.115}]
+        via1 [expr {$x - 0.13}] [expr {$ypad - 0.13}] [expr {$x + 0.13}] [expr {$ypad + 0.13}]
+        set yg [expr {$yt + 0.8 + 0.8 * [lsearch $gatenets $gate]}]
+        rect m2 [expr {$x - 0.13}] $ypad [expr {$x + 0.13}] $yg
+        via2 [expr {$x - 0.14}] [expr {$yg - 0.14}] [expr {$x + 0.14}] [expr {$yg + 0.14}]
+        foreach net [list $drain $source] side {-1 1} {
+            set xs [expr {$x + 0.22 * $side}]
+            cut1 [expr {$xs - 0.13}] [expr {$yc - $w / 2.0 + 0.15}] [expr {$xs + 0.13}] [expr {$yc + $w / 2.0 - 0.15}]
+            if {$net eq $rail} {
+                rect m2 [expr {$xs - 0.13}] $yb [expr {$xs + 0.13}] $yc
+                via1 [expr {$xs - 0.13}] [expr {$yb - 0.13}] [expr {$xs + 0.13}] [expr {$yb + 0.13}]
+            } else {
+                set ys [expr {$yb - 0.8 - 0.8 * [lsearch $sdnets $net]}]
+                rect m2 [expr {$xs - 0.13}] $ys [expr {$xs + 0.13}] $yc
+                via2 [expr {$xs - 0.14}] [expr {$ys - 0.14}] [expr {$xs + 0.14}] [expr {$ys + 0.14}]
+            }
+        }
+        set x [expr {$x + 3.0}]
+    }
+
+    # Tracks span the ring; each is recorded as up,net or down,net -> {y xa xb}
+    set result {}
+    set y $yt
+    foreach net $gatenets {
+        set y [expr {$y + 0.8}]
+        rect m3 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+        lappend result up,$net [list $y $xa $xb]
+    }
+    set y $yb
+    foreach net $sdnets {
+        set y [expr {$y - 0.8}]
+        rect m3 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+        lappend result down,$net [list $y $xa $xb]
+    }
+    return [list $result $xa $yb $xb $yt]
+}
+
+# ---------------------------------------------------------------------------
+# Placement of the remaining parts
+
+# Coupling and bypass MIMs (30 x 30 um each)
+set cin_y -35.5
+place sky130_fd_pr__cap_mim_m3_1 xcin1 -21.5 $cin_y w 30 l 30
+place sky130_fd_pr__cap_mim_m3_1 xcin2 21.5 $cin_y w 30 l 30
+select cell xcin2
+sideways
+select clear
+set cap_y 53.0
+place sky130_fd_pr__cap_mim_m3_1 xcout -18.0 $cap_y w 30 l 30
+place sky130_fd_pr__cap_mim_m3_1 xcc 18.0 $cap_y w 30 l 30
+set bypass_x 60.0
+place sky130_fd_pr__cap_mim_m3_1 xcb1 $bypass_x $cin_y w 30 l 30
+place sky130_fd_pr__cap_mim_m3_1 xccas $bypass_x 4.0 w 30 l 30
+place sky130_fd_pr__cap_mim_m3_1 xcb2 $bypass_x 43.5 w 30 l 30
+
+# Poly resistors
+place sky130_fd_pr__res_high_po_0p69 xrb1 40.0 -30.0 w 1 l 30 wmax 1 guard 0
+place sky130_fd_pr__res_high_po_0p69 xrb2 0.0 [expr {$cap_y + 2.0}] w 1 l 30 wmax 1 guard 0
+place sky130_fd_pr__res_high_po_5p73 xrd1 22.0 24.0 w 12 l 2.6 wmax 12 guard 0
+place sky130_fd_pr__res_generic_po xrsr -28.64 -12.5 w 7.28 l 2.23 guard 0
+
+# Enable switches beside the nodes they clamp, and the enable drivers
+set group1 [switch_row nfet 18.0 -12.5 {
+    {xmcg1 1 g1 off vss} {xmcvb1 2 vb1 off vss} {xmpre1 4 vb1 pre_on g1}
+} {off pre_on} {g1 vb1}]
+set group2p [switch_row pfet -27.0 25.0 {
+    {xmcg2 1 g2 on vdd} {xmcvb2 2 vb2 on vdd} {xmpre2p 4 vb2 pre_b g2}
+} {on pre_b pre_on} {g2 vb2}]
+set group2n [switch_row nfet -32.0 25.0 {
+    {xmpre2n 4 vb2 pre_on g2}
+} {on pre_b pre_on} {g2 vb2}]
+set channel {bias_en off pre pre_b on pre_on}
+set driversn [switch_row nfet -62.0 0.0 {
+    {xmdi1n 1 off bias_en vss} {xmdi2n 2 on off vss} {xmdp1n 1 pre_b pre vss} {xmdp2n 2 pre_on pre_b vss}
+} $channel {off on pre_b pre_on}]
+set driversp [switch_row pfet -61.0 10.6 {
+    {xmdi1p 2 off bias_en vdd} {xmdi2p 4 on off vdd} {xmdp1p 2 pre_b pre vdd} {xmdp2p 4 pre_on pre_b vdd}
+} {bias_en off pre pre_b} [lreverse $channel]]
+
+proc track {group side net} { return [dict get [lindex $group 0] $side,$net] }
+
+# ---------------------------------------------------------------------------
+# Bias spine: one met3 column a net between the drivers and the core. Taps
+# reach it on met4, so that they cross the other columns.
+
+array set spine {off -47.0 on -46.2 pre_b -45.4 pre_on -44.6 vb1 -43.8 vcas -43.0 vb2 -42.2}
+array set spine_y {}
+
+proc tap {net y x} {
+    global spine spine_y
+    set xs $spine($net)
+    rect m4 [expr {min($x, $xs) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $xs) + 0.2}] [expr {$y + 0.2}]
+    via3 [expr {$xs - 0.18}] [expr {$y - 0.18}] [expr {$xs + 0.18}] [expr {$y + 0.18}]
+    lappend spine_y($net) $y
+}
+
+# Met3 track end onto met4
+proc lift {x y} { via3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}] }
+
+# Met2 up to met3 (and met4)
+proc up2 {x y {top 3}} {
+    via2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    if {$top >= 4} { via3 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}] }
+}
+
+# Drivers onto the spine
+foreach net {off pre_b on pre_on} {
+    set t [track $driversn up $net]
+    rect m3 -50.9 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
+    lift -50.9 [lindex $t 0]
+    tap $net [lindex $t 0] -50.9
+}
+foreach net {off on pre_b pre_on} {
+    set t [track $driversn down $net]
+    rect m3 [lindex $t 1] [expr {[lindex $t 0] - 0.2}] -51.1 [expr {[lindex $t 0] + 0.2}]
+    lift -51.3 [lindex $t 0]
+    tap $net [lindex $t 0] -51.3
+}
+
+# The p drivers' gates sit on their own tracks above the well
+foreach net {off pre_b} {
+    set t [track $driversp up $net]
+    rect m3 -50.9 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
+    lift -50.9 [lindex $t 0]
+    tap $net [lindex $t 0] -50.9
+}
+
+# Group 1 onto the spine and its nodes
+foreach net {off pre_on} {
+    set t [track $group1 up $net]
+    rect m3 -40.0 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
+    lift -40.0 [lindex $t 0]
+    tap $net [lindex $t 0] -40.0
+}
+
+# Group 2 onto the spine
+foreach net {on pre_b pre_on} {
+    set t [track $group2p up $net]
+    rect m3 -35.0 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
+    lift -35.0 [lindex $t 0]
+    tap $net [lindex $t 0] -35.0
+}
+foreach net {g2 vb2} {
+    set t [track $group2p down $net]
+    rect m3 -33.5 [expr {[lindex $t 0] - 0.2}] -19.0 [expr {[lindex $t 0] + 0.2}]
+}
+
+# ---------------------------------------------------------------------------
+# Stage 1 wiring
+
+# src: M1 source plate straight down to the port
+set ybottom -53.0
+rect m2 -5.0 [expr {$y1 - 2.4}] 5.0 [expr {$ybottom + 1.0}]
+label_at src m2 -5.0 [expr {$ybottom + 1.0}] 5.0 [expr {$ybottom + 2.0}]
+
+# g1: M1 gate ring down to both Cin top plates, across to Rb1
+foreach x {-12.0 12.0} {
+    stack $x [expr {$y1 - 3.325}] 4
+    rect m4 [expr {$x - 0.4}] [expr {$y1 - 3.325}] [expr {$x + 0.4}] -21.0
+}
+set t [track $group1 down g1]
+rect m3 11.6 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
+lift 12.0 [lindex $t 0]
+stack 40.0 -46.0 4
+rect m4 36.0 -46.4 40.4 -45.6
+
+# sr: both replica source plates to the top of xrsr
+set srl [expr {[lindex $m1rl 0] + 2.0}]
+set srr [expr {[lindex $m1rr 0] + 2.0}]
+up2 $srl [expr {$y1 - 1.3}]
+up2 $srr [expr {$y1 - 1.3}]
+rect m3 [expr {$srl - 0.2}] [expr {$y1 - 1.5}] [expr {$srr + 0.2}] [expr {$y1 - 1.1}]
+rect m2 [expr {$srl - 0.4}] -10.3 [expr {$srl + 0.4}] [expr {$y1 - 2.4}]
+via1 [expr {$srl - 0.3}] -10.6 [expr {$srl + 0.3}] -10.0
+rect m1 [expr {$srl - 0.3}] -10.6 -31.9 -10.0
+
+# xr: the two replica halves joined over the block
+set xrl [expr {[lindex $m1rl 0] + 3.0}]
+set xrr [expr {[lindex $m1rr 0] + 3.0}]
+up2 $xrl [expr {($y1 + $y2) / 2.0}]
+up2 $xrr [expr {($y1 + $y2) / 2.0}]
+rect m3 [expr {$xrl - 0.2}] [expr {($y1 + $y2) / 2.0 - 0.2}] [expr {$xrr + 0.2}] [expr {($y1 + $y2) / 2.0 + 0.2}]
+
+# xrsr bottom to vss
+rect m2 -26.4 -14.9 -25.6 -5.0
+via1 -26.3 -15.0 -25.7 -14.4
+via1 -26.3 -5.4 -25.7 -4.9
+
+# vb1: replica sides joined over the block, to the spine, Rb1, Cb1 and group 1
+set vbl [expr {[lindex $m1rl 0] - 0.865}]
+set vbr [expr {[lindex $m1rr 1] + 0.865}]
+foreach x [list $vbl $vbr] { up2 $x 9.0 4 }
+rect m4 -44.0 8.8 [expr {$vbr + 0.2}] 9.2
+tap vb1 9.0 $vbl
+rect m2 [expr {$vbr - 0.25}] -18.3 [expr {$vbr + 0.25}] [expr {$y1 - 1.0}]
+rect m2 [expr {$vbr - 0.25}] -14.3 40.3 -13.7
+via1 39.7 -14.3 40.3 -13.7
+stack 40.0 -14.0 4
+rect m4 39.6 -14.4 46.0 -13.6
+rect m4 45.0 -21.0 46.0 -13.6
+set t [track $group1 down vb1]
+rect m3 [lindex $t 1] [expr {[lindex $t 0] - 0.2}] [expr {$vbr + 0.2}] [expr {[lindex $t 0] + 0.2}]
+up2 $vbr [lindex $t 0]
+
+# vcas: M2 gate rings to the spine and to Ccas
+stack -33.0 [expr {$y2 + 3.325}] 4
+tap vcas [expr {$y2 + 3.325}] -33.0
+stack 33.0 [expr {$y2 + 3.325}] 4
+rect m4 33.0 [expr {$y2 + 3.125}] 46.0 [expr {$y2 + 3.525}]
+
+# d1: M2 drain plate up to Rd1 and the Cc bottom plate
+rect m2 18.0 [expr {$y2 + 2.4}] 20.0 36.8
+via1 18.2 21.7 19.8 22.3
+up2 19.0 36.5
+rect m3 18.6 36.3 19.4 38.3
+label_at d1 m2 18.0 15.0 20.0 16.0
+
+# rf_in: both Cin bottom plates
+rect m3 -30.0 [expr {$ybottom - 0.5}] 30.0 [expr {$ybottom + 0.5}]
+rect m3 -30.0 [expr {$ybottom - 0.5}] -28.0 [expr {$cin_y - 14.0}]
+rect m3 28.0 [expr {$ybottom - 0.5}] 30.0 [expr {$cin_y - 14.0}]
+label_at rf_in m3 -1.0 [expr {$ybottom - 0.5}] 1.0 [expr {$ybottom + 0.5}]
+
+# ---------------------------------------------------------------------------
+# Stage 2 wiring
+
+# g2: M3 gate ring up to the Cc top plate, Rb2 top across to it, group 2
+stack 10.3 [expr {$y3 + 3.37}] 4
+rect m4 9.9 [expr {$y3 + 3.1}] 10.7 [expr {$cap_y - 13.0}]
+stack 0.0 [expr {$cap_y + 18.0}] 4
+rect m4 -0.4 [expr {$cap_y + 17.6}] 5.0 [expr {$cap_y + 18.4}]
+rect m4 4.0 [expr {$cap_y + 13.0}] 5.0 [expr {$cap_y + 18.4}]
+set t [track $group2p down g2]
+rect m3 -19.0 [expr {[lindex $t 0] - 0.2}] -10.385 [expr {[lindex $t 0] + 0.2}]
+rect m3 -10.785 [expr {[lindex $t 0] - 0.2}] -10.385 23.2
+stack -10.585 23.0 3
+
+# vb2: M3r plate up to Rb2, to group 2, the spine and Cb2
+rect m2 -0.3 [expr {$y3 + 2.4}] 0.3 [expr {$cap_y - 14.0}]
+via1 -0.3 [expr {$cap_y - 15.0}] 0.3 [expr {$cap_y - 14.0}]
+up2 0.0 34.5 4
+tap vb2 34.5 0.0
+rect m3 -0.2 34.3 41.7 34.7
+lift 41.5 34.5
+rect m4 41.3 34.3 46.0 34.7
+set t [track $group2p down vb2]
+rect m3 -19.0 [expr {[lindex $t 0] - 0.2}] -14.3 [expr {[lindex $t 0] + 0.2}]
+lift -14.5 [lindex $t 0]
+rect m4 -14.7 [lindex $t 0] -14.3 34.5
+
+# d2: both M3 drain plates to the Cout bottom plate
+rect m2 -8.2 [expr {$y3 + 2.4}] -7.6 32.7
+rect m2 5.0 [expr {$y3 + 2.4}] 5.6 32.7
+up2 -7.9 32.5
+up2 5.3 32.5
+rect m3 -8.1 32.2 5.5 32.8
+rect m3 -8.1 32.2 -7.7 38.5
+label_at d2 m3 -8.1 35.5 -7.7 36.5
+
+# rf_out: Cout top plate
+rect m4 -20.0 [expr {$cap_y + 14.0}] -16.0 [expr {$cap_y + 17.0}]
+label_at rf_out m4 -20.0 [expr {$cap_y + 16.0}] -16.0 [expr {$cap_y + 17.0}]
+
+# ---------------------------------------------------------------------------
+# Supplies
+
+# vdd: M3 well ring, Rd1 top, group 2 ring, Cb2 bottom plate, drivers
+rect m1 12.4 25.5 16.5 26.5
+rect m1 [lindex $group2p 3] 25.5 -12.4 26.5
+stack 12.435 28.8 3
+rect m3 12.2 28.5 46.0 29.1
+label_at vdd m1 -12.635 23.0 -12.235 24.0
+set xv [expr {[lindex $group2p 1] - 0.2}]
+rect m1 $xv 19.0 [expr {$xv + 0.4}] [lindex $group2p 2]
+via1 $xv 18.8 [expr {$xv + 0.4}] 19.2
+set xv [expr {[lindex $driversp 3] - 0.2}]
+rect m2 -113.0 18.8 [lindex $group2p 1] 19.2
+rect m2 $xv 12.0 [expr {$xv + 0.4}] 19.2
+via1 $xv 11.8 [expr {$xv + 0.4}] 12.2
+
+# vss: NMOS ring, group rings, Ccas and Cb1 bottom plates, drivers
+rect m1 24.8 [lindex $group1 4] 25.2 [lindex $ring1 1]
+rect m1 -32.8 [lindex $ring1 3] -32.4 [lindex $group2n 2]
+stack [lindex $ring1 2] 2.0 3
+rect m3 [lindex $ring1 2] 1.7 46.0 2.3
+rect m3 72.0 -21.0 75.0 -10.0
+via1 [expr {[lindex $driversn 3] - 0.2}] -0.2 [expr {[lindex $driversn 3] + 0.2}] 0.2
+via1 [expr {[lindex $ring1 0] - 0.2}] -0.2 [expr {[lindex $ring1 0] + 0.2}] 0.2
+rect m2 [lindex $driversn 3] -0.2 [lindex $ring1 0] 0.2
+label_at vss m1 -38.385 4.0 -37.985 5.0
+
+# Driver inputs out to the left edge, joining the n and p gate tracks
+foreach net {bias_en pre} x {-66.0 -65.2} {
+    set t [track $driversn up $net]
+    set tp [track $driversp up $net]
+    rect m3 -67.0 [expr {[lindex $t 0] - 0.2}] [lindex $t 1] [expr {[lindex $t 0] + 0.2}]
+    rect m3 $x [expr {[lindex $tp 0] - 0.2}] [lindex $tp 1] [expr {[lindex $tp 0] + 0.2}]
+    rect m2 [expr {$x - 0.2}] [lindex $t 0] [expr {$x + 0.2}] [lindex $tp 0]
+    up2 $x [lindex $t 0]
+    up2 $x [lindex $tp 0]
+    label_at $net m3 -67.0 [expr {[lindex $t 0] - 0.2}] -66.5 [expr {[lindex $t 0] + 0.2}]
+}
+
+# ---------------------------------------------------------------------------
+# Bias mirror cell: placed below the drivers, its pins read from the cell
+
+source [file join $root layout/lna_mirror.tcl]
+set mirror_pins {}
+load lna_mirror
+select top cell
+set mirror_box [box values]
+foreach net {iref vb1 vb2 vcas off on vdd vss} {
+    findlabel $net
+    dict set mirror_pins $net [box values]
+}
+load lna_core
+set mirror_w [expr {([lindex $mirror_box 2] - [lindex $mirror_box 0]) * 0.005}]
+set mirror_h [expr {([lindex $mirror_box 3] - [lindex $mirror_box 1]) * 0.005}]
+set mx [expr {-49.5 - $mirror_w}]
+set my [expr {-16.0 - $mirror_h}]
+at $mx $my $mx $my
+getcell lna_mirror
+proc pin {net} {
+    global mirror_pins mirror_box mx my
+    set b [dict get $mirror_pins $net]
+    return [list [expr {$mx + ([lindex $b 0] - [lindex $mirror_box 0]) * 0.005}] \
+                 [expr {$my + ([lindex $b 1] - [lindex $mirror_box 1]) * 0.005}] \
+                 [expr {$mx + ([lindex $b 2] - [lindex $mirror_box 0]) * 0.005}] \
+                 [expr {$my + ([lindex $b 3] - [lindex $mirror_box 1]) * 0.005}]]
+}
+
+# Signal pins up to their own level, then across to the spine
+set level -15.2
+foreach net {vcas vb2 off on vb1} {
+    lassign [pin $net] xa ya xb yb
+    set x [expr {($xa + $xb) / 2.0}]
+    rect m2 [expr {$x - 0.2}] [expr {$yb - 0.3}] [expr {$x + 0.2}] $level
+    up2 $x $level 4
+    tap $net $level $x
+    set level [expr {$level + 0.8}]
+}
+
+# iref pin out to a port label on the left edge
+lassign [pin iref] xa ya xb yb
+rect m2 [expr {$xa - 1.0}] $ya $xb $yb
+label_at iref m2 [expr {$xa - 1.0}] $ya [expr {$xa - 0.5}] $yb
+
+# Mirror vss strap to the NMOS ring, vdd strap up the left side
+lassign [pin vss] xa ya xb yb
+set yv [expr {($ya + $yb) / 2.0}]
+set xr [expr {[lindex $ring1 0] - 0.2}]
+rect m1 [expr {$xb - 1.0}] [expr {$yv - 0.5}] [expr {$xr + 0.4}] [expr {$yv + 0.5}]
+rect m1 $xr [expr {$yv - 0.5}] [expr {$xr + 0.4}] [lindex $ring1 1]
+lassign [pin vdd] xa ya xb yb
+set yv [expr {($ya + $yb) / 2.0}]
+rect m1 -112.6 [expr {$yv - 0.4}] [expr {$xa + 1.0}] [expr {$yv + 0.4}]
+via1 -112.6 [expr {$yv - 0.3}] -112.0 [expr {$yv + 0.3}]
+rect m2 -113.0 [expr {$yv - 0.4}] -112.0 19.2
+
+# Spine columns
+foreach net [array names spine_y] {
+    set ys [lsort -real $spine_y($net)]
+    rect m3 [expr {$spine($net) - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$spine($net) + 0.2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+gds write [file join $root build/layout/lna_core.gds]
+quit -noprompt

@@ -1,0 +1,449 @@
+# lna_mirror: bias mirrors, vcas diodes and their enable switches for lna_core
+
+namespace eval lna_mirror {
+    # Drawn length of xmn2's six units (um)
+    variable xmn2_length 2
+
+    variable mirror_length 2
+    variable unit_gap 0.6
+    variable pmos_gap 0.4
+}
+
+proc lna_mirror::set_box {x1 y1 x2 y2} {
+    set values {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        lappend values [expr {round($value * 200.0)}]
+    }
+    box values {*}$values
+}
+
+proc lna_mirror::paint_rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Via1 with its metal1 run out vertically and its metal2 horizontally, to
+# meet the one-direction overlap rule on 0.23 um strips
+proc lna_mirror::via1_at {x y} {
+    paint_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] \
+        [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] \
+        [expr {$x + 0.16}] [expr {$y + 0.13}]
+    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] \
+        [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Move the selection by (dx, dy) um
+proc lna_mirror::shift_selection {dx dy} {
+    set dx [expr {round($dx * 200)}]
+    set dy [expr {round($dy * 200)}]
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+}
+
+proc lna_mirror::pin {name layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Place a kit device with its lower left corner at (x, y) and return its
+# geometry in um: centre x, centre y, diffusion half-width, finger pitch,
+# width and length. Strips are numbered from the left. The centre is taken
+# from the top edge, which stays put when the lower gate contact is left off.
+proc lna_mirror::place_device {name kind w l nf x y args} {
+    set_box $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name \
+        w $w l $l nf $nf guard 0 {*}$args
+    select cell $name
+    lassign [sky130::getbox] x1 y1 x2 y2
+    select clear
+    set halfwidth [expr {($x2 - $x1) / 2.0}]
+    set above [expr {$w / 2.0 + 0.44}]
+    if {$kind eq "pfet"} {
+        set halfwidth [expr {$halfwidth - 0.18}]
+        set above [expr {$w / 2.0 + 0.5}]
+    }
+    return [dict create cx [expr {($x1 + $x2) / 2.0}] \
+        cy [expr {$y2 - $above}] half $halfwidth \
+        pitch [expr {$l + 0.29}] w $w l $l nf $nf kind $kind \
+        x1 $x1 x2 $x2]
+}
+
+# Move a placed device so that its centre sits at height y
+proc lna_mirror::centre_device {name device y} {
+    select cell $name
+    shift_selection 0 [expr {$y - [dict get $device cy]}]
+    select clear
+    dict set device cy $y
+    return $device
+}
+
+# The generator puts strip centres 0.145 um inside the diffusion edge and
+# L + 0.29 um apart
+proc lna_mirror::strip_x {device index} {
+    dict with device {
+        return [expr {$cx - $half + 0.145 + $index * $pitch}]
+    }
+}
+
+# Gate contact band above (side 1) or below (side -1) the diffusion
+proc lna_mirror::gate_band {device side} {
+    dict with device {
+        if {$kind eq "pfet"} {
+            set inner [expr {$w / 2.0 + 0.205}]
+            set outer [expr {$w / 2.0 + 0.435}]
+        } else {
+            set inner [expr {$w / 2.0 + 0.16}]
+            set outer [expr {$w / 2.0 + 0.39}]
+        }
+        if {$side > 0} {
+            return [list [expr {$cy + $inner}] [expr {$cy + $outer}]]
+        }
+        return [list [expr {$cy - $outer}] [expr {$cy - $inner}]]
+    }
+}
+
+proc lna_mirror::gate_left {device} {
+    dict with device {
+        return [expr {$cx - $half + 0.29 + 0.02}]
+    }
+}
+
+proc lna_mirror::gate_right {device} {
+    dict with device {
+        return [expr {$cx + $half - 0.29 - 0.02}]
+    }
+}
+
+# Join a strip to the gate contact band on one side
+proc lna_mirror::strip_to_gate {device index side} {
+    set x [strip_x $device $index]
+    lassign [gate_band $device $side] low high
+    set edge [expr {[dict get $device cy] + $side * [dict get $device w] / 2.0}]
+    if {$side > 0} {
+        paint_rect metal1 [expr {$x - 0.115}] [expr {$edge - 0.1}] [expr {$x + 0.115}] $high
+    } else {
+        paint_rect metal1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] [expr {$edge + 0.1}]
+    }
+}
+
+# Short gate, source and drain of a dummy together
+proc lna_mirror::short_dummy {device} {
+    set nf [dict get $device nf]
+    lassign [gate_band $device 1] low high
+    set edge [expr {[dict get $device cy] + [dict get $device w] / 2.0}]
+    paint_rect metal1 [expr {[strip_x $device 0] - 0.115}] [expr {$edge - 0.1}] \
+        [expr {[strip_x $device $nf] + 0.115}] $high
+}
+
+# Tap ring: band of diffusion, contacts, li and metal1 inside the outer box
+proc lna_mirror::tap_ring {diffusion contact x1 y1 x2 y2 width} {
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+    foreach side $sides {
+        foreach layer [list $diffusion locali metal1] {
+            paint_rect $layer {*}$side
+        }
+    }
+    set middle [expr {$width / 2.0}]
+    set inset [expr {$width + 0.3}]
+    foreach layer [list $contact viali] {
+        foreach y [list [expr {$y1 + $middle}] [expr {$y2 - $middle}]] {
+            paint_rect $layer [expr {$x1 + 0.3}] [expr {$y - 0.085}] \
+                [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+        }
+        foreach x [list [expr {$x1 + $middle}] [expr {$x2 - $middle}]] {
+            paint_rect $layer [expr {$x - 0.085}] [expr {$y1 + $inset}] \
+                [expr {$x + 0.085}] [expr {$y2 - $inset}]
+        }
+    }
+}
+
+proc lna_mirror::draw {} {
+    variable xmn2_length
+    variable mirror_length
+    variable unit_gap
+    variable pmos_gap
+
+    # Keep the caller's cell and snap, so that lna_core can source this file
+    set caller [cellname list window]
+    set caller_snap [snap]
+
+    snap internal
+    edit
+    load lna_mirror
+    select top cell
+    erase *
+    box 0 0 0 0
+
+    # Floorplan
+    set ring_width 0.6
+    set nmos_y 37.2
+    set res_y [expr {$nmos_y - 7.0}]
+    set track_1 [expr {$nmos_y + 3.5}]
+    set track_2 [expr {$nmos_y + 1.2}]
+    set track_3 [expr {$nmos_y - 1.2}]
+    set track_4 [expr {$nmos_y - 3.5}]
+    set pmos_y1 [expr {$nmos_y - 17.6}]
+    set pmos_y2 [expr {$pmos_y1 - 11.6}]
+    set cell_top [expr {$nmos_y + 8.24}]
+    set cell_right 60.0
+    set pring_top [expr {$nmos_y + 6.84}]
+    set pring_bottom [expr {$nmos_y - 9.1}]
+    set nring_top [expr {$nmos_y - 10.8}]
+
+    # NMOS row: vcas diodes, mirror array, iref clamp
+    set x 1.6
+    set row_bottom [expr {$nmos_y - 5.44}]
+    set mv1 [place_device xmv1 nfet 10 0.5 4 $x $row_bottom]
+    set x [expr {[dict get $mv1 x2] + $unit_gap}]
+    set mv2 [place_device xmv2 nfet 10 0.5 4 $x $row_bottom]
+    set x [expr {[dict get $mv2 x2] + 0.8}]
+
+    # Unit order D C C C B A B C C C D (A xmn0, B xmn1, C xmn2, D dummy)
+    set nmos_order {D C C C B A B C C C D}
+    set nmos_units {}
+    set index 0
+    foreach role $nmos_order {
+        switch $role {
+            A {set length $mirror_length}
+            B {set length $mirror_length}
+            default {set length $xmn2_length}
+        }
+        set unit [place_device xmn_u$index nfet 10 $length 1 $x $row_bottom]
+        lappend nmos_units [list $role $unit]
+        set x [expr {[dict get $unit x2] + $unit_gap}]
+        incr index
+    }
+    set x [expr {$x - $unit_gap + 0.8}]
+    set clamp [place_device xmciref nfet 2 0.15 1 $x $track_2 botc 0]
+    set clamp [centre_device xmciref $clamp $track_2]
+
+    # Resistor, turned to run along the row below it
+    set_box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xrcas \
+        w 1.0 l 39 wmax 0 guard 0
+    select cell xrcas
+    rotate 90
+    lassign [sky130::getbox] rx1 ry1 rx2 ry2
+    shift_selection [expr {1.6 - $rx1}] [expr {$res_y - ($ry1 + $ry2) / 2.0}]
+    lassign [sky130::getbox] rx1 ry1 rx2 ry2
+    select clear
+    set res_left_head [expr {$rx1 + 1.05}]
+    set res_right_head [expr {$rx2 - 1.05}]
+
+    # Substrate ring and vss strap
+    set pring_right [expr {max([dict get $clamp x2], $rx2) + 1.0 + $ring_width}]
+    tap_ring psd psc 0.2 $pring_bottom $pring_right $pring_top $ring_width
+    paint_rect metal1 0 [expr {$pring_top - $ring_width}] $cell_right $cell_top
+
+    # NMOS tracks on metal2
+    set last_x [dict get [lindex $nmos_units end 1] x2]
+    paint_rect metal2 0 [expr {$track_2 - 0.4}] [strip_x $clamp 0] [expr {$track_2 + 0.4}]
+    paint_rect metal2 0.3 [expr {$track_3 - 0.4}] $last_x [expr {$track_3 + 0.4}]
+    via1_at 0.5 $track_3
+    paint_rect metal2 [dict get $mv1 x1] [expr {$track_1 - 0.4}] [dict get $mv1 x2] [expr {$track_1 + 0.4}]
+    paint_rect metal2 [dict get $mv1 x1] [expr {$track_4 - 0.4}] [dict get $mv2 x2] [expr {$track_4 + 0.4}]
+    set c_units {}
+    set b_units {}
+    foreach item $nmos_units {
+        lassign $item role unit
+        if {$role eq "C"} {lappend c_units $unit}
+        if {$role eq "B"} {lappend b_units $unit}
+    }
+    paint_rect metal2 [dict get [lindex $c_units 0] x1] [expr {$track_1 - 0.4}] \
+        [dict get [lindex $c_units end] x2] [expr {$track_1 + 0.4}]
+    paint_rect metal2 [dict get [lindex $b_units 0] x1] [expr {$track_4 - 0.4}] \
+        [dict get [lindex $b_units end] x2] [expr {$track_4 + 0.4}]
+
+    # vcas diodes
+    foreach index {1 3} {
+        via1_at [strip_x $mv1 $index] $track_1
+        via1_at [strip_x $mv2 $index] $track_4
+        strip_to_gate $mv1 $index 1
+        strip_to_gate $mv1 $index -1
+        strip_to_gate $mv2 $index 1
+    }
+    foreach index {0 2 4} {
+        via1_at [strip_x $mv1 $index] $track_4
+        via1_at [strip_x $mv2 $index] $track_3
+    }
+    foreach device [list $mv1 $mv2] {
+        foreach side {1 -1} {
+            lassign [gate_band $device $side] low high
+            paint_rect metal1 [gate_left $device] $low [gate_right $device] $high
+        }
+    }
+
+    # vcas to the resistor's left head
+    lassign [gate_band $mv1 -1] low high
+    paint_rect metal1 [expr {$res_left_head - 0.5}] [expr {$res_y}] \
+        [expr {$res_left_head + 0.5}] $high
+
+    # Mirror units: source on the left strip, drain on the right
+    set active [lrange $nmos_units 1 end-1]
+    foreach item $nmos_units {
+        lassign $item role unit
+        via1_at [strip_x $unit 0] $track_3
+        switch $role {
+            A {
+                via1_at [strip_x $unit 1] $track_2
+                strip_to_gate $unit 1 1
+            }
+            B {via1_at [strip_x $unit 1] $track_4}
+            C {via1_at [strip_x $unit 1] $track_1}
+            D {
+                via1_at [strip_x $unit 1] $track_3
+                short_dummy $unit
+            }
+        }
+    }
+    lassign [gate_band [lindex $active 0 1] 1] low high
+    paint_rect metal1 [gate_left [lindex $active 0 1]] $low [gate_right [lindex $active end 1]] $high
+
+    # iref clamp: drain on iref, source to the ring, gate to off
+    via1_at [strip_x $clamp 0] $track_2
+    paint_rect metal1 [expr {[strip_x $clamp 1] - 0.115}] [expr {$track_2 - 0.3}] \
+        [expr {$pring_right - 0.3}] [expr {$track_2 + 0.3}]
+    lassign [gate_band $clamp 1] low high
+    set clamp_x [dict get $clamp cx]
+    paint_rect metal1 [expr {$clamp_x - 0.2}] $low [expr {$clamp_x + 0.2}] [expr {$low + 0.54}]
+    set off_y [expr {$low + 0.29}]
+    via1_at $clamp_x $off_y
+
+    # PMOS well, ring and vdd strap
+    set nwell_right [expr {$cell_right - 1.71}]
+    paint_rect nwell 0 [expr {$pmos_y2 - 7.0}] $nwell_right [expr {$nring_top + 0.2}]
+    tap_ring nsd nsc 0.2 [expr {$pmos_y2 - 6.8}] [expr {$nwell_right - 0.2}] $nring_top $ring_width
+    paint_rect metal1 0 0 $cell_right [expr {$pmos_y2 - 6.2}]
+
+    # PMOS rows, unit order D B B B A B B B D (A xmp0, B xmp1, D dummy)
+    set pmos_order {D B B B A B B B D}
+    set pmos_rows {}
+    foreach row {1 2} center [list $pmos_y1 $pmos_y2] {
+        set x 1.4
+        set units {}
+        set index 0
+        foreach role $pmos_order {
+            set unit [place_device xmp_r${row}_u$index pfet 10 1 4 $x [expr {$center - 5.5}]]
+            lappend units [list $role $unit]
+            set x [expr {[dict get $unit x2] + $pmos_gap}]
+            incr index
+        }
+        lappend pmos_rows $units
+    }
+
+    set vb1_x [expr {$cell_right - 0.7}]
+    foreach units $pmos_rows center [list $pmos_y1 $pmos_y2] {
+        set vdd_track [expr {$center + 2.0}]
+        set vb1_track [expr {$center - 2.0}]
+        paint_rect metal2 0.2 [expr {$vdd_track - 0.4}] [dict get [lindex $units end 1] x2] [expr {$vdd_track + 0.4}]
+        via1_at 0.5 $vdd_track
+        paint_rect metal2 [dict get [lindex $units 1 1] x1] [expr {$vb1_track - 0.4}] \
+            [expr {$vb1_x + 0.3}] [expr {$vb1_track + 0.4}]
+        foreach item $units {
+            lassign $item role unit
+            foreach index {0 2 4} {
+                via1_at [strip_x $unit $index] $vdd_track
+            }
+            foreach index {1 3} {
+                switch $role {
+                    A {strip_to_gate $unit $index 1}
+                    B {via1_at [strip_x $unit $index] $vb1_track}
+                    D {via1_at [strip_x $unit $index] $vdd_track}
+                }
+            }
+            if {$role eq "D"} {short_dummy $unit}
+        }
+        lassign [gate_band [lindex $units 1 1] 1] low high
+        paint_rect metal1 [gate_left [lindex $units 1 1]] $low [gate_right [lindex $units end-1 1]] $high
+    }
+
+    # vp gate line: join the two rows between them
+    set upper [lindex $pmos_rows 0]
+    set lower [lindex $pmos_rows 1]
+    lassign [gate_band [lindex $upper 1 1] -1] low high
+    lassign [gate_band [lindex $lower 1 1] 1] low2 high2
+    paint_rect metal1 [gate_left [lindex $upper 1 1]] $low2 [gate_right [lindex $upper end-1 1]] $high
+
+    # vp from the NMOS mirror down to the upper PMOS gate line
+    lassign [gate_band [lindex $upper 1 1] 1] vp_low vp_high
+    set vp_x [expr {([dict get [lindex $b_units 0] x2] + [dict get [lindex $active 4 1] x1]) / 2.0}]
+    paint_rect metal2 [expr {$vp_x - 0.2}] [expr {$vp_low}] [expr {$vp_x + 0.2}] [expr {$track_4 + 0.4}]
+    paint_rect metal1 [expr {$vp_x - 0.25}] $vp_low [expr {$vp_x + 0.25}] [expr {$vp_low + 0.4}]
+    via1_at $vp_x [expr {$vp_low + 0.195}]
+
+    # Switches beside the NMOS ring, in their own part of the well
+    set switch_well_x [expr {$pring_right + 1.8}]
+    paint_rect nwell $switch_well_x [expr {$nring_top}] [expr {$switch_well_x + 5.3}] [expr {$nmos_y + 3.0}]
+    set switch [place_device xmsw pfet 4 0.15 1 [expr {$switch_well_x + 0.75}] $nmos_y botc 0]
+    set switch [centre_device xmsw $switch $nmos_y]
+    set vp_clamp [place_device xmcvp pfet 2 0.15 1 [expr {$switch_well_x + 3.75}] $nmos_y botc 0]
+    set vp_clamp [centre_device xmcvp $vp_clamp $nmos_y]
+
+    foreach device [list $switch $vp_clamp] {
+        set x [strip_x $device 1]
+        paint_rect metal1 [expr {$x - 0.115}] [expr {$nring_top - 0.3}] [expr {$x + 0.115}] \
+            [expr {[dict get $device cy] - [dict get $device w] / 2.0 + 0.3}]
+        lassign [gate_band $device 1] low high
+        set x [dict get $device cx]
+        paint_rect metal1 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$low + 0.54}]
+        via1_at $x [expr {$low + 0.29}]
+        paint_rect metal2 [expr {$x - 0.2}] [expr {$low + 0.1}] [expr {$x + 0.2}] $cell_top
+    }
+
+    # off from the iref clamp to the vsw switch
+    set switch_x [dict get $switch cx]
+    paint_rect metal2 [expr {$clamp_x - 0.2}] [expr {$off_y - 0.2}] [expr {$switch_x + 0.2}] [expr {$off_y + 0.2}]
+
+    # vsw from the resistor's right head to the switch drain
+    set vsw_x [strip_x $switch 0]
+    paint_rect metal1 [expr {$res_right_head - 0.5}] [expr {$res_y - 0.45}] \
+        [expr {$res_right_head + 0.5}] [expr {$res_y + 0.45}]
+    via1_at $res_right_head $res_y
+    paint_rect metal2 [expr {$res_right_head - 0.2}] [expr {$res_y - 0.2}] [expr {$vsw_x + 0.2}] [expr {$res_y + 0.2}]
+    paint_rect metal2 [expr {$vsw_x - 0.2}] [expr {$res_y - 0.2}] [expr {$vsw_x + 0.2}] [expr {$nmos_y - 0.8}]
+    via1_at $vsw_x [expr {$nmos_y - 1.0}]
+
+    # vp from the clamp's drain to the upper PMOS gate line
+    set clamp_drain [strip_x $vp_clamp 0]
+    set landing [expr {[gate_right [lindex $upper end-1 1]] - 0.3}]
+    via1_at $clamp_drain $nmos_y
+    paint_rect metal2 [expr {$clamp_drain - 0.2}] [expr {$vp_low}] [expr {$clamp_drain + 0.2}] [expr {$nmos_y + 0.2}]
+    paint_rect metal2 $landing $vp_low [expr {$clamp_drain + 0.2}] [expr {$vp_low + 0.4}]
+    paint_rect metal1 [expr {$landing - 0.25}] $vp_low [expr {$landing + 0.25}] [expr {$vp_low + 0.4}]
+    via1_at $landing [expr {$vp_low + 0.195}]
+
+    # vb1 riser at the right edge
+    paint_rect metal2 [expr {$vb1_x - 0.3}] [expr {$pmos_y2 - 2.4}] [expr {$vb1_x + 0.3}] $cell_top
+
+    # Outputs up to the top edge
+    set vcas_x [dict get $mv1 cx]
+    paint_rect metal2 [expr {$vcas_x - 0.3}] [expr {$track_1}] [expr {$vcas_x + 0.3}] $cell_top
+    set vb2_x [expr {([dict get [lindex $active 4 1] x2] + [dict get [lindex $active 5 1] x1]) / 2.0}]
+    paint_rect metal2 [expr {$vb2_x - 0.3}] [expr {$track_1}] [expr {$vb2_x + 0.3}] $cell_top
+
+    # Ports
+    set top_pin [expr {$cell_top - 0.5}]
+    pin vcas metal2 [expr {$vcas_x - 0.3}] $top_pin [expr {$vcas_x + 0.3}] $cell_top
+    pin vb2 metal2 [expr {$vb2_x - 0.3}] $top_pin [expr {$vb2_x + 0.3}] $cell_top
+    pin off metal2 [expr {$switch_x - 0.2}] $top_pin [expr {$switch_x + 0.2}] $cell_top
+    set on_x [dict get $vp_clamp cx]
+    pin on metal2 [expr {$on_x - 0.2}] $top_pin [expr {$on_x + 0.2}] $cell_top
+    pin vb1 metal2 [expr {$vb1_x - 0.3}] $top_pin [expr {$vb1_x + 0.3}] $cell_top
+    pin iref metal2 0 [expr {$track_2 - 0.4}] 0.5 [expr {$track_2 + 0.4}]
+    pin vss metal1 0 [expr {$pring_top - $ring_width}] $cell_right $cell_top
+    pin vdd metal1 0 0 $cell_right [expr {$pmos_y2 - 6.2}]
+
+    select top cell
+    snap $caller_snap
+    if {$caller ni {"" "lna_mirror" "(UNNAMED)"}} {
+        load $caller
+    }
+}
+
+lna_mirror::draw
