@@ -1,0 +1,61 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "merge_fingers.py"
+
+
+def merge(tmp_path, case):
+    output = tmp_path / "merged.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(CASES / "merge_schematic.spice"),
+                             str(output)], capture_output=True, text=True, timeout=60)
+    return result, output
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("XM"):
+            found[tuple(fields[1:5])] = dict(field.split("=") for field in fields[6:])
+    return found
+
+
+def test_fingers_merge_into_one_device(tmp_path):
+    result, output = merge(tmp_path, "merge_flat.spice")
+    assert result.returncode == 0, result.stderr
+    assert "5 MOS fingers into 2 devices" in result.stdout
+    text = output.read_text()
+    assert ".subckt pair in out vdd vss" in text.splitlines()
+
+    merged = devices(text)
+    assert set(merged) == {("out", "in", "vss", "vss"), ("vss", "vss", "vss", "vss")}
+
+    # Four fingers of alternating orientation, areas summed on the net each belongs to
+    pair = {key: float(value) for key, value in merged[("out", "in", "vss", "vss")].items()}
+    assert pair == pytest.approx({"w": 20, "l": 0.15, "nf": 4, "ad": 2.8, "as": 4.6, "pd": 21.2, "ps": 32.0})
+
+    # A shorted dummy shares its one net's area between its two terminals
+    dummy = {key: float(value) for key, value in merged[("vss", "vss", "vss", "vss")].items()}
+    assert dummy == pytest.approx({"w": 5, "l": 0.15, "nf": 1, "ad": 0.775, "as": 0.775, "pd": 5.31, "ps": 5.31})
+
+    # Resistors and every capacitor pass through unchanged
+    assert "X5 vdd out vss sky130_fd_pr__res_high_po w=1 l=10" in text
+    assert "C0 out vss 12.5f" in text and "C1 in out 1.25k" in text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("merge_truncated.spice", "exactly one .subckt with its .ends"),
+    ("merge_garbled.spice", "not a number: 'five'"),
+    ("merge_missing_parameter.spice", "needs 4 nodes and ad pd as ps w l"),
+    ("merge_ports.spice", "differ from the schematic's"),
+])
+def test_broken_extraction_fails(tmp_path, case, message):
+    result, output = merge(tmp_path, case)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
