@@ -22,7 +22,7 @@ def pivot(values_csv):
             corner = record["where"]
             if corner not in corners:
                 corners.append(corner)
-            rows.setdefault((record["row"], record["unit"]), {})[corner] = value
+            rows.setdefault((record["row"], record["unit"]), {}).setdefault(corner, []).append(value)
             netlists.add(record["netlist"])
     if not rows:
         raise SystemExit(f"{values_csv}: no values")
@@ -36,9 +36,9 @@ def main(argv):
     rows, corners, netlists = pivot(spec / "values.csv")
     lines = [f"| Row | Unit | {' | '.join(corners)} |", "|---|---|" + "---|" * len(corners)]
     for (name, unit), values in rows.items():
-        cells = [f"{values[c]:.4g}" if c in values else "no value" for c in corners]
+        cells = [" / ".join(f"{v:.4g}" for v in values[c]) if c in values else "no value" for c in corners]
         lines.append(f"| {name} | {unit} | {' | '.join(cells)} |")
-    print(f"{argv[2]} ({', '.join(sorted(netlists))})\n")
+    print(f"{argv[2]}\n\nNetlists: {', '.join(sorted(netlists))}. A missed or unmeasured row shows in the second table.\n")
     print("\n".join(lines))
     print("\nEach row against its limit, as signoff printed it:\n")
     print((spec / "table.md").read_text().rstrip())

@@ -200,25 +200,30 @@ def test_empty_and_missing_files_fail(tmp_path):
 
 
 # Wake
+# The synthetic record has the bench's shape: en at 40 ns and 800 ns of record after it.
 
 WAKE_FREQUENCY = 2.14e9
-EDGE = 0.2e-6
+EDGE = 40e-9
+RECORD = 840e-9
 TAU = 50e-9
 
 
-def write_wake(folder, amplitude_gain):
-    time = jittered_time(1.8e-6, 20e-12, seed=7)
+def write_wake(folder, amplitude_gain, stop=RECORD):
+    time = jittered_time(stop, 20e-12, seed=7)
     emf = emf_peak(-40.0) * np.sin(2 * np.pi * WAKE_FREQUENCY * time)
     enable = 1.8 * np.clip((time - EDGE + 50e-12) / 100e-12, 0, 1)
-    ready = 1.8 * np.clip((time - 0.5e-6 + 50e-12) / 100e-12, 0, 1)
+    ready = 1.8 * np.clip((time - EDGE - 300e-9 + 50e-12) / 100e-12, 0, 1)
     out = amplitude_gain(time) * emf / 2
     write_columns(folder / "wake.txt", ["time", "v(emf)", "v(out)", "v(en)", "v(rdy)"],
                   [time, emf, out, enable, ready])
 
 
+def exponential_gain(gain):
+    return lambda t: gain * np.maximum(1 - np.exp(-np.maximum(t - EDGE, 0) / TAU), 1e-3)
+
+
 def test_wake_exponential(tmp_path):
-    gain = 10.0
-    write_wake(tmp_path, lambda t: gain * np.maximum(1 - np.exp(-np.maximum(t - EDGE, 0) / TAU), 1e-3))
+    write_wake(tmp_path, exponential_gain(10.0))
     code, figures, stderr = run_cli("wake", tmp_path)
     assert code == 0, stderr
 
@@ -236,3 +241,11 @@ def test_wake_never_settles(tmp_path):
     assert code != 0
     assert figures == {}
     assert stderr.startswith("error:") and "never settled" in stderr
+
+
+def test_wake_record_too_short(tmp_path):
+    write_wake(tmp_path, exponential_gain(10.0), stop=EDGE + 300e-9)
+    code, figures, stderr = run_cli("wake", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert stderr.startswith("error:") and "before the enable edge" in stderr

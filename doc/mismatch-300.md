@@ -1,0 +1,13 @@
+Made by `make mismatch-300`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300
+
+Netlists: configured. A missed or unmeasured row shows in the second table.
+
+| Row | Unit | tt, 3sigma of 300 samples |
+|---|---|---|
+| bias_mismatch | % | -6.234 / 4.79 |
+
+Each row against its limit, as signoff printed it:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-device bias current against nominal, three sigma, before trim | at least -10, at most 10 | -6.2343 | % | tt, 3sigma of 300 samples | -6.2343 | 4.7904 | met |
