@@ -16,17 +16,17 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - serious
      - The mismatch budget used the bare nfet_01v8 threshold coefficient, without the kit's factor of 1.42 at L = 0.15 um and without the PMOS mirror stage. A 1:8 replica of 9 um^2 gives 10.9 to 12% at three sigma against the 10% limit.
      - Replica at 1:4 and at least 18 um^2 (drawn 125/0.15 um, 18.75 um^2). NMOS mirror units of 20 um^2, PMOS units of 40 um^2.
-     - ``mismatch`` bench, 30 fixed-seed samples at typical in every sign-off run. The 300-sample run outside CI is not done yet.
+     - ``mismatch`` bench, 30 fixed-seed samples at typical in every sign-off run. ``make mismatch-300`` on the extracted core: three sigma -6.23% and +4.79%.
    * - DR-2
      - serious
      - The DC drop on the series resistance of Ls (2.7 ohm under 2.4 mA) lowers M1's current by 10%, and the reference source's 1 Mohm shunt loses 2.5 to 7% of iref.
      - A replica source resistor of four times the Ls resistance (kit poly, 22 um^2). Nominal is 48 times the current measured into the iref pin.
-     - ``mismatch`` bench with no mismatch at typical: -0.5% (README).
+     - ``mismatch`` bench with no mismatch at typical: -0.54% on the extracted core (README). Ls later went to 1.1 nH and the replica source resistor followed it.
    * - DR-3
      - serious
      - With +8 dB in stage 1, the stage-1 load and M3 add 0.35 to 0.43 and about 0.3 to F, giving 4.1 to 4.6 dB at ss_hot.
      - Gain moved into stage 1, budget kept in F.
-     - ``ac`` bench at every corner prints ``f_rd1``, ``f_l1`` and ``f_m3``. At ss_hot they read 0.14, 0.03 and 0.29, and the noise figure 3.0 dB (schematic).
+     - ``make noise-shares`` prints ``f_rd1``, ``f_l1`` and ``f_m3`` from the schematic. At ss_hot they read 0.15, 0.04 and 0.28. The ``ac`` bench gives the noise figure on the extracted core at every corner, 3.48 dB at ss_hot.
    * - DR-4
      - serious
      - ngspice puts a resistor's noise at its instance ``temp`` plus tnom in Celsius, so a true 4.00 dB reads 3.77 or 4.16 dB.
@@ -46,17 +46,17 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - minor
      - The CI time estimate left out the faults, the analog configuration and the build.
      - Faults aimed only at short benches. The wake bench shortened to 1.8 us.
-     - The timed whole run at 8 cores is recorded in the README. The 2-core time is not recorded yet.
+     - The timed whole run at 8 cores and the 2-core CI time are in the README.
    * - DR-8
      - minor
      - With a late or stopped clock ``pre`` stays asserted and ``rdy`` never rises. The wake bench put ``en`` on the clock grid, and nothing checked the gain at ``rdy``.
      - ``clk`` must run while ``en`` is high. The wake bench puts ``en`` 1 ns after a rising edge and prints the gain error at ``rdy``.
-     - ``wake`` bench at every corner (``rdy_gain_error_db``). The Icarus smoke bench holds the clock while ``en`` is high. The late-clock case of the self-checking logic bench is not built yet.
+     - ``wake`` bench at every corner (``rdy_gain_error_db``), with ``en`` 1 ns after a rising ``clk`` edge. The Icarus smoke bench holds the clock while ``en`` is high. The late-clock case of the self-checking logic bench is not built yet.
    * - DR-9
      - minor
      - Enable inputs tied on could leave the precharge switches closed across Rb1.
      - RF benches hold ``bias_en`` high and ``pre`` low through 1 kohm.
-     - ``ac`` bench at typical.
+     - ``ac`` bench at every corner.
 
 Changes after the review
 ------------------------
@@ -95,6 +95,11 @@ These changes had a second review of the same kind, by a reviewer who had no par
      - L2 is 8.5 nH. The worst P1dB is now -15.2 dBm.
      - ``compress`` bench at every corner.
 
+Values changed on the extracted core
+------------------------------------
+
+The drawn core changed three values of the circuit, each in a design note. Ls went from 0.8 to 1.1 nH and the off-chip Lg from 10.2 to 9.0 nH, because the gate wiring lowered the real part of the input impedance ("Input match lost on the extracted core"). The replica source resistor followed Ls. Rd1 went from 90 to about 105 ohm to win back the noise figure that the larger Ls cost. The compression steps moved to -40, -20, -16, -12, -8 and -4 dBm ("Compression beyond a -7 dBm top step"). These change values, not the blocks or how they connect, and they had no review of their own.
+
 Layout, model and logic plan
 ----------------------------
 
@@ -128,7 +133,7 @@ The plan for the drawn core, the model and the logic had a review of the same ki
      - serious
      - Magic extracts one device per finger, about 335 MOS devices against 31, which could push a whole run past the CPU budget.
      - Time one compress run on the sign-off command's own extraction first, and sign off on a finger-merged extraction of the same layout only if the budget breaks.
-     - The timed compress run and the whole run's CPU minutes in the README.
+     - A compress run at typical took 141 s on the per-finger extraction (410 devices) and 15 s on the merged one (50 devices). The sign-off runs on the merged extraction, and the whole run took 13.7 CPU minutes (README).
    * - DR-18
      - serious
      - The logic bench would check the model's gain at ``rdy`` with no wake-up parameters, because benches share no results.
@@ -172,15 +177,15 @@ These repairs came from a review of the first circuit's netlists, its whole sign
    * - R-2
      - serious
      - The wake bench took 944 to 960 s a corner, 79 of the run's 82 CPU minutes.
-     - See the design note "Wake bench cost".
-     - The wake bench's time in the README and the whole run timed on 2 cores.
+     - Reset and ``en`` move to the first clock periods, the record ends 800 ns after ``en``, and KLU solves the matrix. The sequencer's transistors are 92% of the cost of a time point. At typical the bench went from 340 to 133 CPU s, and its settled gain lies 0.0085 dB from a 10 ps run (design note "Wake bench cost").
+     - The wake bench's time in the README, and the whole CI run timed on 2 cores.
    * - R-3
      - minor
      - In power-down the reference's 50 uA keeps flowing into its clamp, 300 times what vdd draws at ff_hot, and the power-down figure hid it.
      - The ``supply`` bench prints ``iref_pd_ua`` beside ``idd_pd_ua``. The README says that the system must switch the reference off for the lowest standby current.
-     - ``supply`` bench at the 70 C corners.
+     - ``supply`` bench at ss_hot and ff_hot: 49.97 and 49.98 uA into iref against 0.020 and 0.170 uA from vdd.
    * - R-4
      - minor
      - ``make tt`` took 12 min 13 s, nearly all of it the wake bench, and the README did not say so.
      - Its wall time is recorded beside the command.
-     - README.
+     - README: 2 min 9 s with the build made.

@@ -2,20 +2,26 @@
 
 CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 CROSSING_BENCHES := ac stability supply compress
+CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
 SHARE_CORNERS := tt,ss_hot,ff_hot
 
 .PHONY: crossings mismatch-300 noise-shares
 
-# signoff sim exits 0 when a row is missed, so the table records misses as well as passes
+# signoff sim exits non-zero when a row is missed, and the table records misses too.
+# It empties its run folder first, so a run that made no figures leaves no table.
 crossings: build
-	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)
-	python3 scripts/sweep_table.py "build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec" \
-	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS)" > doc/crossings.md
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS); \
+	status=$$?; \
+	python3 scripts/sweep_table.py $(CROSSING_RUN) \
+	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS). The corners are defined in sweeps/crossings.toml, and a configured netlist is the extracted core." \
+	  > doc/crossings.md && echo "crossings: signoff sim exited $$status, table in doc/crossings.md"
 
 mismatch-300: build
-	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --corner tt --samples 300
+	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --corner tt --samples 300; \
+	status=$$?; \
 	python3 scripts/sweep_table.py build/signoff/selkie_lna.sim.mismatch/spec \
-	  "Made by \`make mismatch-300\`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300" > doc/mismatch-300.md
+	  "Made by \`make mismatch-300\`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300. A configured netlist is the extracted core." \
+	  > doc/mismatch-300.md && echo "mismatch-300: signoff sim exited $$status, table in doc/mismatch-300.md"
 
 noise-shares: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml noise_shares --schematic --corner $(SHARE_CORNERS)

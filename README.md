@@ -2,7 +2,7 @@
 
 selkie-lna is a 2.14 GHz low-noise amplifier IP on SKY130 for the cellular modem of a wearable cardiac monitor. The modem's own transmitter leaks up to -27 dBm into the amplifier's input in the 1.92 to 1.98 GHz band, so the amplifier is built for a high input 1 dB compression point while keeping gain, noise figure and input match. It wakes from power-down in well under a microsecond for duty-cycled reception. It runs from one 1.7 to 1.9 V supply from -20 to 70 C.
 
-The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. In the compression run at the typical corner, M1's average current rises from 2.35 mA at -40 dBm to 6.6 mA at -10 dBm. A pfet_01v8 common-source second stage with an inductive load restores the gain. The bias generator mirrors a 50 uA reference current into a replica of the input device with its own cascode, and that cascoded pair mirrors into M1 and M2. An enable network with power-down clamps and bias-node precharge is driven by a small SystemVerilog sequencer.
+The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. In the compression run at the typical corner, M1's average current rises from 2.35 mA at -40 dBm to 10.1 mA at -4 dBm. A pfet_01v8 common-source second stage with an inductive load restores the gain. The bias generator mirrors a 50 uA reference current into a replica of the input device with its own cascode, and that cascoded pair mirrors into M1 and M2. An enable network with power-down clamps and bias-node precharge is driven by a small SystemVerilog sequencer.
 
 ```
                   +------------------------------- lna_core -------------------------------+
@@ -16,49 +16,70 @@ The first stage is an inductively degenerated nfet_01v8 cascode biased near thre
                   |  lna_enable: clamps on iref, vp, vb1, g1, vb2, g2; precharge across Rb1, Rb2 |
                   +-------------------------|--------------------|-----------------|--------+
                                            src                   d1                d2
-                                Ls 0.8 nH (Q 4) to vss   L1 8 nH (Q 4) from vdd   L2 8.5 nH (Q 4) to vss
+                                Ls 1.1 nH (Q 4) to vss   L1 8 nH (Q 4) from vdd   L2 8.5 nH (Q 4) to vss
 
   clk, rst_n, en --> lna_wake (sky130_fd_sc_hd gates) --> bias_en, pre --> lna_enable;  rdy --> modem
 ```
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/selkie_lna.toml`, on the schematic netlists with estimated wire loads (no layout is extracted yet). Each row holds at all five corners: tt (1.8 V, 27 C), ss at 1.7 V and -20 or 70 C, ff at 1.9 V and 70 or -20 C, with the kit's resistor and capacitor corners moved with the transistors.
+Every figure below comes from one whole sign-off run, `make signoff` (that is, `signoff run` on `signoff/selkie_lna.toml` and `signoff/lna_core.toml`), on the drawn core `lna_core` extracted with its capacitance and simulated with its coils and the mixer load. Each row holds at all five corners: tt (1.8 V, 27 C), ss at 1.7 V and -20 or 70 C, ff at 1.9 V and 70 or -20 C, with the kit's resistor and capacitor corners moved with the transistors. The extraction is capacitance only, so gate and wire resistance are not in these figures.
 
 | Figure | Specification | Worst (corner) | Range over corners | Source |
 |---|---|---|---|---|
-| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 18.1 dB (ff_hot) | 18.1 to 21.2 dB | schematic |
-| Noise figure at 2.14 GHz | at most 4.0 dB | 3.22 dB (ff_hot) | 1.93 to 3.22 dB | schematic |
-| S11 at 2.14 GHz | at most -8 dB | -14.3 dB (ff_hot) | -18.1 to -14.3 dB | schematic |
-| Input P1dB at 1.95 GHz | at least -20 dBm | -15.22 dBm (ss_cold) | -15.22 to -11.66 dBm | schematic |
-| Gain expansion below P1dB | at most 0.5 dB | 0.00 dB | 0.00 dB | schematic |
-| Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 347 ns (ss_cold) | 346 to 347 ns | schematic |
-| M1 bias current error, three sigma of 30 samples | within 10% | -6.5% (tt) | -6.5 to +4.7% | schematic |
-| Enabled supply current at 1.8 V | at most 7.5 mA | 5.71 mA (tt) | | schematic |
-| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 171 (ff_cold) | 171 to 313 | schematic |
-| Least B1, 0.1 to 10 GHz | above 0 | 0.011 (ff_cold) | 0.011 to 0.019 | schematic |
-| Whole-circuit settled transient gain | at least 12 dB | 18.2 dB (ff_hot) | 18.2 to 21.2 dB | schematic |
+| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 18.17 dB (ff_hot) | 18.17 to 21.18 dB | extracted |
+| Noise figure at 2.14 GHz | at most 4.0 dB | 3.61 dB (ff_hot) | 2.19 to 3.61 dB | extracted |
+| S11 at 2.14 GHz | at most -8 dB | -14.70 dB (ff_hot) | -18.26 to -14.70 dB | extracted |
+| Input P1dB at 1.95 GHz | at least -20 dBm | -15.61 dBm (ss_cold) | -15.61 to -12.10 dBm | extracted |
+| Gain expansion below P1dB | at most 0.5 dB | 0.00 dB | 0.00 dB | extracted |
+| Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 346.7 ns (ss_cold) | 345.8 to 346.7 ns | extracted core, sequencer from the kit's cell netlists |
+| M1 bias current error, three sigma of 30 samples | within 10% | -4.91% (tt) | -4.91 to +3.63% | extracted |
+| Enabled supply current at 1.8 V | at most 7.5 mA | 5.71 mA (tt) | | extracted |
+| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 84.1 (ff_cold) | 84.1 to 139.6 | extracted |
+| Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
+| Whole-circuit settled transient gain | at least 12 dB | 18.19 dB (ff_hot) | 18.19 to 21.20 dB | extracted core, sequencer from the kit's cell netlists |
+| Core area | | 25,264 um^2 (188.9 x 133.7 um) | | layout |
 
-The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.60 dB against 3.0 dB, and input P1dB is -15.22 dBm or better at every corner against -16 dBm. The real-number model, the logic bench, the reset test and the digital flow are not built yet, so their rows stand in `signoff/pending`.
+The sequencer `lna_wake` is not laid out yet, so the two whole-circuit rows simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.97 dB against 3.0 dB, and input P1dB is -15.61 dBm or better at every corner against -16 dBm. The real-number model, the logic bench, the reset test and the digital flow are not built yet, so their rows stand in `signoff/pending`.
 
-The P1dB figure is interpolated linearly (gain in dB against input power in dBm) between the two power steps that bracket the 1 dB drop. On a tanh-shaped curve this reads up to 0.38 dB below the true P1dB when it falls halfway between steps 4 dB apart. The extraction's own test of that case is kept as a listed miss (see Tests).
+The compression steps are -40, -20, -16, -12, -8 and -4 dBm. The binding and stretch limits are steps themselves, so the reading there is exact. Between steps, P1dB is interpolated linearly (gain in dB against input power in dBm), which reads a tanh-shaped curve up to 0.37 dB low halfway between two steps 4 dB apart. The extraction's own test of that case is kept as a listed miss (see Tests).
 
-Other figures from the same benches, also on the schematic:
+Other figures, also from the extracted core:
 
 | Figure | Value | Run |
 |---|---|---|
-| M1 bias error with no mismatch | -0.56% at typical, -3.3% to +6.9% over the other corners | `signoff sim signoff/selkie_lna.toml mismatch --samples 0` |
-| Power-down current of vdd, 70 C | 0.016 uA (ss_hot), 0.17 uA (ff_hot) | `signoff sim signoff/selkie_lna.toml supply --corner ss_hot,ff_hot` |
-| Gain error at the `rdy` edge | 0.075 to 0.093 dB | `wake` bench in the sign-off run |
-| Noise factor added by Rd1, L1 loss and M3, ss_hot | 0.14, 0.03, 0.29 | `ac` bench in the sign-off run |
+| M1 bias error with no mismatch | -0.54% at typical | `signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt` |
+| M1 bias error, 300 fixed-seed samples at typical | mean -0.72%, sigma 1.84%, three sigma -6.23% and +4.79% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
+| M1 average current against input power, tt | 2.35 mA at -40 dBm, 4.46 mA at -12 dBm, 10.1 mA at -4 dBm | `compress` bench in the sign-off run |
+| Power-down current of vdd, 70 C | 0.020 uA (ss_hot), 0.170 uA (ff_hot) | `signoff sim signoff/selkie_lna.toml supply --corner ss_hot,ff_hot` |
+| Power-down current into the iref pin, 70 C | 49.97 uA (ss_hot), 49.98 uA (ff_hot) | the same run |
+| Gain error at the `rdy` edge | -0.051 to +0.001 dB | `wake` bench in the sign-off run |
+
+The reference current keeps flowing into its clamp in power-down, about 300 times what vdd draws at ff_hot. For the lowest standby current the system must switch the reference off while `en` is low.
+
+The noise factor that Rd1, the loss of L1 and M3 add is 0.14, 0.03 and 0.25 at typical, 0.15, 0.04 and 0.28 at ss_hot, and 0.20, 0.04 and 0.41 at ff_hot. These shares name devices inside the core, so they come from the schematic alone (`make noise-shares`).
+
+### Range crossings
+
+Each block's shortest bench (ac, stability, supply and compress) was run once on the extracted core at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The table, with the command that made it, is `doc/crossings.md`. Every binding row holds there except the noise figure at slow transistors with low resistance and capacitance, 1.7 V and 70 C, which reads 4.20 dB against 4.0 dB. That case is listed in `signoff/pending`, and the design note "Noise figure at the passives-against-transistors crossing" gives its cause and what was tried. The stretch P1dB reads -18.1 dBm at fast transistors with high resistance and capacitance, 1.9 V and -20 C.
+
+## Layout
+
+`layout/lna_core.tcl` draws the core in Magic from the kit's device generators, and `layout/lna_mirror.tcl` draws the bias mirrors as a subcell that it places. Both are hand-written, and every wire is placed by coordinates. `make layout` writes `build/layout/lna_core.gds`, and `make layout-png` redraws `doc/lna_core_layout.png` with `scripts/layout_png.py`.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+M1 and M2 sit in the middle, one row of 96 fingers of 5 um each with a dummy at both ends, M2 above M1 and x1 between them, inside a p+ ring. The M1 replica pair is split into a column on each side in the same rows and finger width (M1r 12 and 13 fingers, M2r 12 and 12), with dummies at every array end. M1's source runs on a 10 um met2 strap straight down to the `src` port. M3 is one row of 36 gates above, with the four M3r fingers at its centre, inside an n-well ring. The NMOS mirror (9 units of 10/2 um) and the PMOS mirror (14 units of 40/1 um) are common-centroid arrays with dummies at both ends, in the bias cell at the lower left. The coupling and bypass MIMs lie around the amplifier with their bottom plates on the driven side, and the enable switches sit beside the nodes they clamp.
+
+The benches simulate the project's own extraction (`make extract`): Magic's flat netlist of the GDS with every capacitor it finds, with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`. The sign-off command checks that it matches the schematic and holds at least half of its own extraction's capacitance. The merge is needed for the run time, because the per-finger extraction has 410 devices against 50 and a compress run at typical took 141 s on it against 15 s on the merged netlist. Merging also gives each device the mismatch draw of its whole area, as in the schematic.
 
 ## Running it
 
-The main job at the typical corner, which prints every figure of every bench (not a sign-off):
+The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 2 min 9 s on this 8-core machine once the build was made:
 
     make tt
 
-The tests (the build, the Icarus smoke bench of the sequencer, and the Python tests):
+The tests (the build with the layout and its extraction, the Icarus smoke bench of the sequencer, and the Python tests):
 
     make test
 
@@ -66,43 +87,53 @@ The whole sign-off, as CI runs it:
 
     make signoff
 
+Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`) and `make noise-shares`.
+
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole run on a clean clone took 418 s on this 8-core machine. The time on 2 cores is not recorded yet.
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 3 min 20 s on this 8-core machine and 13.7 CPU minutes, of which the wake bench takes about 2.4 CPU minutes a corner (design note "Wake bench cost"). CI_TWO_CORES
 
 ## Tools
 
-The project needs these on the machine: the `signoff` command, which is the project's sign-off, ngspice, Yosys with `read_slang`, Icarus Verilog, Python 3 with numpy and pytest, GNU make and patch, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). `.ci/run` installs the Debian and PyPI packages and checks that the rest is there. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and a run that ends `SIGNOFF FAIL` has failures that are not.
+The project needs these on the machine: the `signoff` command, which is the project's sign-off, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, Python 3 with numpy and pytest, GNU make and patch, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). The layout picture uses KLayout's Python module (`$PYTHON_EXE`). `.ci/run` installs the Debian and PyPI packages and checks that the rest is there. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and a run that ends `SIGNOFF FAIL` has failures that are not.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_enable`, `lna_core`, `lna_coil`, `lna_rf`, `selkie_lna` |
+| `layout/` | The Magic scripts of the core and its bias mirror cell |
 | `rtl/` | `lna_wake.sv`, the wake-up sequencer |
-| `scripts/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist (`build/wake/lna_wake.spice`) |
+| `scripts/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist, the extraction and finger merge, the layout picture and the sweep tables |
 | `benches/` | ngspice decks, one a bench, and the mixer load |
 | `measure/` | Compression, wake-up and noise-figure extraction that the benches run after ngspice |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | The configuration of the range crossings and the schematic-only noise shares |
+| `mk/` | Make fragments for the sequencer, the layout and the sweeps |
 | `tests/` | Python tests, the Icarus smoke bench, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | The design review table and short notes on design failures |
+| `doc/` | The design review table, the crossings and mismatch tables, the layout picture and short notes on design failures |
 
 ## Ports
 
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | One supply for the RF path, bias, enable network and sequencer |
-| rf_in | in | DC 0 V | Pad after the off-chip gate coil (10.2 nH, Q 50, in the benches) |
+| rf_in | in | DC 0 V | Pad after the off-chip gate coil (9.0 nH, Q 50, in the benches) |
 | rf_out | out | AC-coupled | Mixer transconductor gate, biased by the mixer |
-| iref | in | 50 uA into the pin | Reference current, which keeps flowing into its clamp in power-down |
+| iref | in | 50 uA into the pin | Reference current. It keeps flowing into its clamp in power-down, so the system switches it off for the lowest standby current |
 | clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high |
 | en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset |
 | rdy | out | 1.8 V | Gain settled, 18 to 19 clock cycles after `en` |
 
 ## Tests
 
-`make test` runs the extraction tests (a tanh-compressed tone of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs.
+`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs.
 
-Two cases are listed misses, which pytest reports as expected failures and which do not fail CI. The tanh curves whose P1dB lies at -20 and -16 dBm, halfway between two power steps, are read 0.37 dB low against the 0.3 dB that the test asks.
+One case is a listed miss, which pytest reports as an expected failure and which does not fail CI. The tanh curve whose P1dB lies at -18 dBm, halfway between the -20 and -16 dBm steps, is read 0.37 dB low against the 0.3 dB that the test asks. The curves with P1dB at -20 and -16 dBm, which were listed misses while those levels fell between steps, now lie on steps and are read within the test's 0.3 dB.
 
-The planted fault `tests/faults/mirror_length.patch` draws the M3-replica leg of the NMOS mirror at 0.5 um. The sign-off run applies it to a copy and requires the supply-current row to fail, which it does (9.0 mA at typical).
+Two faults are planted, each a patch that the sign-off run applies to a copy before it rebuilds the layout and the extraction there:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/mirror_length.patch` | The M3-replica leg of the NMOS mirror drawn at 0.5 um in the schematic and the layout | The supply-current row (9.04 mA at typical) |
+| `tests/faults/layout_replica_via.patch` | The via from vb1 to the gate ring of the left M1r half left off, so 12 replica fingers float | LVS of `lna_core` |

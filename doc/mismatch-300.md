@@ -1,4 +1,4 @@
-Made by `make mismatch-300`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300
+Made by `make mismatch-300`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300. A configured netlist is the extracted core.
 
 Netlists: configured. A missed or unmeasured row shows in the second table.
 
