@@ -46,7 +46,7 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - minor
      - The CI time estimate left out the faults, the analog configuration and the build.
      - Faults aimed only at short benches. The wake bench shortened to 1.8 us.
-     - The timed whole run at 8 cores and the 2-core CI time are in the README.
+     - The sign-off timed at 8 cores and the whole CI run timed on 2 cores (482 s) are in the README.
    * - DR-8
      - minor
      - With a late or stopped clock ``pre`` stays asserted and ``rdy`` never rises. The wake bench put ``en`` on the clock grid, and nothing checked the gain at ``rdy``.
