@@ -371,6 +371,14 @@ proc tap {net y x} {
 # Met3 track end onto met4
 proc lift {x y} { via3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}] }
 
+# A group's met3 track of net out to x, lifted there and tapped onto the spine
+proc track_to_spine {group side net x} {
+    set t [track $group $side $net]
+    rect m3 $x [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
+    lift $x [lindex $t 0]
+    tap $net [lindex $t 0] $x
+}
+
 # Met2 up to met3 (and met4)
 proc up2 {x y {top 3}} {
     via2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
@@ -392,28 +400,13 @@ foreach net {off on pre_b pre_on} {
 }
 
 # The p drivers' gates sit on their own tracks above the well
-foreach net {off pre_b} {
-    set t [track $driversp up $net]
-    rect m3 -50.9 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
-    lift -50.9 [lindex $t 0]
-    tap $net [lindex $t 0] -50.9
-}
+foreach net {off pre_b} { track_to_spine $driversp up $net -50.9 }
 
 # Group 1 onto the spine and its nodes
-foreach net {off pre_on} {
-    set t [track $group1 up $net]
-    rect m3 -40.0 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
-    lift -40.0 [lindex $t 0]
-    tap $net [lindex $t 0] -40.0
-}
+foreach net {off pre_on} { track_to_spine $group1 up $net -40.0 }
 
 # Group 2 onto the spine
-foreach net {on pre_b pre_on} {
-    set t [track $group2p up $net]
-    rect m3 -35.0 [expr {[lindex $t 0] - 0.2}] [lindex $t 2] [expr {[lindex $t 0] + 0.2}]
-    lift -35.0 [lindex $t 0]
-    tap $net [lindex $t 0] -35.0
-}
+foreach net {on pre_b pre_on} { track_to_spine $group2p up $net -35.0 }
 foreach net {g2 vb2} {
     set t [track $group2p down $net]
     rect m3 -33.5 [expr {[lindex $t 0] - 0.2}] -19.0 [expr {[lindex $t 0] + 0.2}]
