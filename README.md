@@ -91,7 +91,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 3 min 20 s on this 8-core machine and 13.7 CPU minutes, of which the wake bench takes about 2.4 CPU minutes a corner (design note "Wake bench cost"). A whole `.ci/run` on a clean clone with a copy of shared/ beside it, pinned to two cores (`taskset -c 0,1`, so the sign-off ran two jobs), took 482 s (8 min 2 s) and ended SIGNOFF PASS for `lna_core` and SIGNOFF OPEN for `selkie_lna`.
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 3 min 20 s on this 8-core machine and 13.7 CPU minutes, of which the wake bench takes about 2.4 CPU minutes a corner (design note "Wake bench cost"). A whole `.ci/run` on a clean clone with a copy of shared/ beside it took 231 s on all eight cores. Pinned to two cores (`taskset -c 0,1`, so the sign-off ran two jobs), it took 482 s (8 min 2 s). Both runs ended SIGNOFF PASS for `lna_core` and SIGNOFF OPEN for `selkie_lna`.
 
 ## Tools
 
