@@ -12,6 +12,8 @@ all: build
 include mk/wake.mk
 include mk/sweeps.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 build: wake layout extract
 
@@ -27,4 +29,4 @@ clean:
 # Main job at the typical corner, not a sign-off
 .PHONY: tt
 tt: build
-	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml ac stability compress supply mismatch wake --corner tt
+	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml ac stability compress supply mismatch wake model logic flow --corner tt

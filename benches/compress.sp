@@ -19,11 +19,11 @@ xmix out vdd_mix 0 mixer_load
 
 .control
 set num_threads=1
-save v(emf) v(out) l.xdut.xls.lcoil#branch
+save v(emf) v(out) l.xdut.xls.lcoil#branch vdd#branch
 tran 2p 240n 0 5p
 let i_m1 = i(l.xdut.xls.lcoil)
 set wr_singlescale
 set wr_vecnames
-wrdata compress.txt v(emf) v(out) i_m1
+wrdata compress.txt v(emf) v(out) i_m1 vdd#branch
 .endc
 .end

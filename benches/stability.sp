@@ -18,6 +18,9 @@ sp dec 50 0.1e9 10e9
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
 let b1 = 1 + mag(s_1_1)^2 - mag(s_2_2)^2 - mag(delta)^2
+set wr_singlescale
+set wr_vecnames
+wrdata stability.txt k b1
 let k_min = vecmin(k)
 let b1_min = vecmin(b1)
 print k_min b1_min

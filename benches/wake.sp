@@ -28,12 +28,12 @@ crdy rdy 0 20f
 
 .control
 set num_threads=1
-save v(emf) v(out) v(en) v(rdy)
+save v(emf) v(out) v(en) v(rdy) v(xdut.pre)
 * The record ends 800 ns after en. rdy rises 730 ns after en, and both 200 ns gain
 * windows at the end start after the gain settles, 346 ns after en.
 tran 5p 840n 0 15p
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(emf) v(out) v(en) v(rdy)
+wrdata wake.txt v(emf) v(out) v(en) v(rdy) v(xdut.pre)
 .endc
 .end

@@ -41,7 +41,7 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - minor
      - The model's AM-AM curve taken at 2.14 GHz and judged at 1.95 GHz.
      - AM-AM from a slow ramp at 1.95 GHz, apart from the six compared steps.
-     - The model bench at ss_hot and ff_cold. Not built yet, listed in ``signoff/pending``.
+     - ``model`` bench at every corner: the ramp at 1.95 GHz gives the AM-AM table, and its own P1dB lies within 0.02 dB of the model's (ss_hot -12.95 against -12.96 dBm, ff_cold -14.98 against -15.00 dBm).
    * - DR-7
      - minor
      - The CI time estimate left out the faults, the analog configuration and the build.
@@ -51,7 +51,7 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - minor
      - With a late or stopped clock ``pre`` stays asserted and ``rdy`` never rises. The wake bench put ``en`` on the clock grid, and nothing checked the gain at ``rdy``.
      - ``clk`` must run while ``en`` is high. The wake bench puts ``en`` 1 ns after a rising edge and prints the gain error at ``rdy``.
-     - ``wake`` bench at every corner (``rdy_gain_error_db``), with ``en`` 1 ns after a rising ``clk`` edge. The Icarus smoke bench holds the clock while ``en`` is high. The late-clock case of the self-checking logic bench is not built yet.
+     - ``wake`` bench at every corner (``rdy_gain_error_db``), with ``en`` 1 ns after a rising ``clk`` edge. The ``logic`` bench's late-clock case (clock starting 1 us after ``en``) checks ``pre``, ``rdy`` and the model's gain at ``rdy``.
    * - DR-9
      - minor
      - Enable inputs tied on could leave the precharge switches closed across Rb1.
@@ -138,7 +138,7 @@ The plan for the drawn core, the model and the logic had a review of the same ki
      - serious
      - The logic bench would check the model's gain at ``rdy`` with no wake-up parameters, because benches share no results.
      - The logic bench takes its wake-up parameters from its own short ``lna_rf`` transient at typical.
-     - Logic bench, not built yet (``signoff/pending``).
+     - ``logic`` bench: it runs the AC, ramp and wake-up decks on the extracted core at typical and writes its own parameter file before the Verilator run, 67 s in all. 0 of 101 checks failed in the sign-off run.
    * - DR-19
      - minor
      - The drawn core's configuration had no locked limits file of its name.
@@ -152,8 +152,8 @@ The plan for the drawn core, the model and the logic had a review of the same ki
    * - DR-21
      - minor
      - A 36 dB ramp in 400 ns is about as fast as the gate feed's 41 ns time constant, so agreement with the 40 ns steps does not prove a quasi-static curve.
-     - No such claim is made. The datasheet will say what the comparison shows.
-     - Model bench, not built yet (``signoff/pending``).
+     - No such claim is made. The datasheet, the README and the model's description say what the comparison shows, and that the curve must not be used for envelopes slower than the ramp.
+     - ``model`` bench at every corner, and the datasheet's section on its limits.
 
 Review of the first circuit
 ---------------------------
@@ -189,3 +189,63 @@ These repairs came from a review of the first circuit's netlists, its whole sign
      - ``make tt`` took 12 min 13 s, nearly all of it the wake bench, and the README did not say so.
      - Its wall time is recorded beside the command.
      - README: 2 min 9 s with the build made.
+
+Review of the model and logic plan
+----------------------------------
+
+The plan for the real-number model, its bench, the logic bench and the model sweeps (``doc/model.md``) was reviewed before it was built, by a reviewer who had no part in it and worked from the specification and the plan alone. The findings and what was done with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M-1
+     - serious
+     - The wake-up record ended 265 ns after ``pre`` fell, while ``rdy`` rises 385 ns after it, so the logic bench's gain check at ``rdy`` read the table's held last value against itself and could not fail.
+     - The tables are taken over the AC gain H214, not over the end of their own record, and the record runs to 760 ns, past the latest ``rdy``. The model bench prints the transistors' gain error 10 clock periods after ``pre`` falls.
+     - ``model`` bench (``rdy_gain_error_db``, -0.0009 to -0.0006 dB) and the ``logic`` bench's gain checks at every wake-up.
+   * - M-2
+     - serious
+     - The 3 CPU minute budget of the model and logic benches was not shown on the extraction, and the logic bench's ramp serves a -40 dBm tone that never reaches the table's second point.
+     - The budgets were measured: the model bench took 78 CPU s a corner on average (6.5 CPU minutes for five corners) and the logic bench 67 s. The ramp stays in the logic bench so that its parameter file is complete, at about 25 CPU s.
+     - The times in the README.
+   * - M-3
+     - serious
+     - A two-tone intercept at 2.14 GHz would use an AM-AM curve measured at 1.95 GHz, where the stage-2 gate swing differs.
+     - The intercept is taken from tones at 1.95 and 1.931 GHz.
+     - ``make model-sweeps`` (``doc/model-sweeps.md``).
+   * - M-4
+     - minor
+     - The steps are 4 dB apart, so their linear interpolation reads a curved compression law 0.3 to 0.5 dB low, and a perfect model would already show that much error against a 0.25 dB sweep.
+     - Not taken as proposed. The row keeps the planned figure, the model's 0.25 dB sweep against the steps, which is the harder one. The model picked at the six step levels is printed beside it (``model_steps_p1db_dbm``).
+     - ``model`` bench: the row reads +0.26 to +0.96 dB, and the model at the six levels reads 0.14 to 0.24 dB above the steps, so the rest is interpolation.
+   * - M-5
+     - minor
+     - The sequencer's shortest precharge (308 ns, ``en`` just before a clock edge) was simulated nowhere.
+     - ``pre`` falls 308 ns after ``bias_en`` in the model and logic benches' transient. Longer precharges hold the precharge table's last value.
+     - ``model`` and ``logic`` benches.
+   * - M-6
+     - minor
+     - A held blocker is slower than the ramp, and the desensitization of a weak tone follows the slope of the AM-AM table, whose point-to-point ripple is of the same size as the effect at -27 dBm.
+     - The transistor blocker runs hold the blocker 300 ns before a 100 ns fit, and a second comparison point at -13 dBm, near P1dB, was added. The table is not smoothed, and the record says that its column steps unevenly.
+     - ``make model-sweeps``: at typical 0.11 against 0.16 dB at -27 dBm, 2.02 against 2.36 dB at -13 dBm (transistors against model).
+   * - M-7
+     - minor
+     - A 10 ns ``en`` pulse that misses every clock edge cannot show a synchronizer that clears only on ``rst_n``.
+     - Two pulses, one across a rising edge and one between edges, each followed by a full wake-up whose timing is checked.
+     - ``logic`` bench.
+   * - M-8
+     - minor
+     - Phase stored in degrees and interpolated linearly would jump by 360 degrees where the absolute phase wraps.
+     - The writer unwraps the phase and stores it from the first point.
+     - ``tests/test_model.py``: a synthetic ramp whose phase crosses 180 degrees.
+   * - M-9
+     - minor
+     - Only P1dB is a row, so a swap of H195 and H214, a wrong filter tap or a noise scaled by 2 would pass every gated figure.
+     - The model bench fails when the model's gain at either carrier is more than 0.05 dB (phase 0.5 degrees) or its NF more than 0.1 dB from its parameter file. The model's description says that the row covers the AM-AM path alone.
+     - ``model`` bench at every corner, and ``tests/test_model.py`` with unequal carrier gains.

@@ -40,7 +40,7 @@ def _is_number(text):
     return True
 
 
-def read(path):
+def read(path, scale="time"):
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such waveform file")
     with open(path, "r", encoding="ascii", errors="replace") as handle:
@@ -58,8 +58,8 @@ def read(path):
         raise WaveformError(f"{path}: first line is not a header of vector names")
     if len(set(name.lower() for name in names)) != len(names):
         raise WaveformError(f"{path}: repeated column names in header")
-    if names[0].lower() != "time":
-        raise WaveformError(f"{path}: first column is {names[0]}, expected time")
+    if names[0].lower() != scale:
+        raise WaveformError(f"{path}: first column is {names[0]}, expected {scale}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -83,7 +83,7 @@ def read(path):
     steps = np.diff(data[:, 0])
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
-        raise WaveformError(f"{path}:{row + 2}: time does not increase")
+        raise WaveformError(f"{path}:{row + 2}: {scale} does not increase")
     return Waveform(path, names, data)
 
 

@@ -1,11 +1,12 @@
-# Runs outside CI: range crossings, 300-sample mismatch, schematic noise shares
+# Runs outside CI: range crossings, 300-sample mismatch, schematic noise shares,
+# and the blocker and intercept records on the model
 
 CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 CROSSING_BENCHES := ac stability supply compress
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
 SHARE_CORNERS := tt,ss_hot,ff_hot
 
-.PHONY: crossings mismatch-300 noise-shares
+.PHONY: crossings mismatch-300 noise-shares model-sweeps
 
 # signoff sim exits non-zero when a row is missed, and the table records misses too.
 # It empties its run folder first, so a run that made no figures leaves no table.
@@ -25,3 +26,13 @@ mismatch-300: build
 
 noise-shares: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml noise_shares --schematic --corner $(SHARE_CORNERS)
+
+# The model runs need every corner's parameter file, and the table records a missed row too
+model-sweeps: build
+	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml model; \
+	echo "model-sweeps: signoff sim model exited $$?"
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/model.toml blocker --corner tt --at blocker_dbm=-60,-27,-13; \
+	echo "model-sweeps: signoff sim blocker exited $$?"
+	python3 scripts/model_sweeps.py build/signoff/selkie_lna.sim.model/spec/model \
+	  build/signoff/model.sim.blocker/spec build/model_sweeps > build/model-sweeps.md
+	mv build/model-sweeps.md doc/model-sweeps.md

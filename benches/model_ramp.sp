@@ -1,0 +1,27 @@
+selkie-lna model: AM-AM and AM-PM from a slow amplitude ramp at 1.95 GHz
+.include ../spice/lna_rf.spice
+.include mixer_load.spice
+.include supplies.spice
+.include enabled.spice
+
+.param vdd=1.8 lg=9.0n
+
+* 60 ns at -40 dBm available, then up 36 dB in 400 ns at a constant rate in dB,
+* held for the last fit window
+bemf emf 0 v = 6.32456m*pow(10, min(max(time-60n, 0), 400n)*(36/400n)/20)*sin(2*3.14159265358979*1.95e9*time)
+rsrc emf port 50
+xlg port rf_in lna_coil l={lg} q=50
+
+xdut rf_in out iref bias_en pre vdd 0 lna_rf
+xmix out vdd_mix 0 mixer_load
+
+.control
+set num_threads=1
+save v(emf) v(out) l.xdut.xls.lcoil#branch
+tran 2p 466n 0 5p
+let i_m1 = i(l.xdut.xls.lcoil)
+set wr_singlescale
+set wr_vecnames
+wrdata model_ramp.txt v(emf) v(out) i_m1
+.endc
+.end

@@ -1,0 +1,31 @@
+selkie-lna model: gain against time after bias_en and pre edges, -40 dBm at 2.14 GHz
+.include ../spice/lna_rf.spice
+.include mixer_load.spice
+.include supplies.spice
+
+.param vdd=1.8 lg=9.0n
+
+* bias_en and pre rise together at 5 ns and pre falls 308 ns later, the
+* sequencer's shortest precharge at PRE_CYCLES of 6. The record runs past the
+* sequencer's latest rdy, 385 ns after pre falls.
+ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
+rben en_src bias_en 1k
+vpre pre_src 0 pwl(0 0 5n 0 5.2n {vdd} 313n {vdd} 313.2n 0)
+rpre pre_src pre 1k
+
+vemf emf 0 sin(0 6.32456m 2.14e9)
+rsrc emf port 50
+xlg port rf_in lna_coil l={lg} q=50
+
+xdut rf_in out iref bias_en pre vdd 0 lna_rf
+xmix out vdd_mix 0 mixer_load
+
+.control
+set num_threads=1
+save v(emf) v(out) v(bias_en) v(pre)
+tran 5p 760n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata model_wake.txt v(emf) v(out) v(bias_en) v(pre)
+.endc
+.end

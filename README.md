@@ -39,8 +39,13 @@ Every figure below comes from one whole sign-off run, `make signoff` (that is, `
 | Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
 | Whole-circuit settled transient gain | at least 12 dB | 18.19 dB (ff_hot) | 18.19 to 21.20 dB | extracted core, sequencer from the kit's cell netlists |
 | Core area | | 25,264 um^2 (188.9 x 133.7 um) | | layout |
+| Model P1dB less the transistors' steps | within 1.0 dB | +0.96 dB (tt) | +0.26 to +0.96 dB | model against extracted |
+| Failed checks of the sequencer's bench around the model | none | 0 of 101 (tt) | | model and RTL |
+| Outputs unknown after reset (Icarus) | none | 0 | | RTL |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.90 and 0.153 ns | | routed `lna_wake` |
+| Routing violations | none | 0 | | routed `lna_wake` |
 
-The sequencer `lna_wake` is not laid out yet, so the two whole-circuit rows simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.97 dB against 3.0 dB, and input P1dB is -15.61 dBm or better at every corner against -16 dBm. The real-number model, the logic bench, the reset test and the digital flow are not built yet, so their rows stand in `signoff/pending`.
+The sequencer `lna_wake` is not laid out yet, so the two whole-circuit rows simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.97 dB against 3.0 dB, and input P1dB is -15.61 dBm or better at every corner against -16 dBm. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`).
 
 The compression steps are -40, -20, -16, -12, -8 and -4 dBm. The binding and stretch limits are steps themselves, so the reading there is exact. Between steps, P1dB is interpolated linearly (gain in dB against input power in dBm), which reads a tanh-shaped curve up to 0.37 dB low halfway between two steps 4 dB apart. The extraction's own test of that case is kept as a listed miss (see Tests).
 
@@ -59,6 +64,14 @@ The reference current keeps flowing into its clamp in power-down, about 300 time
 
 The noise factor that Rd1, the loss of L1 and M3 add is 0.14, 0.03 and 0.25 at typical, 0.15, 0.04 and 0.28 at ss_hot, and 0.20, 0.04 and 0.41 at ff_hot. These shares name devices inside the core, so they come from the schematic alone (`make noise-shares`).
 
+### Model
+
+`model/selkie_lna.sv` is a complex-envelope model of the amplifier for system and logic simulation in Verilator, described in `doc/model.md`. The `model` bench writes its parameters at each corner from the extracted core with its coils (AC and .noise, a slow amplitude ramp at 1.95 GHz, a wake-up transient driven by `bias_en` and `pre`), runs it, and compares its P1dB with the compress bench's six steps on the same corner. The model's P1dB from its own 0.25 dB sweep lies 0.26 to 0.96 dB above the steps' reading. Picked at the six step levels alone, the model reads 0.14 to 0.24 dB above the steps, so most of the difference is the linear interpolation between steps 4 dB apart and not the model. The ramp and the steps agree, but both are about as fast as the 41 ns gate feed, so this does not show that the AM-AM curve is quasi-static.
+
+The blocker case that the modem meets, and a two-tone intercept, run on the model outside CI (`make model-sweeps`, record in `doc/model-sweeps.md`). At typical a -27 dBm blocker at 1.95 GHz costs a -50 dBm wanted tone at 2.14 GHz 0.11 dB of gain on the extracted core and 0.16 dB on the model; a -13 dBm blocker costs 2.02 and 2.36 dB.
+
+The `logic` bench runs `rtl/lna_wake.sv` around the model in Verilator (`tb/logic_tb.sv`), with wake-up tables from its own transistor run at typical, and the Icarus reset test (`tb/reset_tb.sv`). The `flow` bench takes `lna_wake` through the stock OpenROAD flow on sky130hd (`scripts/flow_wake.sh`), times it against the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, which lie outside the IP's own range on both sides, and counts routing violations.
+
 ### Range crossings
 
 Each block's shortest bench (ac, stability, supply and compress) was run once on the extracted core at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The table, with the command that made it, is `doc/crossings.md`. Every binding row holds there except the noise figure at slow transistors with low resistance and capacitance, 1.7 V and 70 C, which reads 4.20 dB against 4.0 dB. That case is listed in `signoff/pending`, and the design note "Noise figure at the passives-against-transistors crossing" gives its cause and what was tried. The stretch P1dB reads -18.1 dBm at fast transistors with high resistance and capacitance, 1.9 V and -20 C.
@@ -75,7 +88,7 @@ The benches simulate the project's own extraction (`make extract`): Magic's flat
 
 ## Running it
 
-The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 2 min 9 s on this 8-core machine once the build was made:
+The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 2 min 25 s on this 8-core machine once the build was made (6.3 CPU minutes), with the model, logic and flow benches running beside the wake bench:
 
     make tt
 
@@ -87,7 +100,11 @@ The whole sign-off, as CI runs it:
 
     make signoff
 
-Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`) and `make noise-shares`.
+The datasheet and its plots, from the last `make signoff` run:
+
+    make datasheet
+
+Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`), `make model-sweeps` (`doc/model-sweeps.md`), `make noise-shares` and `make flow` (the OpenROAD flow alone, into build/flow).
 
 ## CI
 
@@ -95,7 +112,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## Tools
 
-The project needs these on the machine: the `signoff` command, which is the project's sign-off, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, Python 3 with numpy and pytest, GNU make and patch, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). The layout picture uses KLayout's Python module (`$PYTHON_EXE`). `.ci/run` installs the Debian and PyPI packages and checks that the rest is there. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and a run that ends `SIGNOFF FAIL` has failures that are not.
+The project needs these on the machine: the `signoff` command, which is the project's sign-off, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, GNU make and patch, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). The layout picture and the datasheet's area use KLayout's Python module (`$PYTHON_EXE`). `.ci/run` installs the Debian and PyPI packages and checks that the rest is there. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and a run that ends `SIGNOFF FAIL` has failures that are not.
 
 ## Layout of the repository
 
@@ -104,14 +121,17 @@ The project needs these on the machine: the `signoff` command, which is the proj
 | `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_enable`, `lna_core`, `lna_coil`, `lna_rf`, `selkie_lna` |
 | `layout/` | The Magic scripts of the core and its bias mirror cell |
 | `rtl/` | `lna_wake.sv`, the wake-up sequencer |
-| `scripts/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist, the extraction and finger merge, the layout picture and the sweep tables |
+| `model/` | `selkie_lna.sv`, the real-number model |
+| `tb/` | SystemVerilog benches: the model's drive bench, the sequencer's bench around the model, the Icarus reset test |
+| `flow/` | The OpenROAD flow configuration and constraints of `lna_wake` |
+| `scripts/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist, the extraction and finger merge, the layout picture, the sweep tables, the flow and reset-test scripts, the model sweeps and the datasheet generator |
 | `benches/` | ngspice decks, one a bench, and the mixer load |
-| `measure/` | Compression, wake-up and noise-figure extraction that the benches run after ngspice |
+| `measure/` | Compression, wake-up, noise-figure and blocker extraction that the benches run after ngspice, and the model and logic benches with the model's parameter writer |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | The configuration of the range crossings and the schematic-only noise shares |
-| `mk/` | Make fragments for the sequencer, the layout and the sweeps |
+| `sweeps/` | The configurations of the range crossings, the schematic-only noise shares and the transistor blocker runs |
+| `mk/` | Make fragments for the sequencer, the layout, the flow, the datasheet and the sweeps |
 | `tests/` | Python tests, the Icarus smoke bench, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | The design review table, the crossings and mismatch tables, the layout picture and short notes on design failures |
+| `doc/` | The datasheet and its plots, the model's description, the design review table, the crossings, mismatch and model sweep records, the layout picture and short notes on design failures |
 
 ## Ports
 
@@ -127,13 +147,15 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 ## Tests
 
-`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs.
+`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet generator's tests give its worst-corner pick unequal values in both orders, and missing or garbled figures.
 
 One case is a listed miss, which pytest reports as an expected failure and which does not fail CI. The tanh curve whose P1dB lies at -18 dBm, halfway between the -20 and -16 dBm steps, is read 0.37 dB low against the 0.3 dB that the test asks. The curves with P1dB at -20 and -16 dBm, which were listed misses while those levels fell between steps, now lie on steps and are read within the test's 0.3 dB.
 
-Two faults are planted, each a patch that the sign-off run applies to a copy before it rebuilds the layout and the extraction there:
+Four faults are planted, each a patch that the sign-off run applies to a copy (rebuilding the layout and the extraction there where the patch touches them):
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/mirror_length.patch` | The M3-replica leg of the NMOS mirror drawn at 0.5 um in the schematic and the layout | The supply-current row (9.04 mA at typical) |
+| `tests/faults/l1_decade.patch` | L1 entered as 0.8 nH in `lna_rf`, which moves the gain that the model takes from the AC run | The gain row (1.56 to 4.72 dB) |
+| `tests/faults/logic_sync_stage.patch` | The sequencer's counter started from the first synchronizer flop | The logic bench (28 failed checks) |
 | `tests/faults/layout_replica_via.patch` | The via from vb1 to the gate ring of the left M1r half left off, so 12 replica fingers float | LVS of `lna_core` |
