@@ -138,7 +138,7 @@ The plan for the drawn core, the model and the logic had a review of the same ki
      - serious
      - The logic bench would check the model's gain at ``rdy`` with no wake-up parameters, because benches share no results.
      - The logic bench takes its wake-up parameters from its own short ``lna_rf`` transient at typical.
-     - ``logic`` bench: it runs the AC, ramp and wake-up decks on the extracted core at typical and writes its own parameter file before the Verilator run, 67 s in all. 0 of 101 checks failed in the sign-off run.
+     - ``logic`` bench: it runs the AC, ramp and wake-up decks on the extracted core at typical and writes its own parameter file before the Verilator run, 67 s in all. 0 of 102 checks failed (``signoff sim signoff/selkie_lna.toml logic``).
    * - DR-19
      - minor
      - The drawn core's configuration had no locked limits file of its name.

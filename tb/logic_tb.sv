@@ -92,19 +92,9 @@ module logic_tb;
   // en raised at a phase after a rising clock edge, and checks to rdy
   real settled_db;
 
-  task automatic wake_up(input real phase_ns, input string name);
+  // Wait for rdy, then the gain and the edge counts
+  task automatic ready_checks(input string name);
     real gain_db;
-    @(posedge clk);
-    // verilator lint_off ZERODLY
-    #(phase_ns);
-    // verilator lint_on ZERODLY
-    edges = 0;
-    pre_edge = -1;
-    rdy_edge = -1;
-    en = 1'b1;
-    #0.05;
-    check(bias_en && pre && !rdy, $sformatf("%s: bias_en and pre must rise with en", name));
-
     fork : wait_ready
       @(posedge rdy);
       #(2.0 * READY_EDGE * CLOCK_NS);
@@ -123,6 +113,24 @@ module logic_tb;
     check(bias_en && !pre, $sformatf("%s: bias_en must stay high and pre low once ready", name));
   endtask
 
+  task automatic start_count();
+    edges = 0;
+    pre_edge = -1;
+    rdy_edge = -1;
+  endtask
+
+  task automatic wake_up(input real phase_ns, input string name);
+    @(posedge clk);
+    // verilator lint_off ZERODLY
+    #(phase_ns);
+    // verilator lint_on ZERODLY
+    start_count();
+    en = 1'b1;
+    #0.05;
+    check(bias_en && pre && !rdy, $sformatf("%s: bias_en and pre must rise with en", name));
+    ready_checks(name);
+  endtask
+
   task automatic sleep();
     en = 1'b0;
     outputs_low("en falls");
@@ -130,8 +138,6 @@ module logic_tb;
   endtask
 
   initial begin
-    real gain_db;
-
     x_re = $sqrt(0.4 * 10.0 ** (-40.0 / 10.0));
     x_im = 0.0;
     rst_n = 1'b0;
@@ -207,30 +213,16 @@ module logic_tb;
     sleep();
 
     // Clock starting 1 us after en
+    // The first edge after the clock starts is the first after en
     @(negedge clk);
     clock_on = 1'b0;
     #100;
-    edges = 0;
-    pre_edge = -1;
-    rdy_edge = -1;
+    start_count();
     en = 1'b1;
     #1000;
     check(bias_en && pre && !rdy, "late clock: bias_en and pre must be high and rdy low before the clock");
     clock_on = 1'b1;
-    fork : wait_late
-      @(posedge rdy);
-      #(2.0 * READY_EDGE * CLOCK_NS);
-    join_any
-    disable wait_late;
-    check(rdy === 1'b1, "late clock: rdy never rose");
-    if (rdy === 1'b1) begin
-      gain_now(gain_db);
-      check(gain_db - settled_db <= BAND_DB && settled_db - gain_db <= BAND_DB,
-            $sformatf("late clock: gain %.3f dB at rdy, settled %.3f dB", gain_db, settled_db));
-    end
-    // The first edge after the clock starts is the first after en
-    check(pre_edge == PRE_EDGE, $sformatf("late clock: pre fell at edge %0d, expected %0d", pre_edge, PRE_EDGE));
-    check(rdy_edge == READY_EDGE, $sformatf("late clock: rdy rose at edge %0d, expected %0d", rdy_edge, READY_EDGE));
+    ready_checks("late clock");
     sleep();
 
     $display("checks = %0d", checks);

@@ -40,7 +40,7 @@ Every figure below comes from one whole sign-off run, `make signoff` (that is, `
 | Whole-circuit settled transient gain | at least 12 dB | 18.19 dB (ff_hot) | 18.19 to 21.20 dB | extracted core, sequencer from the kit's cell netlists |
 | Core area | | 25,264 um^2 (188.9 x 133.7 um) | | layout |
 | Model P1dB less the transistors' steps | within 1.0 dB | +0.96 dB (tt) | +0.26 to +0.96 dB | model against extracted |
-| Failed checks of the sequencer's bench around the model | none | 0 of 101 (tt) | | model and RTL |
+| Failed checks of the sequencer's bench around the model | none | 0 of 102 (tt) | | model and RTL |
 | Outputs unknown after reset (Icarus) | none | 0 | | RTL |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.90 and 0.153 ns | | routed `lna_wake` |
 | Routing violations | none | 0 | | routed `lna_wake` |
