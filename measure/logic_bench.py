@@ -11,18 +11,6 @@ from measure import model_bench
 LOGIC_SOURCES = ["rtl/lna_wake.sv", "model/selkie_lna.sv", "tb/logic_tb.sv"]
 
 
-def header_corner(folder):
-    """Corner named on the first line of the run's header, since a no-corner bench has no SIGNOFF_CORNER."""
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner:
-        return corner
-    with open(os.path.join(folder, "header.spice"), encoding="ascii") as handle:
-        words = handle.readline().split()
-    if len(words) != 2 or words[0] != "*":
-        raise MeasureError("the run's header does not name its corner on its first line")
-    return words[1]
-
-
 def count(text, name, source):
     found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
@@ -33,7 +21,7 @@ def count(text, name, source):
 def measure(folder):
     folder = os.path.abspath(folder)
     model_bench.prepare(folder)
-    corner = header_corner(folder)
+    corner = model_bench.corner_name(folder)
     params, _ = model_bench.transistor_parameters(folder, corner)
 
     binary = model_bench.build_model(folder, LOGIC_SOURCES, "logic_tb")

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 
-from measure import MeasureError, main, run_folder
+from measure import MeasureError, main
 from measure import compress, model_params
 from measure.compress import p1db_from_steps
 
@@ -24,11 +24,16 @@ NF_TOLERANCE_DB = 0.1
 STEP_LEVELS_DBM = [-40.0, -20.0, -16.0, -12.0, -8.0, -4.0]
 
 
-def corner_name():
+def corner_name(folder):
+    """SIGNOFF_CORNER, or the corner named on the header's first line, since a no-corner bench has no SIGNOFF_CORNER."""
     corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise MeasureError("SIGNOFF_CORNER is not set")
-    return corner
+    if corner:
+        return corner
+    with open(os.path.join(folder, "header.spice"), encoding="ascii") as handle:
+        words = handle.readline().split()
+    if len(words) != 2 or words[0] != "*":
+        raise MeasureError("the run's header does not name its corner on its first line")
+    return words[1]
 
 
 def write_rf(folder):
@@ -155,7 +160,7 @@ def transistor_parameters(folder, corner):
 
 
 def read_back(gain_csv, sweep_csv, transistors):
-    """Model gain, NF and 1.95 GHz gain checked against the file it read."""
+    """Model gain, NF and 1.95 GHz gain checked against the file it read, with the transistors' 2.14 GHz gain."""
     gain_row = model_params.read_csv(gain_csv, ["gain_db", "nf_db"])[0]
     sweep = model_params.read_csv(sweep_csv, ["pin_dbm", "gain_db", "phase_deg"])
     expected_214 = 20 * math.log10(2 * abs(transistors["h214"]))
@@ -172,13 +177,13 @@ def read_back(gain_csv, sweep_csv, transistors):
     phase_error = (sweep[0, 2] - phase_195 + 180) % 360 - 180
     if not abs(phase_error) <= PHASE_TOLERANCE_DEG:
         raise MeasureError(f"model phase at 1.95 GHz is {phase_error:.2f} degrees off its parameter file")
-    return gain_row[0], gain_row[1], sweep
+    return gain_row[0], gain_row[1], sweep, expected_214
 
 
 def measure(folder):
     folder = os.path.abspath(folder)
-    corner = corner_name()
     prepare(folder)
+    corner = corner_name(folder)
 
     params, transistors = transistor_parameters(folder, corner)
     run_deck(folder, "compress.sp")
@@ -188,7 +193,7 @@ def measure(folder):
     gain_csv = run_model(binary, folder, params, "gain")
     sweep_csv = run_model(binary, folder, params, "sweep", ["+from=-40", "+to=-4", "+step=0.25"])
     wake_csv = run_model(binary, folder, params, "wake")
-    model_gain, model_nf, sweep = read_back(gain_csv, sweep_csv, transistors)
+    model_gain, model_nf, sweep, gain_db = read_back(gain_csv, sweep_csv, transistors)
 
     # Model P1dB from its own 0.25 dB sweep, and at the six step levels for comparison
     model_p1db = p1db_from_steps(sweep[:, 0], sweep[:, 1])
@@ -209,7 +214,7 @@ def measure(folder):
         "model_steps_p1db_dbm": model_steps_p1db,
         "ramp_p1db_dbm": ramp_p1db,
         "model_gain_db": model_gain,
-        "gain_db": 20 * math.log10(2 * abs(transistors["h214"])),
+        "gain_db": gain_db,
         "model_nf_db": model_nf,
         "nf_db": transistors["nf_db"],
         "model_wake_ns": 1e9 * model_wake_s,

@@ -4,7 +4,6 @@ Writes a Markdown record to stdout. Usage:
     model_sweeps.py MODEL_RUN/spec/model BLOCKER_RUN/spec WORK_FOLDER
 """
 
-import math
 import sys
 from pathlib import Path
 
