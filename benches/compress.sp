@@ -14,8 +14,8 @@ bemf emf 0 v = v(envelope)*sin(2*3.14159265358979*1.95e9*time)
 rsrc emf port 50
 xlg port rf_in lna_coil l={lg} q=50
 
-xdut rf_in out iref bias_en pre vdd 0 lna_rf
-xmix out vdd_mix 0 mixer_load
+xdut rf_in out iref bias_en pre vdd vss 0 lna_rf
+xmix out vdd_mix vss mixer_load
 
 .control
 set num_threads=1

@@ -4,15 +4,15 @@ selkie-lna mismatch: input-device bias current against 48 times the reference
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=9.0n ls_rscale=1
 
 * Quiet 50 ohm port
 rsrc port_emf port 50
 vemf port_emf 0 0
 xlg port rf_in lna_coil l={lg} q=50
 
-xdut rf_in out iref bias_en pre vdd 0 lna_rf
-xmix out vdd_mix 0 mixer_load
+xdut rf_in out iref bias_en pre vdd vss 0 lna_rf ls_rscale={ls_rscale}
+xmix out vdd_mix vss mixer_load
 
 .control
 set num_threads=1

@@ -12,8 +12,8 @@ bemf emf 0 v = 6.32456m*pow(10, min(max(time-60n, 0), 400n)*(36/400n)/20)*sin(2*
 rsrc emf port 50
 xlg port rf_in lna_coil l={lg} q=50
 
-xdut rf_in out iref bias_en pre vdd 0 lna_rf
-xmix out vdd_mix 0 mixer_load
+xdut rf_in out iref bias_en pre vdd vss 0 lna_rf
+xmix out vdd_mix vss mixer_load
 
 .control
 set num_threads=1

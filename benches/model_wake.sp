@@ -17,8 +17,8 @@ vemf emf 0 sin(0 6.32456m 2.14e9)
 rsrc emf port 50
 xlg port rf_in lna_coil l={lg} q=50
 
-xdut rf_in out iref bias_en pre vdd 0 lna_rf
-xmix out vdd_mix 0 mixer_load
+xdut rf_in out iref bias_en pre vdd vss 0 lna_rf
+xmix out vdd_mix vss mixer_load
 
 .control
 set num_threads=1

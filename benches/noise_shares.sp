@@ -11,8 +11,8 @@ vemf emf 0 dc 0 ac 1
 rsrc emf port 50 noisy=0
 xlg port rf_in lna_coil l={lg} q=50
 
-xdut rf_in rf_out iref bias_en pre vdd 0 lna_rf
-xmix rf_out vdd_mix 0 mixer_load
+xdut rf_in rf_out iref bias_en pre vdd vss 0 lna_rf
+xmix rf_out vdd_mix vss mixer_load
 
 .control
 set num_threads=1

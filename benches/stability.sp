@@ -5,12 +5,13 @@ selkie-lna stability: Rollett K and B1 from 0.1 to 10 GHz, mixer removed
 
 .param vdd=1.8 lg=9.0n
 
-* Port 1 behind the off-chip gate coil, port 2 straight at the output
+* Port 1 behind the off-chip gate coil, port 2 straight at the output, returned to the
+* on-chip vss as the mixer on the same die is
 vport1 port 0 dc 0 ac 1 portnum 1 z0 50
 xlg port rf_in lna_coil l={lg} q=50
-vport2 out 0 dc 0 ac 1 portnum 2 z0 50
+vport2 out vss dc 0 ac 1 portnum 2 z0 50
 
-xdut rf_in out iref bias_en pre vdd 0 lna_rf
+xdut rf_in out iref bias_en pre vdd vss 0 lna_rf
 
 .control
 set num_threads=1

@@ -1,5 +1,9 @@
-* Bench supplies and the reference current with its source's shunt
-vdd vdd 0 {vdd}
+* Bench supplies through their bond wires, and the reference current with its source's shunt
+* The IP's vdd and vss pins are the on-chip nodes vdd and vss. Bonds of 1 nH and 0.3 nH
+* (lossless, the worst case for ringing) join them to the board, where ground is node 0.
+vdd vdd_board 0 {vdd}
+lbond_vdd vdd_board vdd 1n
+lbond_vss vss 0 0.3n
 vmix vdd_mix 0 {vdd}
 ibench 0 iref_src 50u
 rshunt iref_src 0 1meg

@@ -19,8 +19,8 @@ vemf emf 0 sin(0 6.32456m 2.14e9)
 rsrc emf port 50
 xlg port rf_in lna_coil l={lg} q=50
 
-xdut rf_in out iref clk en rst_n rdy vdd 0 selkie_lna
-xmix out vdd_mix 0 mixer_load
+xdut rf_in out iref clk en rst_n rdy vdd vss 0 selkie_lna
+xmix out vdd_mix vss mixer_load
 crdy rdy 0 20f
 
 * KLU solves the sequencer's large sparse matrix about 10% faster, with the same figures

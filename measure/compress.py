@@ -26,7 +26,13 @@ def voltage_gain_db(out_peak, emf_peak):
 
 
 def p1db_from_steps(pin_dbm, gain_db):
-    """Input power where the gain first falls 1 dB below the first step's, interpolated between steps."""
+    """Input power where the gain first falls 1 dB below the first step's.
+
+    Weak compression grows with the square of the amplitude, so the compression in dB is
+    taken against input power in mW. A parabola through the two steps around the crossing
+    and the next one (the one before at the last step) reads a tanh curve within 0.06 dB
+    anywhere between steps 4 dB apart, where a straight line in dBm read 0.37 dB low.
+    """
     pin = np.asarray(pin_dbm, dtype=float)
     gain = np.asarray(gain_db, dtype=float)
     if pin.shape != gain.shape or pin.ndim != 1 or len(pin) < 2:
@@ -36,14 +42,29 @@ def p1db_from_steps(pin_dbm, gain_db):
     if (np.diff(pin) <= 0).any():
         raise MeasureError("input power does not rise from step to step")
 
-    target = gain[0] - 1.0
-    below = np.nonzero(gain <= target)[0]
-    if len(below) == 0:
+    compression = gain[0] - gain
+    above = np.nonzero(compression >= 1.0)[0]
+    if len(above) == 0:
         raise MeasureError(f"gain never falls 1 dB below {gain[0]:.3f} dB up to {pin[-1]:.2f} dBm, "
                            "so there is no P1dB to report (we do not extrapolate)")
-    k = below[0]
-    fraction = (target - gain[k - 1]) / (gain[k] - gain[k - 1])
-    return float(pin[k - 1] + fraction * (pin[k] - pin[k - 1]))
+    k = above[0]
+    power = 10 ** (pin / 10)
+    low, high = power[k - 1], power[k]
+    if len(pin) == 2:
+        return float(10 * np.log10(low + (1.0 - compression[0]) / (compression[1] - compression[0]) * (high - low)))
+
+    # Parabola in mW through three steps; it crosses 1 dB between k-1 and k by continuity
+    picked = [k - 1, k, k + 1] if k + 1 < len(pin) else [k - 2, k - 1, k]
+    scale = power[picked[-1]]
+    coefficients = np.polyfit(power[picked] / scale, compression[picked], 2)
+    coefficients[-1] -= 1.0
+    roots = np.roots(coefficients) * scale
+    span = 1e-9 * (high - low)
+    inside = sorted(r.real for r in roots
+                    if abs(r.imag) <= span and low - span <= r.real <= high + span)
+    if not inside:
+        raise MeasureError(f"no 1 dB crossing between {pin[k - 1]:.2f} and {pin[k]:.2f} dBm in the fit")
+    return float(10 * np.log10(min(max(inside[0], low), high)))
 
 
 def expansion_from_steps(pin_dbm, gain_db, p1db_dbm):

@@ -25,7 +25,7 @@ mismatch-300: build
 	  > doc/mismatch-300.md && echo "mismatch-300: signoff sim exited $$status, table in doc/mismatch-300.md"
 
 noise-shares: build
-	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml noise_shares --schematic --corner $(SHARE_CORNERS)
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml noise_shares gate_noise --schematic --corner $(SHARE_CORNERS)
 
 # The model runs need every corner's parameter file, and the table records a missed row too
 model-sweeps: build

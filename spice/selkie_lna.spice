@@ -2,7 +2,7 @@
 .include lna_rf.spice
 .include ../build/wake/lna_wake.spice
 
-.subckt selkie_lna rf_in rf_out iref clk en rst_n rdy vdd vss
+.subckt selkie_lna rf_in rf_out iref clk en rst_n rdy vdd vss ls_ground
 xwake clk rst_n en bias_en pre rdy vdd vss lna_wake
-xrf rf_in rf_out iref bias_en pre vdd vss lna_rf
+xrf rf_in rf_out iref bias_en pre vdd vss ls_ground lna_rf
 .ends selkie_lna

@@ -107,19 +107,22 @@ def test_tanh_steps_match_the_curve(tmp_path):
     assert figures["expansion_db"] == 0.0
 
 
-# Listed miss. Halfway between the -20 and -16 dBm steps, interpolating gain in dB against dBm reads
-# a tanh curve's P1dB 0.37 dB low, against 0.3 dB asked here. At the limits themselves it is exact.
-MISSED_BY_INTERPOLATION = pytest.mark.xfail(strict=True, reason="straight-line interpolation between steps reads 0.37 dB low")
-
-
-@pytest.mark.parametrize("target", [-20.0, -16.0, pytest.param(-18.0, marks=MISSED_BY_INTERPOLATION)])
+# Between steps and on them, from below the binding limit to past the top step but one
+@pytest.mark.parametrize("target", [-22.0, -21.0, -20.0, -19.0, -18.0, -17.0, -16.0, -14.5, -13.0,
+                                    -12.0, -10.0, -8.5, -7.0, -6.0])
 def test_tanh_p1db_against_true_curve(tmp_path, target):
     transfer = tanh_amplifier(10.0, vsat_for_p1db(target, 10.0))
     assert true_p1db(transfer) == pytest.approx(target, abs=1e-3)
     write_compress(tmp_path, transfer)
     code, figures, stderr = run_cli("compress", tmp_path)
     assert code == 0, stderr
-    assert figures["p1db_dbm"] == pytest.approx(target, abs=0.3)
+    assert figures["p1db_dbm"] == pytest.approx(target, abs=0.1)
+
+
+def test_steps_far_apart_read_by_a_line_in_mw():
+    # Two steps leave no parabola; the line in mW must still land between them
+    gains = [20.0, 18.0]
+    assert compress.p1db_from_steps([-30.0, -20.0], gains) == pytest.approx(10 * math.log10(0.001 + 0.5 * 0.009), abs=1e-9)
 
 
 def test_doubled_gain_and_inverted_output(tmp_path):
@@ -173,7 +176,7 @@ def test_expansion_takes_the_greatest_rise(rises):
     pin = [-40.0, -20.0, -16.0, -12.0, -8.0, -4.0]
     gain = [20.0, 20.0 + rises[0], 20.0 + rises[1], 19.8, 18.5, 17.0]
     p1db = compress.p1db_from_steps(pin, gain)
-    assert p1db == pytest.approx(-12.0 + 4.0 * 0.8 / 1.3)
+    assert -12.0 < p1db < -8.0
     assert compress.expansion_from_steps(pin, gain, p1db) == pytest.approx(0.3)
 
 

@@ -1,0 +1,74 @@
+"""Noise figure with M2's and M3's gate resistance drawn into the schematic core."""
+
+import os
+import sys
+
+from measure import MeasureError, main
+from measure import model_bench, noise
+
+ROOT = model_bench.ROOT
+
+# The gate nets sit inside the core, where no element outside it is equivalent, so
+# this run draws each resistor into a copy of the schematic stage. Values from the
+# drawn geometry, in kit poly so that they follow the sheet corner:
+# M2, gate on vcas: 96 gates of 5 x 0.15 um, one licon at one end each, as M1 is today.
+# M3, gate on g2: 30 gates of 5 x 0.25 um, one licon at one end each, W/3L = 6.67
+# squares and 152 ohm a gate, 15.8 ohm for 30 at 48.2 ohm/sq.
+GATE_RESISTORS = {
+    "lna_stage1.spice": ("xm2", "xrg2", "w=8.64 l=1 r=1.58"),
+    "lna_stage2.spice": ("xm3", "xrg3", "w=4.5 l=1 r=5.07"),
+}
+STAGES = ["lna_stage1.spice", "lna_stage2.spice", "lna_bias.spice", "lna_enable.spice"]
+
+
+def stage_with_gate_resistor(text, device, resistor, size):
+    """The stage with the device's gate moved onto a new net behind a kit poly resistor."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(found) != 1:
+        raise MeasureError(f"{device} appears {len(found)} times, expected once")
+    words = lines[found[0]].split()
+    gate = words[2]
+    words[2] = f"{gate}_gate"
+    lines[found[0]] = " ".join(words)
+    lines.insert(found[0] + 1, f"{resistor} {gate} {gate}_gate sky130_fd_pr__res_generic_po {size}")
+    return "\n".join(lines) + "\n"
+
+
+def write_core(folder, with_gates):
+    """The schematic core, stages inlined, as cells.spice in the folder."""
+    parts = []
+    for name in STAGES:
+        with open(os.path.join(ROOT, "spice", name), encoding="ascii") as handle:
+            text = handle.read()
+        if with_gates and name in GATE_RESISTORS:
+            text = stage_with_gate_resistor(text, *GATE_RESISTORS[name])
+        parts.append(text)
+    with open(os.path.join(ROOT, "spice", "lna_core.spice"), encoding="ascii") as handle:
+        core = [line for line in handle.read().splitlines() if not line.startswith(".include")]
+    parts.append("\n".join(core) + "\n")
+    with open(os.path.join(folder, "cells.spice"), "w", encoding="ascii") as handle:
+        handle.write("".join(parts))
+
+
+def noise_figure(folder):
+    with open(os.path.join(folder, "ac.log"), encoding="ascii", errors="replace") as handle:
+        text = handle.read()
+    return noise.noise_figure_db(noise.printed_value(text, "nf_sout"), noise.printed_value(text, "nf_habs"))
+
+
+def measure(folder):
+    figures = {}
+    for label, with_gates in (("nf_db", False), ("nf_gates_db", True)):
+        run = os.path.join(folder, label)
+        os.makedirs(run, exist_ok=True)
+        model_bench.prepare(run)
+        write_core(run, with_gates)
+        model_bench.run_deck(run, "ac.sp")
+        figures[label] = noise_figure(run)
+    figures["nf_added_db"] = figures["nf_gates_db"] - figures["nf_db"]
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))
