@@ -546,10 +546,8 @@ def model_section(spec, run, data):
             f"The model columns are the model's own output, and the others are transistor runs of the same bench. "
             f"The largest differences are: {', '.join(worst)}.")
     note = ("The error is the model's P1dB from its own 0.25 dB sweep less the P1dB of the six 40 ns steps. "
-            "The steps are 4 dB apart where most corners compress, and linear interpolation between them reads a "
-            "curved compression law low, so the model picked at the same six levels is given beside it: the "
-            "difference between that column and the steps is the part of the error that the two curves make, "
-            "and the rest is the steps' interpolation. The wake columns come from the model bench's own "
+            "The model picked at the same six levels is given beside it, so the difference between that column "
+            "and the steps is the part of the error that the two curves make. The wake columns come from the model bench's own "
             "transient of the core with its coils, with `bias_en` and `pre` driven as the sequencer makes them "
             "and `pre` falling 308 ns after `bias_en`, and count from the `bias_en` edge. The whole circuit's "
             "wake time, with its sequencer, is the wake row above. Blocker and two-tone records on the model, "

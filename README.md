@@ -47,7 +47,7 @@ Every figure below comes from one whole sign-off run, `make signoff` (that is, `
 
 The sequencer `lna_wake` is not laid out yet, so the two whole-circuit rows simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.97 dB against 3.0 dB, and input P1dB is -15.61 dBm or better at every corner against -16 dBm. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`).
 
-The compression steps are -40, -20, -16, -12, -8 and -4 dBm. The binding and stretch limits are steps themselves, so the reading there is exact. Between steps, P1dB is interpolated linearly (gain in dB against input power in dBm), which reads a tanh-shaped curve up to 0.37 dB low halfway between two steps 4 dB apart. The extraction's own test of that case is kept as a listed miss (see Tests).
+The compression steps are -40, -20, -16, -12, -8 and -4 dBm. Weak compression grows with the square of the amplitude, so P1dB is read from the compression against input power in mW, by a parabola through the first step that is short by 1 dB or more and its two neighbours. Read linearly in dB against dBm, the same steps put a tanh-shaped curve up to 0.37 dB low halfway between two steps.
 
 Other figures, also from the extracted core:
 
@@ -149,7 +149,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 `make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet generator's tests give its worst-corner pick unequal values in both orders, and missing or garbled figures.
 
-One case is a listed miss, which pytest reports as an expected failure and which does not fail CI. The tanh curve whose P1dB lies at -18 dBm, halfway between the -20 and -16 dBm steps, is read 0.37 dB low against the 0.3 dB that the test asks. The curves with P1dB at -20 and -16 dBm, which were listed misses while those levels fell between steps, now lie on steps and are read within the test's 0.3 dB.
+The compression reading is tested on tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB, and on a record of only two steps, where a line in mW stands in for the parabola. No case is a listed miss.
 
 Four faults are planted, each a patch that the sign-off run applies to a copy (rebuilding the layout and the extraction there where the patch touches them):
 

@@ -70,7 +70,7 @@ The `model` bench runs at every corner on the extracted core (`cell = "lna_core"
 | `lna_rf` transient at -40 dBm and 2.14 GHz, `bias_en` rising at 5 ns and `pre` falling 308 ns later (the sequencer's shortest precharge), 760 ns in all so that the record passes the latest `rdy` | P and S, 2.34 ns apart (five carrier periods), the transistors' wake time, and their gain error 10 clock periods after `pre` falls, where `rdy` rises |
 | The six 40 ns steps of the compress bench | the transistors' P1dB |
 
-The model is then built in the run folder and driven by `tb/model_tb.sv` with a 1.95 GHz tone from -40 to -4 dBm in 0.25 dB steps. Its P1dB is picked from its own output with the same pick as the compress bench, interpolated between steps, and the bench prints `p1db_error_db`, the model's P1dB less the steps'. Beside it the bench prints the model's pick at the six step levels alone (`model_steps_p1db_dbm`) and the ramp's own P1dB. The steps are 4 dB apart where most corners compress, and linear interpolation there reads a curved compression law up to about 0.7 dB low, so most of `p1db_error_db` is the steps' interpolation and not the model. The model at the six levels against the steps is the like-for-like comparison of the two curves.
+The model is then built in the run folder and driven by `tb/model_tb.sv` with a 1.95 GHz tone from -40 to -4 dBm in 0.25 dB steps. Its P1dB is picked from its own output with the same pick as the compress bench, and the bench prints `p1db_error_db`, the model's P1dB less the steps'. Beside it the bench prints the model's pick at the six step levels alone (`model_steps_p1db_dbm`) and the ramp's own P1dB. The model at the six levels against the steps is the like-for-like comparison of the two curves.
 
 The bench also prints the model's gain, NF and wake time beside the transistors', and fails if the model's gain at either carrier is more than 0.05 dB (or its phase at 1.95 GHz more than 0.5 degrees) from its parameter file, or its NF more than 0.1 dB. The model's NF comes from its output noise with no input. Its wake time comes from the same `bias_en` and `pre` edges as the transistor transient, so it shows that the tables are read back right, not that the model predicts anything new. Only `p1db_error_db` is a row, and it covers the AM-AM path alone.
 
