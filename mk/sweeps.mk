@@ -1,12 +1,12 @@
-# Runs outside CI: range crossings, 300-sample mismatch, schematic noise shares,
-# and the blocker and intercept records on the model
+# Runs outside CI: range crossings, 300-sample mismatch, the bias error without
+# mismatch, schematic noise shares, and the blocker and intercept records on the model
 
 CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 CROSSING_BENCHES := ac stability supply compress
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
 SHARE_CORNERS := tt,ss_hot,ff_hot
 
-.PHONY: crossings mismatch-300 noise-shares model-sweeps
+.PHONY: crossings mismatch-300 bias-error noise-shares model-sweeps
 
 # signoff sim exits non-zero when a row is missed, and the table records misses too.
 # It empties its run folder first, so a run that made no figures leaves no table.
@@ -23,6 +23,23 @@ mismatch-300: build
 	python3 scripts/sweep_table.py build/signoff/selkie_lna.sim.mismatch/spec \
 	  "Made by \`make mismatch-300\`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300. A configured netlist is the extracted core." \
 	  > doc/mismatch-300.md && echo "mismatch-300: signoff sim exited $$status, table in doc/mismatch-300.md"
+
+# M1's bias error without mismatch at the locked corners and the crossings, then
+# at typical with the series resistance of Ls halved and doubled
+BIAS_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold,$(CROSSINGS)
+bias-error: build
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS); \
+	echo "bias-error: signoff sim exited $$?"
+	python3 scripts/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(BIAS_CORNERS) ibias_error_pct \
+	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS). M1's bias error in percent with no mismatch. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml. A configured netlist is the extracted core." \
+	  > build/bias-error.md
+	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2; \
+	echo "bias-error: signoff sim exited $$?"
+	python3 scripts/log_table.py build/signoff/selkie_lna.sim.mismatch/spec/mismatch \
+	  tt_ls_rscale_0.5,tt_ls_rscale_1.0,tt_ls_rscale_2.0 ibias_error_pct \
+	  "Made by \`make bias-error\`: signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2. M1's bias error in percent with no mismatch, with the series resistance of Ls at half, once and twice its value at 2.14 GHz. A configured netlist is the extracted core." \
+	  > build/ls-resistance.md
+	(cat build/bias-error.md; echo; cat build/ls-resistance.md) > doc/bias-error.md
 
 noise-shares: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml noise_shares gate_noise --schematic --corner $(SHARE_CORNERS)
