@@ -1,12 +1,12 @@
 # Runs outside CI: range crossings, 300-sample mismatch, the bias error without
-# mismatch, schematic noise shares, and the blocker and intercept records on the model
+# mismatch, the ground inductance allowed, schematic noise shares, and the blocker and intercept records on the model
 
 CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 CROSSING_BENCHES := ac stability supply compress
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
 SHARE_CORNERS := tt,ss_hot,ff_hot
 
-.PHONY: crossings mismatch-300 bias-error noise-shares model-sweeps
+.PHONY: crossings mismatch-300 bias-error ground-bond noise-shares model-sweeps
 
 # signoff sim exits non-zero when a row is missed, and the table records misses too.
 # It empties its run folder first, so a run that made no figures leaves no table.
@@ -40,6 +40,20 @@ bias-error: build
 	  "Made by \`make bias-error\`: signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2. M1's bias error in percent with no mismatch, with the series resistance of Ls at half, once and twice its value at 2.14 GHz. A configured netlist is the extracted core." \
 	  > build/ls-resistance.md
 	(cat build/bias-error.md; echo; cat build/ls-resistance.md) > doc/bias-error.md
+
+# Stability against the inductance of the vss bond, at the locked corners
+LOCKED_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+GROUND_BONDS := 0.3 0.5 0.7 1.0 1.5
+comma := ,
+GROUND_RUNS := $(subst $(eval) ,$(comma),$(strip $(foreach c,$(LOCKED_CORNERS),$(foreach b,$(GROUND_BONDS),$(c)_vss_bond_nh_$(b)))))
+ground-bond: build
+	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml stability \
+	  --corner $(subst $(eval) ,$(comma),$(LOCKED_CORNERS)) --at vss_bond_nh=$(subst $(eval) ,$(comma),$(GROUND_BONDS)); \
+	echo "ground-bond: signoff sim exited $$?"
+	python3 scripts/log_table.py build/signoff/selkie_lna.sim.stability/spec/stability $(GROUND_RUNS) k_min,b1_min \
+	  "Made by \`make ground-bond\`: signoff sim signoff/selkie_lna.toml stability --corner $(subst $(eval) ,$(comma),$(LOCKED_CORNERS)) --at vss_bond_nh=$(subst $(eval) ,$(comma),$(GROUND_BONDS)). Least Rollett K and B1 from 0.1 to 10 GHz with the vss bond at each inductance in nH, the vdd bond at 1 nH. A configured netlist is the extracted core." \
+	  > build/ground-bond.md
+	mv build/ground-bond.md doc/ground-bond.md
 
 noise-shares: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml noise_shares gate_noise --schematic --corner $(SHARE_CORNERS)
