@@ -11,11 +11,12 @@ ROOT = model_bench.ROOT
 # The gate nets sit inside the core, where no element outside it is equivalent, so
 # this run draws each resistor into a copy of the schematic stage. Values from the
 # drawn geometry, in kit poly so that they follow the sheet corner:
-# M2, gate on vcas: 96 gates of 5 x 0.15 um, one licon at one end each, as M1 is today.
+# M2, gate on vcas: drawn as M1, 96 gates of 5 x 0.15 um on poly bars at both ends with
+# two licons a gate end, 1.98 ohm (derived beside xrg1 in the lna_rf cell).
 # M3, gate on g2: 30 gates of 5 x 0.25 um, one licon at one end each, W/3L = 6.67
 # squares and 152 ohm a gate, 15.8 ohm for 30 at 48.2 ohm/sq.
 GATE_RESISTORS = {
-    "lna_stage1.spice": ("xm2", "xrg2", "w=8.64 l=1 r=1.58"),
+    "lna_stage1.spice": ("xm2", "xrg2", "w=30.59 l=1 r=0.40"),
     "lna_stage2.spice": ("xm3", "xrg3", "w=4.5 l=1 r=5.07"),
 }
 STAGES = ["lna_stage1.spice", "lna_stage2.spice", "lna_bias.spice", "lna_enable.spice"]

@@ -6,10 +6,13 @@
 
 * M1's gate resistance, which the kit's models and the extraction leave out. It sits
 * ahead of Cin, which is in series with it, so LVS of the core is untouched.
-* 96 gates of 5 x 0.15 um, one licon at one end each: W/3L = 11.1 squares a finger,
-* 0.116 squares for all 96 (w/l 8.64), and 152 ohm a licon, 1.58 ohm for 96.
-* 7.2 ohm at 48.2 ohm/sq; kit poly, so it follows the sheet corner and makes its noise.
-xrg1 rf_in gate sky130_fd_pr__res_generic_po w=8.64 l=1 r=1.58
+* 96 gates of 5 x 0.15 um, joined at both ends by poly bars with two licons a gate:
+* W/12L = 2.78 squares a finger plus a 0.11 um stem of 0.73 squares at each end (half of
+* it, ends in parallel), 3.14 squares, 0.0328 for all 96 (w/l 30.53, and the kit narrows w
+* by 0.056 um). Heads: 152 ohm a licon, two a gate end, ends in parallel, 38 ohm a finger
+* and 0.40 ohm for 96. 1.98 ohm at 48.2 ohm/sq; kit poly, so it follows the sheet corner
+* and makes its noise.
+xrg1 rf_in gate sky130_fd_pr__res_generic_po w=30.59 l=1 r=0.40
 
 xcore gate rf_out src d1 d2 iref bias_en pre vdd vss lna_core
 
