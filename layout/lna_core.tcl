@@ -371,7 +371,19 @@ place sky130_fd_pr__cap_mim_m3_1 xcb2 $bypass_x 43.5 w 30 l 30
 place sky130_fd_pr__res_high_po_0p69 xrb1 40.0 -30.0 w 1 l 30 wmax 1 guard 0
 place sky130_fd_pr__res_high_po_0p69 xrb2 0.0 [expr {$cap_y + 2.0}] w 1 l 30 wmax 1 guard 0
 place sky130_fd_pr__res_high_po_5p73 xrd1 22.0 24.0 w 12 l 2.6 wmax 12 guard 0
-place sky130_fd_pr__res_generic_po xrsr -28.64 -12.5 w 7.28 l 2.23 guard 0
+
+# Replica source resistor: a 1 um met1 serpentine under the resistor marker,
+# five legs on a 2 um pitch from the sr end at the top right to the vss end
+# at the bottom left. The leg span sets Magic's length, area over width.
+set rsr_left -37.4
+set rsr_right -15.14
+set rsr_legs {-10.0 -12.0 -14.0 -16.0 -18.0}
+foreach yc $rsr_legs next [lrange $rsr_legs 1 end] side {left right left right} {
+    rect rm1 $rsr_left [expr {$yc - 0.5}] $rsr_right [expr {$yc + 0.5}]
+    if {$next eq ""} continue
+    set xt [expr {$side eq "left" ? $rsr_left : $rsr_right - 1.0}]
+    rect rm1 $xt [expr {$next - 0.5}] [expr {$xt + 1.0}] [expr {$yc + 0.5}]
+}
 
 # Enable switches beside the nodes they clamp, and the enable drivers
 set group1 [switch_row nfet 18.0 -12.5 {
@@ -471,15 +483,16 @@ lift 12.0 [lindex $t 0]
 stack 40.0 -46.0 4
 rect m4 36.0 -46.4 40.4 -45.6
 
-# sr: both replica source plates to the top of xrsr
-set srl [expr {[lindex $m1rl 0] + 2.0}]
-set srr [expr {[lindex $m1rr 0] + 2.0}]
-up2 $srl [expr {$y1 - 1.3}]
-up2 $srr [expr {$y1 - 1.3}]
-rect m3 [expr {$srl - 0.2}] [expr {$y1 - 1.5}] [expr {$srr + 0.2}] [expr {$y1 - 1.1}]
-rect m2 [expr {$srl - 0.4}] -10.3 [expr {$srl + 0.4}] [expr {$y1 - 2.4}]
-via1 [expr {$srl - 0.3}] -10.6 [expr {$srl + 0.3}] -10.0
-rect m1 [expr {$srl - 0.3}] -10.6 -31.9 -10.0
+# sr: each replica source plate down onto a 3 um met1 bus below the ring,
+# which runs into the top leg of Rsr. No via and no narrow strap sits in the
+# common path, because their resistance would add to Rsr unseen.
+foreach row [list $m1rl $m1rr] {
+    lassign $row xa xb
+    rect m2 [expr {$xa + 0.5}] -8.9 [expr {$xb - 0.5}] [expr {$y1 - 2.4}]
+    via1 [expr {$xa + 0.5}] -8.6 [expr {$xb - 0.5}] -6.2
+}
+rect m1 [expr {[lindex $m1rl 0] + 0.3}] -8.9 [expr {[lindex $m1rr 1] - 0.3}] -5.9
+rect m1 $rsr_right [expr {[lindex $rsr_legs 0] - 0.5}] [expr {$rsr_right + 1.0}] -8.9
 
 # xr: the two replica halves joined over the block
 set xrl [expr {[lindex $m1rl 0] + 3.0}]
@@ -488,10 +501,11 @@ up2 $xrl [expr {($y1 + $y2) / 2.0}]
 up2 $xrr [expr {($y1 + $y2) / 2.0}]
 rect m3 [expr {$xrl - 0.2}] [expr {($y1 + $y2) / 2.0 - 0.2}] [expr {$xrr + 0.2}] [expr {($y1 + $y2) / 2.0 + 0.2}]
 
-# xrsr bottom to vss
-rect m2 -26.4 -14.9 -25.6 -5.0
-via1 -26.3 -15.0 -25.7 -14.4
-via1 -26.3 -5.4 -25.7 -4.9
+# Rsr bottom leg to vss, on met1 up the NMOS ring's left side
+set xv [expr {[lindex $ring1 0] - 0.2}]
+set yb [lindex $rsr_legs end]
+rect m1 $xv [expr {$yb - 0.5}] $rsr_left [expr {$yb + 0.5}]
+rect m1 $xv [expr {$yb - 0.5}] [expr {$xv + 0.4}] [lindex $ring1 1]
 
 # vb1: replica sides joined over the block, to the spine, Rb1, Cb1 and group 1
 set vbl [expr {[lindex $m1rl 0] - 0.865}]
@@ -586,7 +600,9 @@ rect m2 $xv 12.0 [expr {$xv + 0.4}] 19.2
 via1 $xv 11.8 [expr {$xv + 0.4}] 12.2
 
 # vss: NMOS ring, group rings, Ccas and Cb1 bottom plates, drivers
-rect m1 24.8 [lindex $group1 4] 25.2 [lindex $ring1 1]
+rect m2 24.8 [expr {[lindex $group1 4] - 0.2}] 25.2 [expr {[lindex $ring1 1] + 0.2}]
+via1 24.8 [expr {[lindex $group1 4] - 0.2}] 25.2 [expr {[lindex $group1 4] + 0.2}]
+via1 24.8 [expr {[lindex $ring1 1] - 0.2}] 25.2 [expr {[lindex $ring1 1] + 0.2}]
 rect m1 -32.8 [lindex $ring1 3] -32.4 [lindex $group2n 2]
 stack [lindex $ring1 2] 2.0 3
 rect m3 [lindex $ring1 2] 1.7 46.0 2.3
