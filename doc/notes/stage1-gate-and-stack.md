@@ -48,6 +48,8 @@ Wiring capacitance on x1 in `build/extract/lna_core.spice`, in fF:
 | g1 | 19.1 | 22.5 |
 | xr | 7.9 | 7.9 |
 
+At the crossing `ss_rclow_hot` the noise figure is now 3.996 dB, from 4.20 dB (`signoff sim sweeps/crossings.toml ac --corner ss_rclow_hot`, extracted), which meets the specification's 4.0 dB with almost no margin.
+
 DRC and LVS of `lna_core` pass after each step (`signoff run signoff/lna_core.toml --only drc,lvs`), and the replica via fault is caught by LVS (`--only faults`).
 
 ## Stacked cascode, not drawn yet
