@@ -630,5 +630,55 @@ foreach net [array names spine_y] {
     rect m3 [expr {$spine($net) - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$spine($net) + 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
 
+# ---------------------------------------------------------------------------
+# Supply decoupling: twelve MIM units right of the bypass caps, and their
+# damping resistor in the gap between them and the core
+
+# 3 x 4 array, plates 33.06 um apart across and 31.6 um up
+set decap_x0 99.0
+set decap_y0 -58.0
+set decap_pitch_x 33.06
+set decap_pitch_y 31.6
+set decap_h 126.4
+place sky130_fd_pr__cap_mim_m3_1 xcdec [expr {$decap_x0 + 97.98 / 2.0}] [expr {$decap_y0 + $decap_h / 2.0}] \
+    w 30 l 30 nx 3 ny 4
+set decap_top [expr {$decap_y0 + $decap_h}]
+
+# The generator joins each column's top plates and its bottom-plate strips on
+# met4 but leaves the columns apart. A bar above the array joins the top plates
+# and one below joins the strips, each 0.4 um clear of the other net's ends.
+rect m4 [expr {$decap_x0 + 0.395}] [expr {$decap_top + 0.4}] [expr {$decap_x0 + 2 * $decap_pitch_x + 30.005}] [expr {$decap_top + 2.0}]
+rect m4 [expr {$decap_x0 + 31.34}] [expr {$decap_y0 - 2.0}] [expr {$decap_x0 + 2 * $decap_pitch_x + 31.86}] [expr {$decap_y0 - 0.4}]
+for {set column 0} {$column < 3} {incr column} {
+    set x [expr {$decap_x0 + $column * $decap_pitch_x}]
+    rect m4 [expr {$x + 0.395}] [expr {$decap_top - 0.1}] [expr {$x + 30.005}] [expr {$decap_top + 0.5}]
+    rect m4 [expr {$x + 31.34}] [expr {$decap_y0 - 0.5}] [expr {$x + 31.86}] [expr {$decap_y0 + 0.1}]
+}
+
+# vss: Ccas bottom plate across to the first column's bottom plate
+rect m3 75.9 -1.0 [expr {$decap_x0 + 0.1}] 1.0
+
+# Damping resistor, turned so that its heads run up the gap
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_generic_po xrdec w 24 l 4 guard 0
+select cell xrdec
+rotate 90
+move to [um 80.0] [um 30.0]
+set res_box [box values]
+select clear
+set res_left [expr {[lindex $res_box 0] * 0.005 + 1.07}]
+set res_right [expr {[lindex $res_box 2] * 0.005 - 1.07}]
+
+# vdd: Cb2 bottom plate to the left head
+rect m3 75.9 41.0 [expr {$res_left + 0.45}] 43.0
+foreach y {41.5 42.5} { stack $res_left $y 3 }
+rect m2 [expr {$res_left - 0.45}] 41.0 [expr {$res_left + 0.45}] 43.0
+
+# plate: right head up to met4 and across to the first column's top plate
+foreach y {41.5 42.5} { stack $res_right $y 4 }
+rect m2 [expr {$res_right - 0.45}] 41.0 [expr {$res_right + 0.45}] 43.0
+rect m3 [expr {$res_right - 0.45}] 41.0 [expr {$res_right + 0.45}] 43.0
+rect m4 [expr {$res_right - 0.45}] 41.0 [expr {$decap_x0 + 1.0}] 43.0
+
 gds write [file join $root build/layout/lna_core.gds]
 quit -noprompt
