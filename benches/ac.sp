@@ -4,7 +4,7 @@ selkie-lna ac: gain, noise figure and S11 at 2.14 GHz
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * 50 ohm port, noiseless so F is referred to 290 K, and the off-chip gate coil
 vemf emf 0 dc 0 ac 1

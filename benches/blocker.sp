@@ -4,7 +4,7 @@ selkie-lna blocker: 2.14 GHz gain of a -50 dBm tone under a 1.95 GHz blocker
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n blocker_dbm=-27
+.param vdd=1.8 lg=8.5n blocker_dbm=-27
 
 * Two EMFs in series behind the 50 ohm port. The blocker is held 300 ns, about
 * seven gate-feed time constants, before a 100 ns fit window that holds whole

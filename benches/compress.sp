@@ -4,7 +4,7 @@ selkie-lna compress: input P1dB at 1.95 GHz from six 40 ns power steps
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * EMF peaks for -40, -20, -16, -12, -8 and -4 dBm available, 0.5 ns ramps between steps
 * The limits' own levels are steps, so the pass or fail reading at -20 and -16 dBm is exact

@@ -4,7 +4,7 @@ selkie-lna mismatch: input-device bias current against 48 times the reference
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n ls_rscale=1
+.param vdd=1.8 lg=8.5n ls_rscale=1
 
 * Quiet 50 ohm port
 rsrc port_emf port 50

@@ -4,7 +4,7 @@ selkie-lna model: complex gain at both carriers, noise, and the 0.5 to 4 GHz swe
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * Noiseless 50 ohm port and the off-chip gate coil, as in the ac bench
 vemf emf 0 dc 0 ac 1

@@ -4,7 +4,7 @@ selkie-lna model: AM-AM and AM-PM from a slow amplitude ramp at 1.95 GHz
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * 60 ns at -40 dBm available, then up 36 dB in 400 ns at a constant rate in dB,
 * held for the last fit window

@@ -3,7 +3,7 @@ selkie-lna model: gain against time after bias_en and pre edges, -40 dBm at 2.14
 .include mixer_load.spice
 .include supplies.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * bias_en and pre rise together at 5 ns and pre falls 308 ns later, the
 * sequencer's shortest precharge at PRE_CYCLES of 6. The record runs past the

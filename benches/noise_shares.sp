@@ -4,7 +4,7 @@ selkie-lna noise shares: what Rd1, L1's loss and M3 add to the noise factor, sch
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * 50 ohm port, noiseless so F is referred to 290 K, and the off-chip gate coil
 vemf emf 0 dc 0 ac 1

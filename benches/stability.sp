@@ -3,7 +3,7 @@ selkie-lna stability: Rollett K and B1 from 0.1 to 10 GHz, mixer removed
 .include supplies.spice
 .include enabled.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * Port 1 behind the off-chip gate coil, port 2 straight at the output, returned to the
 * on-chip vss as the mixer on the same die is

@@ -3,7 +3,7 @@ selkie-lna supply: enabled and power-down current of the IP's own supply
 .include mixer_load.spice
 .include supplies.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * Enable high, then power-down at 1 us with a 1 ns edge
 ven en_src 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)

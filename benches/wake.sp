@@ -3,7 +3,7 @@ selkie-lna wake: whole circuit woken by its sequencer, -40 dBm at 2.14 GHz
 .include mixer_load.spice
 .include supplies.spice
 
-.param vdd=1.8 lg=9.0n
+.param vdd=1.8 lg=8.5n
 
 * 26 MHz modem clock with 1 ns edges, rising edges at multiples of its period
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 18.23n 38.4615n)

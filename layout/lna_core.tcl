@@ -370,12 +370,12 @@ place sky130_fd_pr__cap_mim_m3_1 xcb2 $bypass_x 43.5 w 30 l 30
 # Poly resistors
 place sky130_fd_pr__res_high_po_0p69 xrb1 40.0 -30.0 w 1 l 30 wmax 1 guard 0
 place sky130_fd_pr__res_high_po_0p69 xrb2 0.0 [expr {$cap_y + 2.0}] w 1 l 30 wmax 1 guard 0
-place sky130_fd_pr__res_high_po_5p73 xrd1 22.0 24.0 w 12 l 2.6 wmax 12 guard 0
+place sky130_fd_pr__res_high_po_5p73 xrd1 22.0 24.0 w 12 l 3.2 wmax 12 guard 0
 
 # Replica source resistor: a 1 um met1 serpentine under the resistor marker,
 # five legs on a 2 um pitch from the sr end at the top right to the vss end
 # at the bottom left. The leg span sets Magic's length, area over width.
-set rsr_left -37.4
+set rsr_left -33.09
 set rsr_right -15.14
 set rsr_legs {-10.0 -12.0 -14.0 -16.0 -18.0}
 foreach yc $rsr_legs next [lrange $rsr_legs 1 end] side {left right left right} {

@@ -12,6 +12,7 @@ xm1 x1 g1 src vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd
 * Cascode, same fingers as M1
 xm2 d1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42
 
-* Load damping across L1, about 105 ohm
-xrd1 vdd d1 vss sky130_fd_pr__res_high_po w=12 l=2.6
+* Load damping across L1, about 125 ohm, enough to hold K with the bonds while
+* stage 1 keeps the gain that holds M3's noise down
+xrd1 vdd d1 vss sky130_fd_pr__res_high_po w=12 l=3.2
 .ends lna_stage1
