@@ -631,54 +631,101 @@ foreach net [array names spine_y] {
 }
 
 # ---------------------------------------------------------------------------
-# Supply decoupling: twelve MIM units right of the bypass caps, and their
-# damping resistor in the gap between them and the core
+# Supply decoupling: right of the bypass caps, twelve MIM sites with an
+# undamped met3 cap under a damped met4 cap in each, and the damping resistor
+# in the gap between them and the core
 
-# 3 x 4 array, plates 33.06 um apart across and 31.6 um up
-set decap_x0 99.0
-set decap_y0 -58.0
-set decap_pitch_x 33.06
-set decap_pitch_y 31.6
-set decap_h 126.4
-place sky130_fd_pr__cap_mim_m3_1 xcdec [expr {$decap_x0 + 97.98 / 2.0}] [expr {$decap_y0 + $decap_h / 2.0}] \
-    w 30 l 30 nx 3 ny 4
-set decap_top [expr {$decap_y0 + $decap_h}]
+# The met4 caps as one 3 x 4 array; the met3 caps as single units under them,
+# because their own array has a smaller pitch
+set decap_x0 100.0
+set decap_y0 -59.5
+place sky130_fd_pr__cap_mim_m3_2 xcdamp 0 0 w 30 l 30 nx 3 ny 4
+select cell xcdamp
+move to [um $decap_x0] [um $decap_y0]
+select clear
+set pitch_x 35.49
+set pitch_y 32.0
 
-# The generator joins each column's top plates and its bottom-plate strips on
-# met4 but leaves the columns apart. A bar above the array joins the top plates
-# and one below joins the strips, each 0.4 um clear of the other net's ends.
-rect m4 [expr {$decap_x0 + 0.395}] [expr {$decap_top + 0.4}] [expr {$decap_x0 + 2 * $decap_pitch_x + 30.005}] [expr {$decap_top + 2.0}]
-rect m4 [expr {$decap_x0 + 31.34}] [expr {$decap_y0 - 2.0}] [expr {$decap_x0 + 2 * $decap_pitch_x + 31.86}] [expr {$decap_y0 - 0.4}]
+# capm2 of site (column, row) starts 0.4 um in from the array's corner, and
+# each capm is drawn under it, 0.2 um to the left. The met3 units are
+# mirrored, because their bottom-plate contact rises to met4 on one side, and
+# there it must stay clear of the met4 bottom plates above and 1.34 um from
+# their capm2.
 for {set column 0} {$column < 3} {incr column} {
-    set x [expr {$decap_x0 + $column * $decap_pitch_x}]
-    rect m4 [expr {$x + 0.395}] [expr {$decap_top - 0.1}] [expr {$x + 30.005}] [expr {$decap_top + 0.5}]
-    rect m4 [expr {$x + 31.34}] [expr {$decap_y0 - 0.5}] [expr {$x + 31.86}] [expr {$decap_y0 + 0.1}]
+    set x [expr {$decap_x0 + 0.4 + $column * $pitch_x}]
+    for {set row 0} {$row < 4} {incr row} {
+        set y [expr {$decap_y0 + 1.0 + $row * $pitch_y}]
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcdec_${column}_$row w 30 l 30 bconnect 0
+        select cell xcdec_${column}_$row
+        sideways
+        move to [um [expr {$x - 1.86}]] [um [expr {$y - 0.2}]]
+        select clear
+    }
+    # vss: met3 between this column's bottom plates and the next one's
+    if {$column < 2} {
+        rect m3 [expr {$x + 30.0}] [expr {$decap_y0 + 0.8}] [expr {$x + $pitch_x - 1.86}] [expr {$decap_y0 + 0.8 + 3 * $pitch_y + 30.4}]
+    }
 }
 
-# vss: Ccas bottom plate across to the first column's bottom plate
-rect m3 75.9 -1.0 [expr {$decap_x0 + 0.1}] 1.0
+# On met5 the generator joins each column's top plates (plate), and beside
+# them runs a full-height strip down onto the met4 bottom plates (vdd), but it
+# leaves the columns apart. A bar above joins the top plates and one below
+# joins the strips, each a met5 space (1.6 um) clear of the other net's ends.
+set top_y [expr {$decap_y0 + 1.6 + 3 * $pitch_y + 30.4}]
+set base_y $decap_y0
+rect m5 [expr {$decap_x0 + 0.48}] [expr {$top_y + 1.6}] [expr {$decap_x0 + 2 * $pitch_x + 30.32}] [expr {$top_y + 3.2}]
+rect m5 [expr {$decap_x0 + 32.0}] [expr {$base_y - 3.2}] [expr {$decap_x0 + 2 * $pitch_x + 33.6}] [expr {$base_y - 1.6}]
+for {set column 0} {$column < 3} {incr column} {
+    set x [expr {$decap_x0 + $column * $pitch_x}]
+    rect m5 [expr {$x + 0.48}] [expr {$top_y - 1.2}] [expr {$x + 30.32}] [expr {$top_y + 1.7}]
+    rect m5 [expr {$x + 32.0}] [expr {$base_y - 1.7}] [expr {$x + 33.6}] [expr {$base_y + 0.1}]
+}
+
+# Met3 up to met5 on a 1.6 um pad
+proc up5 {x y} {
+    via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    at [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    sky130::via4_draw
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# vss: Ccas bottom plate across to the first column's bottom plates
+rect m3 75.9 -1.0 [expr {$decap_x0 + 0.5}] 1.0
+
+# vdd: Cb2 bottom plate out to a met4 riser beside the array, which drops to
+# the met5 bar below it. The met4 bottom plates take no wire of their own.
+set yv [expr {$decap_y0 + 2 * $pitch_y + 32.0}]
+set yb [expr {$base_y - 2.4}]
+rect m3 75.9 [expr {$yv - 1.0}] 91.1 [expr {$yv + 1.0}]
+via3 90.2 [expr {$yv - 0.3}] 90.8 [expr {$yv + 0.3}]
+rect m4 89.9 [expr {$yb - 0.8}] 91.1 [expr {$yv + 0.3}]
+up5 90.5 $yb
+rect m5 89.7 [expr {$yb - 0.8}] [expr {$decap_x0 + 33.6}] [expr {$yb + 0.8}]
 
 # Damping resistor, turned so that its heads run up the gap
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_generic_po xrdec w 24 l 4 guard 0
 select cell xrdec
 rotate 90
-move to [um 80.0] [um 30.0]
+move to [um 80.0] [um -36.0]
 set res_box [box values]
 select clear
 set res_left [expr {[lindex $res_box 0] * 0.005 + 1.07}]
 set res_right [expr {[lindex $res_box 2] * 0.005 - 1.07}]
 
-# vdd: Cb2 bottom plate to the left head
-rect m3 75.9 41.0 [expr {$res_left + 0.45}] 43.0
-foreach y {41.5 42.5} { stack $res_left $y 3 }
-rect m2 [expr {$res_left - 0.45}] 41.0 [expr {$res_left + 0.45}] 43.0
+# vss: Cb1 bottom plate to the left head
+rect m3 75.9 -25.0 [expr {$res_left + 0.45}] -23.0
+foreach y {-24.5 -23.5} { stack $res_left $y 3 }
+rect m2 [expr {$res_left - 0.45}] -25.0 [expr {$res_left + 0.45}] -23.0
 
-# plate: right head up to met4 and across to the first column's top plate
-foreach y {41.5 42.5} { stack $res_right $y 4 }
-rect m2 [expr {$res_right - 0.45}] 41.0 [expr {$res_right + 0.45}] 43.0
-rect m3 [expr {$res_right - 0.45}] 41.0 [expr {$res_right + 0.45}] 43.0
-rect m4 [expr {$res_right - 0.45}] 41.0 [expr {$decap_x0 + 1.0}] 43.0
+# plate: right head up to met5 and across to the first column's top plate
+foreach y {-24.5 -23.5} { stack $res_right $y 3 }
+rect m2 [expr {$res_right - 0.45}] -25.0 [expr {$res_right + 0.45}] -23.0
+rect m3 [expr {$res_right - 0.45}] -25.0 [expr {$res_right + 1.5}] -23.0
+up5 [expr {$res_right + 1.0}] -24.0
+rect m5 [expr {$res_right + 0.2}] -24.8 [expr {$decap_x0 + 1.5}] -23.2
 
 gds write [file join $root build/layout/lna_core.gds]
 quit -noprompt
