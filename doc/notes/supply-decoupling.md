@@ -65,7 +65,7 @@ Once the loop was stable, the settled gain at tt no longer rang, but each edge o
 | 10 pF | -0.41 / +0.67 |
 | 20 pF | -0.22 / +0.40 |
 
-A damping resistor of 4 ohm without the undamped part gave -0.48 / +0.65 dB. The 20 pF row is what the drawn stack gives, without extra area.
+A damping resistor of 4 ohm without the undamped part gave -0.48 / +0.65 dB. The drawn stack gives 21.8 pF of undamped capacitance without extra area. With it the wake bench at tt (`signoff sim signoff/selkie_lna.toml wake --corner tt`, extracted core) reads a wake time of 346.7 ns, a settled gain of 18.35 dB with a drift of -0.0006 dB, and a gain error of -0.079 dB at `rdy`. The clock steps are -0.19 / +0.35 dB after 420 ns and within 0.20 dB over the last 200 ns.
 
 ## Attempts
 

@@ -1,0 +1,50 @@
+# Replica cascode bias
+
+M1's current is copied from the replica pair M1r and M2r, drawn at 1:3.84 of M1 and M2. The replica's cascode M2r has its drain on vb1 (0.67 to 0.79 V over the corners), while M2 has its drain on d1, about 50 mV below vdd. Through DIBL in the 0.15 um cascodes, x1 sits 32 to 94 mV above xr, and M1 at that higher drain voltage draws more than four times M1r. The 1:3.84 ratio takes out that excess at typical only. At the fast corners M2r is also close to the edge of saturation (83 mV of Vds at ff_cold, 125 mV at ff_hot), so the gap, and the error with it, grows there.
+
+This is not fixed yet. The measurements and the attempts below point to the change that works, and it needs the stage 1 wiring of the replica.
+
+## Error without mismatch
+
+`signoff sim signoff/selkie_lna.toml mismatch --corner X --samples 0` on the extracted core, and `signoff sim sweeps/crossings.toml mismatch --corner X --samples 0` at the crossings. The specification's budget for this systematic error is 3% at each locked corner.
+
+| Corner | Error (%) | M1 (mA) |
+|---|---|---|
+| tt | -0.55 | 2.347 |
+| ss_cold | -2.77 | 2.294 |
+| ss_hot | -0.65 | 2.345 |
+| ff_hot | +6.32 | 2.511 |
+| ff_cold | +3.12 | 2.434 |
+| ss_cold_1v9 | -0.29 | 2.352 |
+| ff_hot_1v7 | +3.38 | 2.441 |
+| ss_rclow_cold | -6.82 | 2.198 |
+| ss_rclow_hot | -4.49 | 2.254 |
+| ff_rchigh_cold | +7.43 | 2.536 |
+| ff_rchigh_hot | +10.09 | 2.600 |
+
+The crossings show a second term that the cascode cannot remove. The replica's source resistor follows the poly corner, while the lumped coil's series resistance does not. At ff_hot (low poly) sr sits 1.3 mV below src, and at ss_cold (high poly) 0.9 mV above it, which is worth 1.5 to 2% of M1's current each way at gm/ID near 16. At the crossings, where the poly corner runs against the transistor corner, this term adds to the cascode's instead of offsetting it.
+
+## Where the error comes from
+
+Operating point on the schematic, each stage of the chain against its own ratio:
+
+| Corner | NMOS mirror (%) | PMOS mirror (%) | M1 against 4 times M1r (%) | Total (%) |
+|---|---|---|---|---|
+| tt | -1.23 | -0.33 | +0.98 | -0.59 |
+| ss_cold | -2.59 | -0.94 | +0.72 | -2.82 |
+| ff_hot | -0.27 | +0.26 | +6.30 | +6.28 |
+| ff_cold | -1.09 | -0.10 | +4.33 | +3.09 |
+
+The NMOS mirror errs because its output device xmn1 has its drain on vp, 0.43 V at ss_cold, well below the diode's own drain voltage. That term runs the other way from the replica's, so it helps today and would be left alone by a cascode fix.
+
+## Attempts
+
+Each on the schematic with the operating point, checked against the bench at tt (the two agree to 0.01% once ngspice runs with the same start-up file as signoff).
+
+1. vcas from an ideal source, 0.9 to 1.4 V (today 1.34 to 1.44 V from the diode stack). The spread over the five corners is smallest near 1.1 V, from -2.76% (ss_cold) to +5.49% (ff_hot). Lowering vcas brings M2r out of triode, but M2r's drain stays 1 V below M2's, so the DIBL gap stays 25 to 65 mV and ff_hot stays out of budget. Lowering vcas alone cannot meet 3%.
+2. M2r's drain and xmp1's drain moved to a new node y, with vb1 held an ideal 0.2 to 0.6 V below y. At 0.4 V the five corners read -5.39% to -0.76% at vcas 1.1 V, a spread of 4.6%, and the 1:3.84 ratio now over-corrects by about 3%. With the ratio put back (an offset of +3.1%) the corners would read -2.3% to +2.3%. Above about 0.5 V xmp1 runs out of headroom at ss_cold (0.3 V of Vsd at 0.6 V of shift).
+3. The same shift made by a resistor divider from y to vss with vb1 at its tap, and the offset made by a resistor in xmp0's source (about 1.15% for each 10 ohm). With 5 uA in the divider, 0.45 V of shift and 50 ohm in xmp0's source, the corners read -0.94% to +3.60%, and about 39 ohm should centre them near +/-2.3% (estimated from that slope, not run). The divider's current comes out of the replica and varies with the poly corner, so a larger divider current widens the spread (40 uA gave 5.9%).
+
+## What the fix needs
+
+Attempts 2 and 3 only work if M2r's drain leaves vb1. In the core layout M2r's drain plates are tied to the M1r gate rings beside M1, in the stage 1 wiring, so the split has to be drawn there, together with the mirror cell's new devices (the divider resistors and the source resistor of xmp0). Shifting the offset back into the replica ratio (M1r at 1:4, 120 um) is the cleaner way to get the +3% and also sits in the stage 1 wiring. The poly-corner term of the replica's source resistor belongs to that resistor's own design and decides whether the crossings can come within 3%.
