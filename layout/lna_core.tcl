@@ -375,7 +375,7 @@ place sky130_fd_pr__res_high_po_5p73 xrd1 22.0 24.0 w 12 l 3.2 wmax 12 guard 0
 # Replica source resistor: a 1 um met1 serpentine under the resistor marker,
 # five legs on a 2 um pitch from the sr end at the top right to the vss end
 # at the bottom left. The leg span sets Magic's length, area over width.
-set rsr_left -33.09
+set rsr_left -32.05
 set rsr_right -15.14
 set rsr_legs {-10.0 -12.0 -14.0 -16.0 -18.0}
 foreach yc $rsr_legs next [lrange $rsr_legs 1 end] side {left right left right} {

@@ -16,7 +16,7 @@ xmp1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=12 ad=69.6 as=81.2 pd=4
 xm2r vb1 vcas xr vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 xm1r xr vb1 sr vss sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
 * Four times the series resistance of Ls, so the DC drop matches. Metal, as Ls is, with no contact heads
-rsr sr vss sky130_fd_pr__res_generic_m1 w=1 l=93.75
+rsr sr vss sky130_fd_pr__res_generic_m1 w=1 l=88.55
 
 * M3 replica, drawn at 1:7.5 so that M3 at its real Vsd draws about 8 times its current
 xm3r vb2 vb2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

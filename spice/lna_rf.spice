@@ -17,9 +17,9 @@ xrg1 rf_in gate sky130_fd_pr__res_generic_po w=30.59 l=1 r=0.40
 xcore gate rf_out src d1 d2 iref bias_en pre vdd vss lna_core
 
 * Ls sets the real part of the input near 50 ohm. It returns through its own
-* ground bond, which is part of its 0.9 nH. Below 1.1 nH the input's real part
-* falls to about 40 ohm, which buys 0.15 dB of noise figure at 70 C.
-xls src ls_ground lna_coil l=0.9n q=4 rscale={ls_rscale}
+* ground bond, which is part of its 0.85 nH. Below 1.1 nH the input's real part
+* falls to about 40 ohm, which buys 0.2 dB of noise figure at 70 C.
+xls src ls_ground lna_coil l=0.85n q=4 rscale={ls_rscale}
 * L1 tunes d1 at 2.14 GHz against stage 2's input
 xl1 vdd d1 lna_coil l=8n q=4
 * L2 sets stage 2's gain and the output swing
