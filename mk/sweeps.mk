@@ -39,7 +39,7 @@ bias-error: build
 	  tt_ls_rscale_0.5,tt_ls_rscale_1.0,tt_ls_rscale_2.0 ibias_error_pct \
 	  "Made by \`make bias-error\`: signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2. M1's bias error in percent with no mismatch, with the series resistance of Ls at half, once and twice its value at 2.14 GHz. A configured netlist is the extracted core." \
 	  > build/ls-resistance.md
-	(cat build/bias-error.md; echo; cat build/ls-resistance.md) > doc/bias-error.md
+	cat build/bias-error.md build/ls-resistance.md
 
 # Stability against the inductance of the vss bond, at the locked corners
 LOCKED_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
