@@ -19,7 +19,6 @@ GATE_RESISTORS = {
     "lna_stage1.spice": ("xm2", "xrg2", "w=30.59 l=1 r=0.40"),
     "lna_stage2.spice": ("xm3", "xrg3", "w=4.5 l=1 r=5.07"),
 }
-STAGES = ["lna_stage1.spice", "lna_stage2.spice", "lna_bias.spice", "lna_enable.spice"]
 
 
 def stage_with_gate_resistor(text, device, resistor, size):
@@ -38,15 +37,20 @@ def stage_with_gate_resistor(text, device, resistor, size):
 
 def write_core(folder, with_gates):
     """The schematic core, stages inlined, as cells.spice in the folder."""
+    with open(os.path.join(ROOT, "spice", "lna_core.spice"), encoding="ascii") as handle:
+        lines = handle.read().splitlines()
+    stages = [line.split()[1] for line in lines if line.startswith(".include")]
+    missing = set(GATE_RESISTORS) - set(stages)
+    if missing:
+        raise MeasureError(f"lna_core.spice does not include {', '.join(sorted(missing))}")
     parts = []
-    for name in STAGES:
+    for name in stages:
         with open(os.path.join(ROOT, "spice", name), encoding="ascii") as handle:
             text = handle.read()
         if with_gates and name in GATE_RESISTORS:
             text = stage_with_gate_resistor(text, *GATE_RESISTORS[name])
         parts.append(text)
-    with open(os.path.join(ROOT, "spice", "lna_core.spice"), encoding="ascii") as handle:
-        core = [line for line in handle.read().splitlines() if not line.startswith(".include")]
+    core = [line for line in lines if not line.startswith(".include")]
     parts.append("\n".join(core) + "\n")
     with open(os.path.join(folder, "cells.spice"), "w", encoding="ascii") as handle:
         handle.write("".join(parts))
