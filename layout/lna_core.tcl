@@ -113,44 +113,62 @@ proc finger_row {kind name cx cy nf l {gates {}}} {
     rect m1 $rx0 [expr {$cy - $bandhi}] $rx1 [expr {$cy - $bandlo}]
     rect m1 $rx0 [expr {$cy - $bandhi}] [expr {$rx0 + 0.5}] [expr {$cy + $bandhi}]
     rect m1 [expr {$rx1 - 0.5}] [expr {$cy - $bandhi}] $rx1 [expr {$cy + $bandhi}]
-    if {$kind eq "nfet"} { gate_bars $x0 $cy $nf $pitch }
+    gate_bars $x0 $cy $nf $pitch [expr {$l / 2.0}] [expr {$padlo - $fet(nfet,padlo)}] $gates
     return [list $x0 $xn $pitch $bandhi]
 }
 
 # Gate bars: every real gate contacted at both ends
 #
-# At each end a poly bar joins gates 1 to nf-2 level with the generator's
+# At each end a poly bar joins a run of gates level with the generator's
 # heads, and carries two rows of licons, one on each gate and one further
 # out, under li and met1 bars that merge with the ring. A gate next to a
 # dummy whose tie lies at the same end gets no licon of its own there,
-# because its met1 would reach the tie.
+# because its met1 would reach the tie. Gates listed in skip (a replica on
+# its own net) break the bars into runs that leave them out. The pfet heads
+# sit higher than the nfet ones, by shift, but the bars still start at 2.61
+# um, because the gates' uncontacted ends stop at 2.63 um.
 
-proc gate_bars {x0 cy nf pitch} {
-    set last [expr {$nf - 2}]
-    foreach side {1 -1} {
-        set contacted {}
-        for {set j 1} {$j <= $last} {incr j} {
-            set tied 0
-            foreach dummy [list 0 [expr {$nf - 1}]] {
-                if {abs($j - $dummy) == 1 && (($dummy % 2) ? 1 : -1) == $side} { set tied 1 }
-            }
-            if {!$tied} { lappend contacted $j }
+proc gate_bars {x0 cy nf pitch {half 0.075} {shift 0.0} {skip {}}} {
+    set runs {}
+    set run {}
+    for {set j 1} {$j <= $nf - 2} {incr j} {
+        if {[lsearch $skip $j] < 0} {
+            lappend run $j
+        } elseif {[llength $run]} {
+            lappend runs $run
+            set run {}
         }
-        set ca [expr {$x0 + ([lindex $contacted 0] + 0.5) * $pitch}]
-        set cb [expr {$x0 + ([lindex $contacted end] + 0.5) * $pitch}]
-        set xa [expr {min($ca - 0.165, $x0 + 1.5 * $pitch - 0.075)}]
-        set xb [expr {max($cb + 0.165, $x0 + ($last + 0.5) * $pitch + 0.075)}]
-        rect poly $xa [expr {$cy + 2.61 * $side}] $xb [expr {$cy + 3.27 * $side}]
-        rect li [expr {$ca - 0.165}] [expr {$cy + 2.69 * $side}] [expr {$cb + 0.165}] [expr {$cy + 3.22 * $side}]
-        rect m1 [expr {$ca - 0.145}] [expr {$cy + 2.66 * $side}] [expr {$cb + 0.145}] [expr {$cy + 3.28 * $side}]
+    }
+    if {[llength $run]} { lappend runs $run }
 
-        foreach j $contacted {
-            set xg [expr {$x0 + ($j + 0.5) * $pitch}]
-            foreach {ya yb} {2.69 2.86 3.05 3.22} {
-                if {$ya < 3.0 && ($j % 2 ? 1 : -1) == $side} continue
-                at [expr {$xg - 0.085}] [expr {$cy + $ya * $side}] [expr {$xg + 0.085}] [expr {$cy + $yb * $side}]
-                paint pc
-                paint mcon
+    foreach run $runs {
+        set first [lindex $run 0]
+        set last [lindex $run end]
+        foreach side {1 -1} {
+            set contacted {}
+            foreach j $run {
+                set tied 0
+                foreach dummy [list 0 [expr {$nf - 1}]] {
+                    if {abs($j - $dummy) == 1 && (($dummy % 2) ? 1 : -1) == $side} { set tied 1 }
+                }
+                if {!$tied} { lappend contacted $j }
+            }
+            set ca [expr {$x0 + ([lindex $contacted 0] + 0.5) * $pitch}]
+            set cb [expr {$x0 + ([lindex $contacted end] + 0.5) * $pitch}]
+            set xa [expr {min($ca - 0.165, $x0 + ($first + 0.5) * $pitch - $half)}]
+            set xb [expr {max($cb + 0.165, $x0 + ($last + 0.5) * $pitch + $half)}]
+            rect poly $xa [expr {$cy + 2.61 * $side}] $xb [expr {$cy + (3.27 + $shift) * $side}]
+            rect li [expr {$ca - 0.165}] [expr {$cy + (2.69 + $shift) * $side}] [expr {$cb + 0.165}] [expr {$cy + (3.22 + $shift) * $side}]
+            rect m1 [expr {$ca - 0.145}] [expr {$cy + (2.66 + $shift) * $side}] [expr {$cb + 0.145}] [expr {$cy + (3.28 + $shift) * $side}]
+
+            foreach j $contacted {
+                set xg [expr {$x0 + ($j + 0.5) * $pitch}]
+                foreach {ya yb} {2.69 2.86 3.05 3.22} {
+                    if {$ya < 3.0 && ($j % 2 ? 1 : -1) == $side} continue
+                    at [expr {$xg - 0.085}] [expr {$cy + ($ya + $shift) * $side}] [expr {$xg + 0.085}] [expr {$cy + ($yb + $shift) * $side}]
+                    paint pc
+                    paint mcon
+                }
             }
         }
     }
