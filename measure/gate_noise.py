@@ -13,11 +13,16 @@ ROOT = model_bench.ROOT
 # drawn geometry, in kit poly so that they follow the sheet corner:
 # M2, gate on vcas: drawn as M1, 96 gates of 5 x 0.15 um on poly bars at both ends with
 # two licons a gate end, 1.98 ohm (derived beside xrg1 in the lna_rf cell).
-# M3, gate on g2: 30 gates of 5 x 0.25 um, one licon at one end each, W/3L = 6.67
-# squares and 152 ohm a gate, 15.8 ohm for 30 at 48.2 ohm/sq.
+# M3, gate on g2: 30 gates of 5 x 0.25 um on poly bars at both ends, the bars split
+# around the replica's four gates. W/12L = 1.67 squares a gate plus a 0.11 um stem of
+# 0.44 squares at each end (half of it, ends in parallel), 1.89 squares, 0.0629 for 30
+# (w/l 15.90, and the kit narrows w by 0.056 um), 3.03 ohm at 48.2 ohm/sq. Heads: 116
+# licons of 152 ohm from the bars to the ring, 1.31 ohm. The met1 ring is fed from its
+# top right corner alone and adds about 0.9 ohm (a resistor network of the ring at
+# 0.125 ohm/sq), so r = 2.21 ohm and 5.24 ohm in all.
 GATE_RESISTORS = {
     "lna_stage1.spice": ("xm2", "xrg2", "w=30.59 l=1 r=0.40"),
-    "lna_stage2.spice": ("xm3", "xrg3", "w=4.5 l=1 r=5.07"),
+    "lna_stage2.spice": ("xm3", "xrg3", "w=15.96 l=1 r=2.21"),
 }
 
 
