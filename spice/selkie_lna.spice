@@ -1,8 +1,10 @@
 * selkie_lna: the RF core with its wake-up sequencer at gate level
 .include lna_rf.spice
+.include lna_logic_supply.spice
 .include ../build/wake/lna_wake.spice
 
 .subckt selkie_lna rf_in rf_out iref clk en rst_n rdy vdd vss ls_ground
-xwake clk rst_n en bias_en pre rdy vdd vss lna_wake
+xwake clk rst_n en bias_en pre rdy vdd_logic vss lna_wake
+xlogic_supply vdd vss vdd_logic lna_logic_supply
 xrf rf_in rf_out iref bias_en pre vdd vss ls_ground lna_rf
 .ends selkie_lna

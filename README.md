@@ -14,9 +14,10 @@ The first stage is an inductively degenerated nfet_01v8 cascode biased near thre
                   |              vb1         |      vdd             vb2                     |
                   |  lna_bias: iref -> mirrors -> M1 and M3 replicas -> vb1, vb2; vcas        |
                   |  lna_enable: clamps on iref, vp, vb1, g1, vb2, g2; precharge across Rb1, Rb2 |
+                  |  lna_decap: 21.8 pF across vdd and vss, and 21.8 pF behind 8 ohm              |
                   +-------------------------|--------------------|-----------------|--------+
                                            src                   d1                d2
-                                Ls 1.1 nH (Q 4) to vss   L1 8 nH (Q 4) from vdd   L2 8.5 nH (Q 4) to vss
+                       Ls 0.85 nH (Q 4) to its ground bond   L1 8 nH (Q 4) from vdd   L2 8.5 nH (Q 4) to vss
 
   clk, rst_n, en --> lna_wake (sky130_fd_sc_hd gates) --> bias_en, pre --> lna_enable;  rdy --> modem
 ```
@@ -104,7 +105,7 @@ The datasheet and its plots, from the last `make signoff` run:
 
     make datasheet
 
-Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`), `make model-sweeps` (`doc/model-sweeps.md`), `make noise-shares` and `make flow` (the OpenROAD flow alone, into build/flow).
+Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`), `make model-sweeps` (`doc/model-sweeps.md`), `make ground-bond` (`doc/ground-bond.md`), `make bias-error` and `make noise-shares` (their figures are in this README), and `make flow` (the OpenROAD flow alone, into build/flow).
 
 ## CI
 
@@ -138,7 +139,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | One supply for the RF path, bias, enable network and sequencer |
-| rf_in | in | DC 0 V | Pad after the off-chip gate coil (9.0 nH, Q 50, in the benches) |
+| rf_in | in | DC 0 V | Pad after the off-chip gate coil (8.5 nH, Q 50, in the benches) |
 | rf_out | out | AC-coupled | Mixer transconductor gate, biased by the mixer |
 | iref | in | 50 uA into the pin | Reference current. It keeps flowing into its clamp in power-down, so the system switches it off for the lowest standby current |
 | clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high |
