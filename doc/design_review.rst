@@ -16,17 +16,17 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - serious
      - The mismatch budget used the bare nfet_01v8 threshold coefficient, without the kit's factor of 1.42 at L = 0.15 um and without the PMOS mirror stage. A 1:8 replica of 9 um^2 gives 10.9 to 12% at three sigma against the 10% limit.
      - Replica at 1:4 and at least 18 um^2 (drawn 125/0.15 um, 18.75 um^2). NMOS mirror units of 20 um^2, PMOS units of 40 um^2.
-     - ``mismatch`` bench, 30 fixed-seed samples at typical in every sign-off run. ``make mismatch-300`` on the extracted core: three sigma -6.23% and +4.79%.
+     - ``mismatch`` bench, 30 fixed-seed samples at typical in every sign-off run. ``make mismatch-300`` on the extracted core: three sigma -5.97% and +4.52%.
    * - DR-2
      - serious
      - The DC drop on the series resistance of Ls (2.7 ohm under 2.4 mA) lowers M1's current by 10%, and the reference source's 1 Mohm shunt loses 2.5 to 7% of iref.
-     - A replica source resistor of four times the Ls resistance (kit poly, 22 um^2). Nominal is 48 times the current measured into the iref pin.
-     - ``mismatch`` bench with no mismatch at typical: -0.54% on the extracted core (README). Ls later went to 1.1 nH and the replica source resistor followed it.
+     - A replica source resistor of four times the Ls resistance. Nominal is 48 times the current measured into the iref pin.
+     - ``make bias-error`` at typical: -0.60% on the extracted core (README). Ls later went to 1.1 nH and then 0.85 nH, and the replica source resistor, now met1 (R-6), followed it.
    * - DR-3
      - serious
      - With +8 dB in stage 1, the stage-1 load and M3 add 0.35 to 0.43 and about 0.3 to F, giving 4.1 to 4.6 dB at ss_hot.
      - Gain moved into stage 1, budget kept in F.
-     - ``make noise-shares`` prints ``f_rd1``, ``f_l1`` and ``f_m3`` from the schematic. At ss_hot they read 0.15, 0.04 and 0.28. The ``ac`` bench gives the noise figure on the extracted core at every corner, 3.48 dB at ss_hot.
+     - ``make noise-shares`` prints ``f_rd1``, ``f_l1`` and ``f_m3`` from the schematic. At ss_hot they read 0.12, 0.04 and 0.20. The ``ac`` bench gives the noise figure on the extracted core at every corner, 3.32 dB at ss_hot.
    * - DR-4
      - serious
      - ngspice puts a resistor's noise at its instance ``temp`` plus tnom in Celsius, so a true 4.00 dB reads 3.77 or 4.16 dB.
@@ -173,7 +173,7 @@ These repairs came from a review of the first circuit's netlists, its whole sign
      - serious
      - The top compression step (-10 dBm) was 1.7 dB above ff_hot's P1dB, so a corner that compresses later had no figure, and 4 dB steps read a tanh curve 0.37 dB low where the limits fall.
      - Steps at -40, -20, -16, -12, -8 and -4 dBm. The limits are steps themselves, so the reading there is exact. The top step is -4 dBm because the passives-against-transistors crossing (ss, low resistance and capacitance, 70 C) had lost only 0.8 dB at -7 dBm on the schematic.
-     - ``compress`` bench at every corner and at the crossings. The extraction's tests: tanh curves with P1dB at -20 and -16 dBm now read within 0.3 dB, and the curve at -18 dBm, halfway between steps, is the listed miss (0.37 dB low).
+     - ``compress`` bench at every corner and at the crossings. The reading between steps was later fitted in mW (R-12).
    * - R-2
      - serious
      - The wake bench took 944 to 960 s a corner, 79 of the run's 82 CPU minutes.
@@ -183,12 +183,12 @@ These repairs came from a review of the first circuit's netlists, its whole sign
      - minor
      - In power-down the reference's 50 uA keeps flowing into its clamp, 300 times what vdd draws at ff_hot, and the power-down figure hid it.
      - The ``supply`` bench prints ``iref_pd_ua`` beside ``idd_pd_ua``. The README says that the system must switch the reference off for the lowest standby current.
-     - ``supply`` bench at ss_hot and ff_hot: 49.97 and 49.98 uA into iref against 0.020 and 0.170 uA from vdd.
+     - ``supply`` bench at ss_hot and ff_hot: 49.97 and 49.98 uA into iref against 0.021 and 0.170 uA from vdd.
    * - R-4
      - minor
      - ``make tt`` took 12 min 13 s, nearly all of it the wake bench, and the README did not say so.
      - Its wall time is recorded beside the command.
-     - README: 2 min 9 s with the build made.
+     - README: 7 min 4 s with the build made, on the circuit with the parasitics in.
 
 Review of the model and logic plan
 ----------------------------------
@@ -223,7 +223,7 @@ The plan for the real-number model, its bench, the logic bench and the model swe
      - minor
      - The steps are 4 dB apart, so their linear interpolation reads a curved compression law 0.3 to 0.5 dB low, and a perfect model would already show that much error against a 0.25 dB sweep.
      - Not taken as proposed. The row keeps the planned figure, the model's 0.25 dB sweep against the steps, which is the harder one. The model picked at the six step levels is printed beside it (``model_steps_p1db_dbm``).
-     - ``model`` bench: the row reads +0.26 to +0.96 dB, and the model at the six levels reads 0.14 to 0.24 dB above the steps, so the rest is interpolation.
+     - ``model`` bench: the row reads +0.05 to +0.39 dB since the steps are read in mW (R-12), and the model at the six levels reads 0.05 to 0.14 dB above the steps.
    * - M-5
      - minor
      - The sequencer's shortest precharge (308 ns, ``en`` just before a clock edge) was simulated nowhere.
@@ -249,3 +249,58 @@ The plan for the real-number model, its bench, the logic bench and the model swe
      - Only P1dB is a row, so a swap of H195 and H214, a wrong filter tap or a noise scaled by 2 would pass every gated figure.
      - The model bench fails when the model's gain at either carrier is more than 0.05 dB (phase 0.5 degrees) or its NF more than 0.1 dB from its parameter file. The model's description says that the row covers the AM-AM path alone.
      - ``model`` bench at every corner, and ``tests/test_model.py`` with unequal carrier gains.
+
+Review of the drawn core and the parasitics plan
+------------------------------------------------
+
+These repairs came from a review of the drawn core, the model and the logic on a clean clone, and from the review of the plan for the parasitics that followed it. Each row names the run that covers it. The figures are from the extracted core unless a row says otherwise. With the parasitics in, three values of the circuit changed to win back the noise margin: Ls went to 0.85 nH, Rd1 to about 125 ohm and the off-chip Lg to 8.5 nH (design note "Noise margin with the parasitics in"). The blocks added are the decoupling ``lna_decap`` and the sequencer's supply filter ``lna_logic_supply``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-5
+     - serious
+     - M1's gate resistance was in no figure, because the kit's FET models have ``rgatemod = 0`` and the extraction is capacitance only. Its 96 gates were contacted at one end, about 7.2 ohm in series with g1, which took the noise figure at ff_hot from 3.61 to about 4.09 dB.
+     - Every gate of M1, M2, their replicas and M3 contacted at both ends through poly bars with two licons a gate. M1's 1.98 ohm is a kit poly resistor in series with ``rf_in`` in ``lna_rf``, in every RF bench. M2's (1.98 ohm) and M3's (5.24 ohm) are drawn into a schematic run.
+     - ``ac`` bench at every corner: 3.36 dB worst (ff_hot). ``make crossings``: 3.92 dB worst (ss_rclow_hot). ``make noise-shares``: M2's and M3's gate resistance add 0.030 to 0.037 dB.
+   * - R-6
+     - serious
+     - ``res_generic_po``'s model has no contact heads, and the replica source resistor's 21 licons an end would have run M1 about 12% hot in silicon.
+     - The replica source resistor is met1 (``res_generic_m1``, 88.55 squares), which has no heads. The kit's ``res_high_po`` model holds its own. The decoupling's damping resistor keeps its heads outside the model, and K stays above 70 from 4 to 16 ohm of damping. The datasheet states the 2.86 ohm of Ls DC resistance that the bias assumes.
+     - ``mismatch`` bench with no mismatch at tt: -0.55% with the poly resistor and -0.55% with the metal one at Ls 1.1 nH (design note "Stage 1 gate resistance, replica resistor and the stacked cascode"), -0.60% now. ``make bias-error``: +5.5% and -10.4% with half and twice the Ls resistance.
+   * - R-7
+     - minor
+     - The replica cascode does not hold M1r's drain at M1's, so M1 ran +6.3% at ff_hot and -2.8% at ss_cold without mismatch.
+     - Not met. Six attempts are recorded in the design note "Replica cascode bias", and the best narrows the spread over the five corners from 11.6% to 7.2% against the 6% that 3% each way allows. The case is listed in ``signoff/pending``.
+     - ``make bias-error``: -4.49% (ss_cold) to +7.12% (ff_hot) at the locked corners, -8.10% to +11.36% at the crossings (README).
+   * - R-8
+     - serious
+     - No decoupling across vdd and vss, and every bench had an ideal supply and ground.
+     - Bond wires of 1 nH on vdd and 0.3 nH on vss in every bench. The core holds 21.8 pF of MIM across vdd and vss and 21.8 pF behind 8 ohm. The sequencer has its own supply node behind 19 ohm and 10.4 pF, because its clock edges moved the gain through the shared vdd (design note "Clock edges on the shared supply").
+     - ``stability`` bench at every corner: least K 63.1 (ff_cold), least B1 0.0126. ``make crossings``: least K 47.0. ``make ground-bond``: K above 1 at every locked corner up to 0.7 nH on vss, below 1 at ff_cold with 1.0 nH (datasheet).
+   * - R-10
+     - minor
+     - The mixer load's gate sat at an ideal 0.65 V, so its device carried 24 uA at ss_cold and 443 uA at ff_hot.
+     - The transconductor is biased from a 1:8 mirror fed by 25 uA, so it carries about 200 uA at every corner.
+     - ``ac`` and ``compress`` benches at every corner.
+   * - R-12
+     - serious
+     - The steps' P1dB was interpolated linearly in dB against dBm, which read a tanh curve 0.37 dB low halfway between steps and left the model row 0.04 dB from its limit.
+     - The compression is fitted against input power in mW by a parabola through three steps.
+     - The extraction's tests: tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB. ``model`` bench: the model row reads +0.05 to +0.39 dB.
+   * - DR-24
+     - serious
+     - At ff_cold the bonds took K from 84 to 0.40, and a plain 20 pF decoupling capacitor to -49, through its resonance with the bonds. The run returned port 2 to board ground.
+     - Ls on its own ground bond, absorbed into its 0.85 nH. The mixer load and the stability bench's port 2 return to the on-chip vss. Damped decoupling as in R-8.
+     - ``stability``, ``ac`` and ``compress`` benches with the bonds at every corner, and ``make crossings``.
+   * - DR-25
+     - minor
+     - Gates contacted at both ends with one licon a head give 2.19 ohm for M1, over a 2 ohm budget.
+     - Budget 2.5 ohm. Two licons a gate end give 1.98 ohm. M2's and M3's share comes from the schematic run.
+     - ``ac`` bench. ``make noise-shares`` (``gate_noise``): +0.030 dB at tt, +0.034 dB at ss_hot, +0.037 dB at ff_hot.

@@ -24,29 +24,31 @@ The first stage is an inductively degenerated nfet_01v8 cascode biased near thre
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make signoff` (that is, `signoff run` on `signoff/selkie_lna.toml` and `signoff/lna_core.toml`), on the drawn core `lna_core` extracted with its capacitance and simulated with its coils and the mixer load. Each row holds at all five corners: tt (1.8 V, 27 C), ss at 1.7 V and -20 or 70 C, ff at 1.9 V and 70 or -20 C, with the kit's resistor and capacitor corners moved with the transistors. The extraction is capacitance only, so gate and wire resistance are not in these figures.
+Every figure below comes from one whole sign-off run, `make signoff` (that is, `signoff run` on `signoff/selkie_lna.toml` and `signoff/lna_core.toml`), on the drawn core `lna_core` extracted with its capacitance and simulated with its coils and the mixer load. Each row holds at all five corners: tt (1.8 V, 27 C), ss at 1.7 V and -20 or 70 C, ff at 1.9 V and 70 or -20 C, with the kit's resistor and capacitor corners moved with the transistors.
+
+Every RF figure includes the parasitics that the kit's models and the extraction leave out. M1's gate resistance (1.98 ohm from the drawn gates) is a kit poly resistor in series with rf_in outside the core, where it is equivalent because Cin is in series. The supply reaches vdd through a 1 nH bond and vss reaches board ground through 0.3 nH, Ls returns through its own ground bond, and the mixer load returns to the on-chip vss. Every precision resistor's contact heads are in its simulated value: the replica's source resistor is met1, which has none, and the kit's res_high_po model holds its own. M2's and M3's gates sit on inner nodes, so their resistance (1.98 and 5.24 ohm) is drawn into a schematic run instead, which adds 0.030 dB to the noise figure at tt, 0.034 dB at ss_hot and 0.037 dB at ff_hot (`make noise-shares`). Wire resistance is in no figure.
 
 | Figure | Specification | Worst (corner) | Range over corners | Source |
 |---|---|---|---|---|
-| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 18.17 dB (ff_hot) | 18.17 to 21.18 dB | extracted |
-| Noise figure at 2.14 GHz | at most 4.0 dB | 3.61 dB (ff_hot) | 2.19 to 3.61 dB | extracted |
-| S11 at 2.14 GHz | at most -8 dB | -14.70 dB (ff_hot) | -18.26 to -14.70 dB | extracted |
-| Input P1dB at 1.95 GHz | at least -20 dBm | -15.61 dBm (ss_cold) | -15.61 to -12.10 dBm | extracted |
-| Gain expansion below P1dB | at most 0.5 dB | 0.00 dB | 0.00 dB | extracted |
-| Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 346.7 ns (ss_cold) | 345.8 to 346.7 ns | extracted core, sequencer from the kit's cell netlists |
-| M1 bias current error, three sigma of 30 samples | within 10% | -4.91% (tt) | -4.91 to +3.63% | extracted |
+| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 18.90 dB (ff_hot) | 18.90 to 21.97 dB | extracted |
+| Noise figure at 2.14 GHz | at most 4.0 dB | 3.36 dB (ff_hot) | 2.03 to 3.36 dB | extracted |
+| S11 at 2.14 GHz | at most -8 dB | -10.55 dB (ff_hot) | -12.29 to -10.55 dB | extracted |
+| Input P1dB at 1.95 GHz | at least -20 dBm | -15.88 dBm (ss_cold) | -15.88 to -12.50 dBm | extracted |
+| Gain expansion below P1dB | at most 0.5 dB | 0.11 dB (ff_cold) | 0 to 0.11 dB | extracted |
+| Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 346.7 ns (ss_cold) | 346.2 to 346.7 ns | extracted core, sequencer from the kit's cell netlists |
+| M1 bias current error, three sigma of 30 samples | within 10% | -5.23% (tt) | -5.23 to +3.53% | extracted |
 | Enabled supply current at 1.8 V | at most 7.5 mA | 5.71 mA (tt) | | extracted |
-| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 84.1 (ff_cold) | 84.1 to 139.6 | extracted |
+| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 63.1 (ff_cold) | 63.1 to 86.2 | extracted |
 | Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
-| Whole-circuit settled transient gain | at least 12 dB | 18.19 dB (ff_hot) | 18.19 to 21.20 dB | extracted core, sequencer from the kit's cell netlists |
-| Core area | | 25,264 um^2 (188.9 x 133.7 um) | | layout |
-| Model P1dB less the transistors' steps | within 1.0 dB | +0.96 dB (tt) | +0.26 to +0.96 dB | model against extracted |
+| Whole-circuit settled transient gain | at least 12 dB | 18.99 dB (ff_hot) | 18.99 to 22.05 dB | extracted core, sequencer from the kit's cell netlists |
+| Core area | | 42,867 um^2 (317.6 x 135.0 um) | | layout |
+| Model P1dB less the transistors' steps | within 1.0 dB | +0.39 dB (tt) | +0.05 to +0.39 dB | model against extracted |
 | Failed checks of the sequencer's bench around the model | none | 0 of 102 (tt) | | model and RTL |
 | Outputs unknown after reset (Icarus) | none | 0 | | RTL |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.90 and 0.153 ns | | routed `lna_wake` |
 | Routing violations | none | 0 | | routed `lna_wake` |
 
-The sequencer `lna_wake` is not laid out yet, so the two whole-circuit rows simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.97 dB against 3.0 dB, and input P1dB is -15.61 dBm or better at every corner against -16 dBm. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`).
+The sequencer `lna_wake` is not laid out yet, so the two whole-circuit rows simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.80 dB against 3.0 dB, and input P1dB is -15.88 dBm or better at every corner against -16 dBm. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`). It also states the ground inductance allowed and the DC resistance of Ls that the bias assumes.
 
 The compression steps are -40, -20, -16, -12, -8 and -4 dBm. Weak compression grows with the square of the amplitude, so P1dB is read from the compression against input power in mW, by a parabola through the first step that is short by 1 dB or more and its two neighbours. Read linearly in dB against dBm, the same steps put a tanh-shaped curve up to 0.37 dB low halfway between two steps.
 
@@ -54,28 +56,35 @@ Other figures, also from the extracted core:
 
 | Figure | Value | Run |
 |---|---|---|
-| M1 bias error with no mismatch | -0.54% at typical | `signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt` |
-| M1 bias error, 300 fixed-seed samples at typical | mean -0.72%, sigma 1.84%, three sigma -6.23% and +4.79% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
-| M1 average current against input power, tt | 2.35 mA at -40 dBm, 4.46 mA at -12 dBm, 10.1 mA at -4 dBm | `compress` bench in the sign-off run |
-| Power-down current of vdd, 70 C | 0.020 uA (ss_hot), 0.170 uA (ff_hot) | `signoff sim signoff/selkie_lna.toml supply --corner ss_hot,ff_hot` |
+| M1 bias error, 300 fixed-seed samples at typical | mean -0.73%, sigma 1.75%, three sigma -5.97% and +4.52% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
+| M1 average current against input power, tt | 2.35 mA at -40 dBm, 4.78 mA at -12 dBm, 10.3 mA at -4 dBm | `compress` bench in the sign-off run |
+| Power-down current of vdd, 70 C | 0.021 uA (ss_hot), 0.170 uA (ff_hot) | `signoff sim signoff/selkie_lna.toml supply --corner ss_hot,ff_hot` |
 | Power-down current into the iref pin, 70 C | 49.97 uA (ss_hot), 49.98 uA (ff_hot) | the same run |
-| Gain error at the `rdy` edge | -0.051 to +0.001 dB | `wake` bench in the sign-off run |
+| Gain error at the `rdy` edge | -0.18 to +0.05 dB | `wake` bench in the sign-off run |
 
 The reference current keeps flowing into its clamp in power-down, about 300 times what vdd draws at ff_hot. For the lowest standby current the system must switch the reference off while `en` is low.
 
-The noise factor that Rd1, the loss of L1 and M3 add is 0.14, 0.03 and 0.25 at typical, 0.15, 0.04 and 0.28 at ss_hot, and 0.20, 0.04 and 0.41 at ff_hot. These shares name devices inside the core, so they come from the schematic alone (`make noise-shares`).
+M1's bias error with no mismatch, from `make bias-error` (extracted), in percent:
+
+| tt | ss_cold | ss_hot | ff_hot | ff_cold | ss_cold_1v9 | ff_hot_1v7 | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
+|---|---|---|---|---|---|---|---|---|---|---|
+| -0.60 | -4.49 | +0.19 | +7.12 | +2.11 | -2.06 | +4.11 | -8.10 | -4.08 | +5.96 | +11.36 |
+
+The design review asks for this systematic error to stay within 3% at every locked corner, and ss_cold and ff_hot miss that, so the case is listed in `signoff/pending`. The replica's cascode drain sits about 1 V below M2's, and through DIBL in the 0.15 um cascodes x1 stands up to 94 mV above the replica's, while the two mirrors err with their own drain voltages and the replica's met1 source resistor moves with temperature against a coil model of fixed resistance. The design note "Replica cascode bias" gives six attempts, the best of which narrows the spread from 11.6% to 7.2% and needs new devices in the mirror cell. The crossings are not bound by the 3%, and the three-sigma row holds at typical.
+
+The noise factor that Rd1, the loss of L1 and M3 add is 0.11, 0.03 and 0.18 at typical, 0.12, 0.04 and 0.20 at ss_hot, and 0.15, 0.04 and 0.30 at ff_hot. These shares name devices inside the core, so they come from the schematic alone (`make noise-shares`).
 
 ### Model
 
-`model/selkie_lna.sv` is a complex-envelope model of the amplifier for system and logic simulation in Verilator, described in `doc/model.md`. The `model` bench writes its parameters at each corner from the extracted core with its coils (AC and .noise, a slow amplitude ramp at 1.95 GHz, a wake-up transient driven by `bias_en` and `pre`), runs it, and compares its P1dB with the compress bench's six steps on the same corner. The model's P1dB from its own 0.25 dB sweep lies 0.26 to 0.96 dB above the steps' reading. Picked at the six step levels alone, the model reads 0.14 to 0.24 dB above the steps, so most of the difference is the linear interpolation between steps 4 dB apart and not the model. The ramp and the steps agree, but both are about as fast as the 41 ns gate feed, so this does not show that the AM-AM curve is quasi-static.
+`model/selkie_lna.sv` is a complex-envelope model of the amplifier for system and logic simulation in Verilator, described in `doc/model.md`. The `model` bench writes its parameters at each corner from the extracted core with its coils (AC and .noise, a slow amplitude ramp at 1.95 GHz, a wake-up transient driven by `bias_en` and `pre`), runs it, and compares its P1dB with the compress bench's six steps on the same corner. The model's P1dB from its own 0.25 dB sweep lies 0.05 to 0.39 dB above the steps' reading, and picked at the six step levels alone it reads 0.05 to 0.14 dB above them. The ramp and the steps agree, but both are about as fast as the 41 ns gate feed, so this does not show that the AM-AM curve is quasi-static.
 
-The blocker case that the modem meets, and a two-tone intercept, run on the model outside CI (`make model-sweeps`, record in `doc/model-sweeps.md`). At typical a -27 dBm blocker at 1.95 GHz costs a -50 dBm wanted tone at 2.14 GHz 0.11 dB of gain on the extracted core and 0.16 dB on the model; a -13 dBm blocker costs 2.02 and 2.36 dB.
+The blocker case that the modem meets, and a two-tone intercept, run on the model outside CI (`make model-sweeps`, record in `doc/model-sweeps.md`). At typical a -27 dBm blocker at 1.95 GHz changes the gain of a -50 dBm wanted tone at 2.14 GHz by +0.17 dB on the extracted core and -0.03 dB on the model, and a -13 dBm blocker by -3.26 and -4.01 dB.
 
 The `logic` bench runs `rtl/lna_wake.sv` around the model in Verilator (`tb/logic_tb.sv`), with wake-up tables from its own transistor run at typical, and the Icarus reset test (`tb/reset_tb.sv`). The `flow` bench takes `lna_wake` through the stock OpenROAD flow on sky130hd (`scripts/flow_wake.sh`), times it against the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, which lie outside the IP's own range on both sides, and counts routing violations.
 
 ### Range crossings
 
-Each block's shortest bench (ac, stability, supply and compress) was run once on the extracted core at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The table, with the command that made it, is `doc/crossings.md`. Every binding row holds there except the noise figure at slow transistors with low resistance and capacitance, 1.7 V and 70 C, which reads 4.20 dB against 4.0 dB. That case is listed in `signoff/pending`, and the design note "Noise figure at the passives-against-transistors crossing" gives its cause and what was tried. The stretch P1dB reads -18.1 dBm at fast transistors with high resistance and capacitance, 1.9 V and -20 C.
+Each block's shortest bench (ac, stability, supply and compress) was run once on the extracted core at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The table, with the command that made it, is `doc/crossings.md`. Every binding row holds there. The least margin is the noise figure at slow transistors with low resistance and capacitance, 1.7 V and 70 C, 3.92 dB against 4.0 dB, to which M2's and M3's gate resistance add 0.04 dB in the schematic run. The design notes "Noise figure at the passives-against-transistors crossing" and "Noise margin with the parasitics in" give how it got there. The stretch P1dB reads -16.63 dBm at fast transistors with high resistance and capacitance, 1.9 V and -20 C, and -15.33 dBm at slow transistors, 1.9 V and -20 C.
 
 ## Layout
 
@@ -83,13 +92,13 @@ Each block's shortest bench (ac, stability, supply and compress) was run once on
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-M1 and M2 sit in the middle, one row of 96 fingers of 5 um each with a dummy at both ends, M2 above M1 and x1 between them, inside a p+ ring. The M1 replica pair is split into a column on each side in the same rows and finger width (M1r 12 and 13 fingers, M2r 12 and 12), with dummies at every array end. M1's source runs on a 10 um met2 strap straight down to the `src` port. M3 is one row of 36 gates above, with the four M3r fingers at its centre, inside an n-well ring. The NMOS mirror (9 units of 10/2 um) and the PMOS mirror (14 units of 40/1 um) are common-centroid arrays with dummies at both ends, in the bias cell at the lower left. The coupling and bypass MIMs lie around the amplifier with their bottom plates on the driven side, and the enable switches sit beside the nodes they clamp.
+M1 and M2 sit in the middle, one row of 96 fingers of 5 um each with a dummy at both ends, M2 above M1 and x1 between them, inside a p+ ring. The M1 replica pair is split into a column on each side in the same rows and finger width (M1r 12 and 13 fingers, M2r 12 and 12), with dummies at every array end. Every gate of M1, M2 and their replicas is contacted at both ends, through a poly bar level with the generator's heads that carries two licons a gate and joins the gate ring on li and met1, which gives M1 and M2 1.98 ohm each. M1's source runs on a 10 um met2 strap straight down to the `src` port. The replica's source resistor is a met1 serpentine under the resistor marker below the rows (88.55 squares), fed from both replica halves over a 3 um met1 bus. M3 is one row of 36 gates above, with the four M3r fingers at its centre, inside an n-well ring, and its gates are contacted at both ends in the same way, with the bars split around M3r (5.24 ohm). The NMOS mirror (9 units of 10/2 um) and the PMOS mirror (14 units of 40/1 um) are common-centroid arrays with dummies at both ends, in the bias cell at the lower left. The coupling and bypass MIMs lie around the amplifier with their bottom plates on the driven side, and the enable switches sit beside the nodes they clamp. The supply decoupling at the right is a 3 by 4 array of met4 MIM units behind the damping resistor, stacked over met3 units straight across vdd and vss.
 
 The benches simulate the project's own extraction (`make extract`): Magic's flat netlist of the GDS with every capacitor it finds, with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`. The sign-off command checks that it matches the schematic and holds at least half of its own extraction's capacitance. The merge is needed for the run time, because the per-finger extraction has 410 devices against 50 and a compress run at typical took 141 s on it against 15 s on the merged netlist. Merging also gives each device the mismatch draw of its whole area, as in the schematic.
 
 ## Running it
 
-The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 2 min 25 s on this 8-core machine once the build was made (6.3 CPU minutes), with the model, logic and flow benches running beside the wake bench:
+The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 7 min 4 s on this 8-core machine once the build was made (15.8 CPU minutes), with the model, logic and flow benches running beside the wake bench:
 
     make tt
 
@@ -119,7 +128,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_enable`, `lna_core`, `lna_coil`, `lna_rf`, `selkie_lna` |
+| `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_enable`, `lna_decap`, `lna_core`, `lna_coil`, `lna_rf`, `lna_logic_supply`, `selkie_lna` |
 | `layout/` | The Magic scripts of the core and its bias mirror cell |
 | `rtl/` | `lna_wake.sv`, the wake-up sequencer |
 | `model/` | `selkie_lna.sv`, the real-number model |
@@ -148,7 +157,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 ## Tests
 
-`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet generator's tests give its worst-corner pick unequal values in both orders, and missing or garbled figures.
+`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet generator's tests give its worst-corner pick unequal values in both orders, and missing or garbled figures. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run.
 
 The compression reading is tested on tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB, and on a record of only two steps, where a line in mW stands in for the parabola. No case is a listed miss.
 
@@ -157,6 +166,6 @@ Four faults are planted, each a patch that the sign-off run applies to a copy (r
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/mirror_length.patch` | The M3-replica leg of the NMOS mirror drawn at 0.5 um in the schematic and the layout | The supply-current row (9.04 mA at typical) |
-| `tests/faults/l1_decade.patch` | L1 entered as 0.8 nH in `lna_rf`, which moves the gain that the model takes from the AC run | The gain row (1.56 to 4.72 dB) |
+| `tests/faults/l1_decade.patch` | L1 entered as 0.8 nH in `lna_rf`, which moves the gain that the model takes from the AC run | The gain row (0.34 to 4.05 dB) |
 | `tests/faults/logic_sync_stage.patch` | The sequencer's counter started from the first synchronizer flop | The logic bench (28 failed checks) |
 | `tests/faults/layout_replica_via.patch` | The via from vb1 to the gate ring of the left M1r half left off, so 12 replica fingers float | LVS of `lna_core` |
