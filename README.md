@@ -118,7 +118,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 5 min 6 s on this 8-core machine and 26.3 CPU minutes. The model bench takes about 78 CPU s a corner on the extracted core (6.5 CPU minutes for the five corners in a `signoff sim` run), the logic bench 67 s, the flow bench about 90 CPU s on its two cores, and the wake bench about 2.4 CPU minutes a corner (design note "Wake bench cost"). A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 336 s, 357 s and, on the last commit, 346 s on all eight cores, and ended SIGNOFF PASS for both `lna_core` and `selkie_lna`, with all four planted faults caught. It was not run pinned to two cores this time; from its CPU time a two-core run should take about 15 minutes, inside the 120-minute limit.
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 11 min 35 s on this 8-core machine and about 64 CPU minutes. The wake bench takes about 5 CPU minutes a corner since the bonds and the decoupling went in (`signoff sim signoff/selkie_lna.toml wake --corner ff_cold`, 5 min 9 s). A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 855 s on all eight cores (66.6 CPU minutes), and ended SIGNOFF PASS for both `lna_core` and `selkie_lna`, with all four planted faults caught. That is over the 60 CPU-minute budget that the design review sets (DR-26), and the wake bench's record is most of it. It was not run pinned to two cores this time.
 
 ## Tools
 
