@@ -91,14 +91,14 @@ def measure(folder):
         "drift_db": drift,
     }
 
+    # The modem waits for rdy, so a record without its edge is a failed wake-up
     ready = rising_edge(time, waveform.column("v(rdy)"))
     if ready is None:
-        print("note: rdy never rises, so rdy_ns and rdy_gain_error_db are not reported", file=sys.stderr)
-    else:
-        period = 1.0 / FREQUENCY
-        n = int(np.clip(np.floor((ready - time[0]) / period), 0, len(gains) - 1))
-        figures["rdy_ns"] = 1e9 * (ready - edge)
-        figures["rdy_gain_error_db"] = float(gains[n] - settled)
+        raise MeasureError("rdy never rises through half its final value, so the sequencer never reports the gain settled")
+    period = 1.0 / FREQUENCY
+    n = int(np.clip(np.floor((ready - time[0]) / period), 0, len(gains) - 1))
+    figures["rdy_ns"] = 1e9 * (ready - edge)
+    figures["rdy_gain_error_db"] = float(gains[n] - settled)
     return figures
 
 

@@ -37,6 +37,12 @@ MODEL_FIGURES = ["p1db_error_db", "model_p1db_dbm", "steps_p1db_dbm", "model_ste
 
 # Command benches print figures that no deck simulates, so each one is named by what it runs
 COMMAND_SOURCES = {"model": "model", "logic": "model", "flow": "routed gate layout"}
+# The reset row is the Icarus run of the RTL inside the logic bench
+ROW_SOURCES = {"logic_reset": "RTL"}
+# The flow bench runs once: its slacks are the worse of the slow and fast Liberty, and
+# its violations belong to the routed layout
+ROW_PLACES = {"flow_setup": "slow and fast Liberty", "flow_hold": "slow and fast Liberty",
+              "flow_violations": "routed layout"}
 
 SUPPLY_COLUMN = "vdd#branch"
 PRE_COLUMN = "v(xdut.pre)"
@@ -154,16 +160,6 @@ class Spec:
         else:
             text = "none"
         return text + " (stretch)" * bool(entry.get("stretch"))
-
-    def sense(self, row):
-        entry = self.rows[row]
-        if "min" in entry and "max" in entry:
-            return "margin", entry["min"], entry["max"]
-        if "min" in entry:
-            return "low", None, None
-        if "max" in entry:
-            return "high", None, None
-        raise DatasheetError(f"row {row} has no limit")
 
 
 class Run:
@@ -344,7 +340,7 @@ def read_status_table(run):
 # Parts of the datasheet
 
 def figure_rows(spec, runs, values, status):
-    """Markdown rows of every row the run measured, checked against signoff's own table."""
+    """Markdown rows of every row the run measured, with Worst, Where and Status as signoff printed them."""
     main = runs[0]
     lines = ["| Figure | Limit | Worst (corner) | Range | Netlist | Status | Run |", "|---|---|---|---|---|---|---|"]
     details, worst = {}, {}
@@ -352,25 +348,26 @@ def figure_rows(spec, runs, values, status):
         if row not in spec.rows:
             raise DatasheetError(f"values.csv has row {row}, which the configuration does not list")
         entry = spec.rows[row]
-        pairs = [(where, value) for where, value, _ in found]
-        sense, low, high = spec.sense(row)
-        where, value = worst_of(pairs, sense, low, high)
-        worst[row] = where
         about = entry.get("about", row)
         record = status.get(about)
         if record is None:
             raise DatasheetError(f"table.md has no row {about!r}")
-        if record["Worst"] != f"{value:.5g}" or record["Where"] != where:
-            raise DatasheetError(f"row {row}: worst {value:.5g} at {where}, but signoff's table says "
-                                 f"{record['Worst']} at {record['Where']}")
-        word, detail = row_netlist(spec, main, row, {netlist for *_, netlist in found}, [where for where, _ in pairs])
+        for column in ("Worst", "Where", "Least", "Greatest", "Status"):
+            if not record.get(column):
+                raise DatasheetError(f"table.md row {about!r} has no {column}")
+        value = number(record["Worst"], f"row {row}: Worst")
+        least = number(record["Least"], f"row {row}: Least")
+        greatest = number(record["Greatest"], f"row {row}: Greatest")
+        where = record["Where"]
+        worst[row] = where.split(",")[0].strip()
+        word, detail = row_netlist(spec, main, row, {netlist for *_, netlist in found}, [w for w, _, _ in found])
         if detail:
             details.setdefault(detail, []).append(row)
         unit = f" {entry['unit']}" if entry.get("unit") else ""
-        numbers = [value for _, value in pairs]
-        span = fmt(numbers[0]) if min(numbers) == max(numbers) else f"{fmt(min(numbers))} to {fmt(max(numbers))}"
-        lines.append(f"| {about[0].upper() + about[1:]} | {spec.limit_text(row)} | {fmt(value)}{unit} ({where}) "
-                     f"| {span}{unit} | {word} | {record['Status']} | {main.letter} |")
+        span = fmt(least) if least == greatest else f"{fmt(least)} to {fmt(greatest)}"
+        place = ROW_PLACES.get(row, where)
+        lines.append(f"| {about[0].upper() + about[1:]} | {spec.limit_text(row)} | {fmt(value)}{unit} ({place}) "
+                     f"| {span}{unit} | {ROW_SOURCES.get(row, word)} | {record['Status']} | {main.letter} |")
     return lines, details, worst
 
 

@@ -257,11 +257,21 @@ def test_hot_supply_missing_fails(run, gds, capsys):
     assert "no supply bench run at ff_hot" in capsys.readouterr().err
 
 
-def test_worst_disagrees_with_signoff(run, gds, capsys):
+def test_worst_copied_from_signoff(run, gds, capsys):
+    # The datasheet prints signoff's pick as it stands, and never judges it again
     table = run / "run" / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| 18.2 | dB | ff_hot |", "| 19.5 | dB | tt |"))
+    table.write_text(table.read_text().replace("| 18.2 | dB | ff_hot | 18.2 | 19.5 | met |",
+                                               "| 19.5 | dB | tt | 18.2 | 19.5 | met |"))
+    assert write_datasheet(run, gds) == 0, capsys.readouterr().err
+    text = (run / "doc" / "datasheet.md").read_text()
+    assert "| Gain at 2.14 GHz | at least 12 dB | 19.5 dB (tt) | 18.2 to 19.5 dB | extracted | met | A |" in text
+
+
+def test_signoff_table_without_where_fails(run, gds, capsys):
+    table = run / "run" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("| 18.2 | dB | ff_hot |", "| 18.2 | dB |  |"))
     assert write_datasheet(run, gds) == 1
-    assert "row gain: worst 18.2 at ff_hot, but signoff's table says 19.5 at tt" in capsys.readouterr().err
+    assert "table.md row 'gain at 2.14 GHz' has no Where" in capsys.readouterr().err
 
 
 def test_netlist_disagrees_with_values(run, gds, capsys):

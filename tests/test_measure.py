@@ -211,11 +211,11 @@ RECORD = 840e-9
 TAU = 50e-9
 
 
-def write_wake(folder, amplitude_gain, stop=RECORD):
+def write_wake(folder, amplitude_gain, stop=RECORD, ready_after=300e-9):
     time = jittered_time(stop, 20e-12, seed=7)
     emf = emf_peak(-40.0) * np.sin(2 * np.pi * WAKE_FREQUENCY * time)
     enable = 1.8 * np.clip((time - EDGE + 50e-12) / 100e-12, 0, 1)
-    ready = 1.8 * np.clip((time - EDGE - 300e-9 + 50e-12) / 100e-12, 0, 1)
+    ready = 1.8 * np.clip((time - EDGE - ready_after + 50e-12) / 100e-12, 0, 1)
     out = amplitude_gain(time) * emf / 2
     write_columns(folder / "wake.txt", ["time", "v(emf)", "v(out)", "v(en)", "v(rdy)"],
                   [time, emf, out, enable, ready])
@@ -244,6 +244,15 @@ def test_wake_never_settles(tmp_path):
     assert code != 0
     assert figures == {}
     assert stderr.startswith("error:") and "never settled" in stderr
+
+
+def test_wake_without_rdy_fails(tmp_path):
+    # rdy would rise after the record ends, so it stays low throughout
+    write_wake(tmp_path, exponential_gain(10.0), ready_after=2 * RECORD)
+    code, figures, stderr = run_cli("wake", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert stderr.startswith("error:") and "rdy never rises" in stderr
 
 
 def test_wake_record_too_short(tmp_path):

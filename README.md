@@ -157,7 +157,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 ## Tests
 
-`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet generator's tests give its worst-corner pick unequal values in both orders, and missing or garbled figures. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run.
+`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up, one whose `rdy` never rises and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet copies each row's worst value, its corner and its status from signoff's own table, and keeps a worst-corner pick of its own only for figures that signoff does not judge (the power-down current at 70 C and the model's differences). Its tests give that pick unequal values in both orders, and missing or garbled figures, and check that a row of signoff's table is copied as printed and that one without its corner fails. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run.
 
 The compression reading is tested on tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB, and on a record of only two steps, where a line in mW stands in for the parabola. No case is a listed miss.
 

@@ -43,7 +43,7 @@ Each figure names the run that made it by its letter. The datasheet is written b
 
 | Figure | Limit | Worst (corner) | Range | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Gain at 2.14 GHz, mixer gate over half the source EMF | at least 12 dB | 18.9 dB (ff_hot) | 18.9 to 21.97 dB | extracted | met | A |
+| Gain at 2.14 GHz, mixer gate over half the source EMF | at least 12 dB | 18.91 dB (ff_hot) | 18.91 to 21.97 dB | extracted | met | A |
 | Noise figure at 2.14 GHz from .noise | at most 4 dB | 3.355 dB (ff_hot) | 2.025 to 3.355 dB | extracted | met | A |
 | Input reflection S11 at 2.14 GHz | at most -8 dB | -10.55 dB (ff_hot) | -12.29 to -10.55 dB | extracted | met | A |
 | Input 1 dB compression at 1.95 GHz, six 40 ns power steps | at least -20 dBm | -15.88 dBm (ss_cold) | -15.88 to -12.5 dBm | extracted | met | A |
@@ -57,10 +57,10 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Whole-circuit settled transient gain, 2.14 GHz | at least 12 dB | 18.99 dB (ff_hot) | 18.99 to 22.05 dB | schematic | met on the schematic | A |
 | Model input P1dB at 1.95 GHz less the transistors' value | -1 to 1 dB | 0.3899 dB (tt) | 0.0511 to 0.3899 dB | model | met | A |
 | Failed checks of the self-checking logic bench | at most 0 | 0 (tt) | 0 | model | met | A |
-| Outputs unknown after reset | at most 0 | 0 (tt) | 0 | model | met | A |
-| Worst setup slack at the slow and fast corners | at least 0 ns | 7.899 ns (tt) | 7.899 ns | routed gate layout | met | A |
-| Worst hold slack at the slow and fast corners | at least 0 ns | 0.1525 ns (tt) | 0.1525 ns | routed gate layout | met | A |
-| Routing and design-rule violations after detailed routing | at most 0 | 0 (tt) | 0 | routed gate layout | met | A |
+| Outputs unknown after reset | at most 0 | 0 (tt) | 0 | RTL | met | A |
+| Worst setup slack at the slow and fast corners | at least 0 ns | 7.899 ns (slow and fast Liberty) | 7.899 ns | routed gate layout | met | A |
+| Worst hold slack at the slow and fast corners | at least 0 ns | 0.1525 ns (slow and fast Liberty) | 0.1525 ns | routed gate layout | met | A |
+| Routing and design-rule violations after detailed routing | at most 0 | 0 (routed layout) | 0 | routed gate layout | met | A |
 | Input 1 dB compression at 1.95 GHz, stretch | at least -16 dBm (stretch) | -15.88 dBm (ss_cold) | -15.88 to -12.5 dBm | extracted | met (stretch) | A |
 | Noise figure at 2.14 GHz, stretch | at most 3 dB (stretch) | 2.803 dB (tt) | 2.803 dB | extracted | met (stretch) | A |
 
