@@ -253,7 +253,7 @@ The plan for the real-number model, its bench, the logic bench and the model swe
 Review of the drawn core and the parasitics plan
 ------------------------------------------------
 
-These repairs came from a review of the drawn core, the model and the logic on a clean clone, and from the review of the plan for the parasitics that followed it. Each row names the run that covers it. The figures are from the extracted core unless a row says otherwise. With the parasitics in, three values of the circuit changed to win back the noise margin: Ls went to 0.85 nH, Rd1 to about 125 ohm and the off-chip Lg to 8.5 nH (design note "Noise margin with the parasitics in"). The blocks added are the decoupling ``lna_decap`` and the sequencer's supply filter ``lna_logic_supply``.
+These repairs came from a review of the drawn core, the model and the logic on a clean clone, and from the review of the plan for the parasitics, standby and wake that followed it. The findings on standby, wake and the rest of the measurement code (R-9, R-11, R-16, DR-22, DR-23 and DR-26) are not built yet and have no row here. Each row names the run that covers it. The figures are from the extracted core unless a row says otherwise. With the parasitics in, three values of the circuit changed to win back the noise margin: Ls went to 0.85 nH, Rd1 to about 125 ohm and the off-chip Lg to 8.5 nH (design note "Noise margin with the parasitics in"). The blocks added are the decoupling ``lna_decap`` and the sequencer's supply filter ``lna_logic_supply``.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +304,18 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - Gates contacted at both ends with one licon a head give 2.19 ohm for M1, over a 2 ohm budget.
      - Budget 2.5 ohm. Two licons a gate end give 1.98 ohm. M2's and M3's share comes from the schematic run.
      - ``ac`` bench. ``make noise-shares`` (``gate_noise``): +0.030 dB at tt, +0.034 dB at ss_hot, +0.037 dB at ff_hot.
+   * - R-13
+     - minor
+     - ``measure/wake.py`` printed only a note when ``rdy`` never rose and exited 0, while the README publishes the gain error at ``rdy``.
+     - A wake record without an ``rdy`` edge fails.
+     - ``make test``: a synthetic wake-up whose ``rdy`` rises after the record ends must fail with its message.
+   * - R-14
+     - serious
+     - The datasheet generator recomputed each row's worst corner and stopped when it disagreed with signoff's table, and a test checked it against a hand-made copy of that table, which audits what signoff checks.
+     - The datasheet copies Worst, Where, Least, Greatest and Status as signoff printed them. Its own worst-corner pick serves only figures that signoff does not judge (the power-down current at 70 C and the model's differences).
+     - ``make test``: a changed row of signoff's table is copied as printed, a row without its corner fails, and the pick's tests of unequal values in both orders stay. ``make datasheet``.
+   * - R-15
+     - minor
+     - The datasheet labelled the Icarus reset row "model" and gave the flow rows' worst as "(tt)".
+     - The reset row's source is the RTL, the slack rows' place is the slow and fast Liberty, and the violations row's place is the routed layout.
+     - ``make datasheet`` (``doc/datasheet.md``).

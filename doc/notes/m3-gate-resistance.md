@@ -1,6 +1,6 @@
 # M3 gate resistance
 
-M3 is drawn as one 36-gate pfet row (w = 5 um, l = 0.25 um) with the replica's four gates (16 to 19) at its centre on vb2, and dummies at both ends. The first layout contacted each of M3's 30 gates at one end only, through the generator's single licon. That is W/3L = 6.67 squares a gate and 152 ohm of head, about 15.8 ohm in series with g2. The kit's models leave gate resistance out and the extraction is capacitance only, so only the schematic gate-noise run saw it, and there it added 0.112 dB at the crossing `ss_rclow_hot`. The extracted noise figure at that crossing was 3.915 dB, so the two together passed the specification's 4.0 dB.
+M3 is drawn as one 36-gate pfet row (w = 5 um, l = 0.25 um) with the replica's four gates (16 to 19) at its centre on vb2, and dummies at both ends. The first layout contacted each of M3's 30 gates at one end only, through the generator's single licon. That is W/3L = 6.67 squares a gate and 152 ohm of head, about 15.8 ohm in series with g2. The kit's models leave gate resistance out and the extraction is capacitance only, so only the schematic gate-noise run saw it, and there it added 0.112 dB at the crossing `ss_rclow_hot`. The extracted noise figure at that crossing was 3.915 dB, so the two together went past the specification's 4.0 dB.
 
 ## Fix
 
