@@ -88,7 +88,7 @@ Each block's shortest bench (ac, stability, supply and compress) was run once on
 
 ## Layout
 
-`layout/lna_core.tcl` draws the core in Magic from the kit's device generators, and `layout/lna_mirror.tcl` draws the bias mirrors as a subcell that it places. Both are hand-written, and every wire is placed by coordinates. `make layout` writes `build/layout/lna_core.gds`, and `make layout-png` redraws `doc/lna_core_layout.png` with `scripts/layout_png.py`.
+`layout/lna_core.tcl` draws the core in Magic from the kit's device generators, and `layout/lna_mirror.tcl` draws the bias mirrors as a subcell that it places. Both are hand-written, and every wire is placed by coordinates. `make layout` writes `build/layout/lna_core.gds`, and `make layout-png` redraws `doc/lna_core_layout.png` with `scripts/layout_png.py`. From the same GDS, `make layout` also writes the LEF abstract `build/layout/lna_core.lef` (`scripts/lef_core.tcl`), in which every port is a pin over all of its net's metal and every other piece of metal, the MIM capacitors' plate metal and the replica's met1 resistor included, is an obstruction. The build stops if a port of the schematic is missing from it, and the sign-off's `lef` item checks it against the layout.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
