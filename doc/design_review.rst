@@ -212,7 +212,7 @@ The plan for the real-number model, its bench, the logic bench and the model swe
    * - M-2
      - serious
      - The 3 CPU minute budget of the model and logic benches was not shown on the extraction, and the logic bench's ramp serves a -40 dBm tone that never reaches the table's second point.
-     - The budgets were measured: the model bench took 78 CPU s a corner on average (6.5 CPU minutes for five corners) and the logic bench 67 s. The ramp stays in the logic bench so that its parameter file is complete, at about 25 CPU s.
+     - The budgets were measured: the model bench took 78 CPU s a corner on average (6.5 CPU minutes for five corners) and the logic bench 67 s. The ramp stays in the logic bench so that its parameter file is complete, at about 25 CPU s. With the parasitics in, the model bench takes 131 CPU s and the logic bench 114 s at typical.
      - The times in the README.
    * - M-3
      - serious

@@ -118,7 +118,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 11 min 35 s on this 8-core machine and about 64 CPU minutes. The wake bench takes about 5 CPU minutes a corner since the bonds and the decoupling went in (`signoff sim signoff/selkie_lna.toml wake --corner ff_cold`, 5 min 9 s). A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 855 s on all eight cores (66.6 CPU minutes), and ended SIGNOFF PASS for both `lna_core` and `selkie_lna`, with all four planted faults caught. That is over the 60 CPU-minute budget that the design review sets (DR-26), and the wake bench's record is most of it. It was not run pinned to two cores this time.
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 11 min 35 s on this 8-core machine and about 64 CPU minutes. The wake bench takes about 5 CPU minutes a corner since the bonds and the decoupling went in (`signoff sim signoff/selkie_lna.toml wake --corner ff_cold`, 5 min 9 s), and at typical the model bench takes 131 CPU s and the logic bench 114 s (`signoff sim -j 1` of each). A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 855 s on all eight cores (66.6 CPU minutes), and ended SIGNOFF PASS for both `lna_core` and `selkie_lna`, with all four planted faults caught. That is over the 60 CPU-minute budget that the design review sets (DR-26), and the wake bench's record is most of it. It was not run pinned to two cores this time.
 
 ## Tools
 
@@ -134,7 +134,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 | `model/` | `selkie_lna.sv`, the real-number model |
 | `tb/` | SystemVerilog benches: the model's drive bench, the sequencer's bench around the model, the Icarus reset test |
 | `flow/` | The OpenROAD flow configuration and constraints of `lna_wake` |
-| `scripts/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist, the extraction and finger merge, the layout picture, the sweep tables, the flow and reset-test scripts, the model sweeps and the datasheet generator |
+| `scripts/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist, the extraction and finger merge, the LEF writer, the layout picture, the sweep tables, the flow and reset-test scripts, the model sweeps and the datasheet generator |
 | `benches/` | ngspice decks, one a bench, and the mixer load |
 | `measure/` | Compression, wake-up, noise-figure and blocker extraction that the benches run after ngspice, and the model and logic benches with the model's parameter writer |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
