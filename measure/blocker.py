@@ -14,6 +14,10 @@ BLOCKER = 1.95e9
 WINDOW_START = 300e-9
 WINDOW_STOP = 400e-9
 
+# A blocker under this floor counts as none. The bench's lowest is -60 dBm, and a
+# record with v(mid) held at zero fits to far less.
+BLOCKER_FLOOR_DBM = -150.0
+
 
 def tones():
     """Wanted, blocker, their harmonics and third-order products, which the window holds whole."""
@@ -48,9 +52,11 @@ def measure(folder):
     out = fit(time[span], waveform.column("v(out)")[span], frequencies)
     if abs(wanted_in) <= 0 or abs(out[0]) <= 0:
         raise MeasureError("no wanted tone in the fit window")
+    if abs(blocker_in) <= 0 or 10 * math.log10(abs(blocker_in) ** 2 / 0.4) < BLOCKER_FLOOR_DBM:
+        raise MeasureError(f"no blocker at {BLOCKER / 1e9:g} GHz in v(mid) in the fit window")
     return {
         "wanted_gain_db": 20 * math.log10(abs(out[0]) / (abs(wanted_in) / 2)),
-        "blocker_in_dbm": 10 * math.log10(abs(blocker_in) ** 2 / 0.4) if abs(blocker_in) > 0 else -200.0,
+        "blocker_in_dbm": 10 * math.log10(abs(blocker_in) ** 2 / 0.4),
     }
 
 
