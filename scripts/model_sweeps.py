@@ -4,8 +4,11 @@ Writes a Markdown record to stdout. Usage:
     model_sweeps.py MODEL_RUN/spec/model BLOCKER_RUN/spec WORK_FOLDER
 """
 
+import math
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -16,6 +19,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 WANTED_DBM = -50.0
 COMPARED_DBM = [-27.0, -13.0]
 INTERCEPT_FIT_DBM = (-40.0, -30.0)
+RIPPLE_TOP_DBM = -30.0
 
 
 def read_blocker_csv(path):
@@ -35,12 +39,45 @@ def read_blocker_csv(path):
 
 def intercept(rows):
     """Input third-order intercept from the points inside the fit range, with the product's slope there."""
-    points = [row for row in rows if INTERCEPT_FIT_DBM[0] <= row[0] <= INTERCEPT_FIT_DBM[1]]
+    points = sorted(row for row in rows if INTERCEPT_FIT_DBM[0] <= row[0] <= INTERCEPT_FIT_DBM[1])
     if len(points) < 2:
         raise MeasureError("fewer than two two-tone points in the intercept fit range")
-    estimates = [pin + (fundamental - product) / 2 for pin, fundamental, product in points]
+
+    # Small-signal gain from a line in power taken back to zero drive. A low
+    # intercept compresses the fundamental inside the range (0.1 dB at -30 dBm
+    # for -13 dBm), and the line is exact for a third-order device.
+    power = [10 ** (pin / 10) for pin, _, _ in points]
+    gain = [10 ** (fundamental / 20) for _, fundamental, _ in points]
+    _, zero_drive = np.polyfit(power, gain, 1)
+    if not zero_drive > 0:
+        raise MeasureError(f"fundamental gain does not extrapolate to a positive value ({zero_drive:g})")
+    linear_gain = 20 * math.log10(zero_drive)
+    estimates = [pin + (linear_gain - product) / 2 for pin, _, product in points]
     slope = ((points[-1][2] - points[0][2]) / (points[-1][0] - points[0][0])) + 1.0
     return sum(estimates) / len(estimates), slope
+
+
+def am_ripple(params):
+    """Largest departure of the AM-AM table's gain from a straight line, over its points up to RIPPLE_TOP_DBM."""
+    rows = []
+    for number, line in enumerate(Path(params).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != "am":
+            continue
+        if len(fields) != 4:
+            raise MeasureError(f"{params}:{number}: expected power, gain and phase on an am row")
+        try:
+            rows.append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise MeasureError(f"{params}:{number}: not a number in an am row") from None
+    flat = [row for row in rows if row[0] <= RIPPLE_TOP_DBM]
+    if len(flat) < 3:
+        raise MeasureError(f"{params}: fewer than three am rows at or under {RIPPLE_TOP_DBM:.0f} dBm")
+    power, gain = np.array(flat).T
+    if not np.isfinite(gain).all() or not np.isfinite(power).all():
+        raise MeasureError(f"{params}: an am row at or under {RIPPLE_TOP_DBM:.0f} dBm is not finite")
+    residual = gain - np.polyval(np.polyfit(power, gain, 1), power)
+    return float(np.max(np.abs(residual)))
 
 
 def transistor_blocker(spec):
@@ -69,10 +106,12 @@ def main(argv):
     intercept_lines = ["| Corner | IIP3 (dBm) | Product slope | Gain alone (dB) |", "|---|---|---|---|"]
     tables = {}
     alone = {}
+    ripple = {}
     for corner in CORNERS:
         params = model_run / corner / "params.txt"
         if not params.is_file():
             raise MeasureError(f"{params}: no parameter file for {corner}")
+        ripple[corner] = am_ripple(params)
         folder = work / corner
         folder.mkdir(parents=True, exist_ok=True)
         path = model_bench.run_model(binary, str(folder), str(params), "blocker",
@@ -97,6 +136,7 @@ def main(argv):
         model = dict(tables["tt"])[level] - alone["tt"]
         compare_lines.append(f"| {level:.0f} | {transistors[level] - reference:+.2f} | {model:+.2f} |")
 
+    roughest = max(CORNERS, key=ripple.get)
     print("\n".join([
         "# Blocker and intercept on the model",
         "",
@@ -113,8 +153,9 @@ def main(argv):
         *blocker_lines,
         "",
         "The change follows the slope of the model's AM-AM table, whose points come from the transistor ramp "
-        "0.5 dB apart with about 0.01 dB of ripple, so the columns step unevenly from one level to the next. "
-        "A held blocker is also slower than the ramp that the table came from.",
+        f"{model_params.AM_STEP_DB:g} dB apart. Up to {RIPPLE_TOP_DBM:.0f} dBm the table's gain departs from a "
+        f"straight line by up to {ripple[roughest]:.3f} dB ({roughest}), so the columns step unevenly from one "
+        "level to the next. A held blocker is also slower than the ramp that the table came from.",
         "",
         "## Against the transistors at tt",
         "",
@@ -126,8 +167,9 @@ def main(argv):
         "## Two-tone intercept",
         "",
         "Equal tones at 1.95 and 1.931 GHz, the product at 1.969 GHz. The intercept is the mean of the "
-        f"extrapolations from {INTERCEPT_FIT_DBM[0]:.0f} to {INTERCEPT_FIT_DBM[1]:.0f} dBm a tone, and the slope "
-        "is the product's over that range (3 for a pure third-order product).",
+        f"extrapolations from {INTERCEPT_FIT_DBM[0]:.0f} to {INTERCEPT_FIT_DBM[1]:.0f} dBm a tone, each from the "
+        "product against the small-signal gain, which a straight line of the fundamental's gain in power gives "
+        "at zero drive. The slope is the product's over that range (3 for a pure third-order product).",
         "",
         *intercept_lines,
     ]))
