@@ -40,7 +40,7 @@ Change of the gain of a -50 dBm wanted tone at 2.14 GHz against the blocker's av
 | -11 | -3.72 | -7.04 | -3.86 | -3.84 | -6.34 |
 | -10 | -3.18 | -6.38 | -6.21 | -6.73 | -6.25 |
 
-The change follows the slope of the model's AM-AM table, whose points come from the transistor ramp 0.5 dB apart with about 0.01 dB of ripple, so the columns step unevenly from one level to the next. A held blocker is also slower than the ramp that the table came from.
+The change follows the slope of the model's AM-AM table, whose points come from the transistor ramp 0.5 dB apart. Up to -30 dBm the table's gain departs from a straight line by up to 0.022 dB (ss_cold), so the columns step unevenly from one level to the next. A held blocker is also slower than the ramp that the table came from.
 
 ## Against the transistors at tt
 
@@ -53,7 +53,7 @@ The same change on the extracted core (a 300 ns hold, then a 100 ns fit), with t
 
 ## Two-tone intercept
 
-Equal tones at 1.95 and 1.931 GHz, the product at 1.969 GHz. The intercept is the mean of the extrapolations from -40 to -30 dBm a tone, and the slope is the product's over that range (3 for a pure third-order product).
+Equal tones at 1.95 and 1.931 GHz, the product at 1.969 GHz. The intercept is the mean of the extrapolations from -40 to -30 dBm a tone, each from the product against the small-signal gain, which a straight line of the fundamental's gain in power gives at zero drive. The slope is the product's over that range (3 for a pure third-order product).
 
 | Corner | IIP3 (dBm) | Product slope | Gain alone (dB) |
 |---|---|---|---|
