@@ -44,7 +44,7 @@ def intercept(rows):
         raise MeasureError("fewer than two two-tone points in the intercept fit range")
 
     # Small-signal gain from a line in power taken back to zero drive. A low
-    # intercept compresses the fundamental inside the range (0.1 dB at -30 dBm
+    # intercept compresses the fundamental inside the range (0.5 dB at -30 dBm
     # for -13 dBm), and the line is exact for a third-order device.
     power = [10 ** (pin / 10) for pin, _, _ in points]
     gain = [10 ** (fundamental / 20) for _, fundamental, _ in points]
