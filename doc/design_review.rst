@@ -253,7 +253,7 @@ The plan for the real-number model, its bench, the logic bench and the model swe
 Review of the drawn core and the parasitics plan
 ------------------------------------------------
 
-These repairs came from a review of the drawn core, the model and the logic on a clean clone, and from the review of the plan for the parasitics, standby and wake that followed it. The findings on standby, wake and the rest of the measurement code (R-9, R-11, R-16, DR-22, DR-23 and DR-26) are not built yet and have no row here. Each row names the run that covers it. The figures are from the extracted core unless a row says otherwise. With the parasitics in, three values of the circuit changed to win back the noise margin: Ls went to 0.85 nH, Rd1 to about 125 ohm and the off-chip Lg to 8.5 nH (design note "Noise margin with the parasitics in"). The blocks added are the decoupling ``lna_decap`` and the sequencer's supply filter ``lna_logic_supply``.
+These repairs came from a review of the drawn core, the model and the logic on a clean clone, and from the review of the plan for the parasitics, standby and wake that followed it. The findings on standby, wake, the wake-time rule and the CI budget (R-9, R-16, DR-22, DR-23 and DR-26) are not built yet and have no row here. Each row names the run that covers it. The figures are from the extracted core unless a row says otherwise. With the parasitics in, three values of the circuit changed to win back the noise margin: Ls went to 0.85 nH, Rd1 to about 125 ohm and the off-chip Lg to 8.5 nH (design note "Noise margin with the parasitics in"). The blocks added are the decoupling ``lna_decap`` and the sequencer's supply filter ``lna_logic_supply``.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +319,8 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - The datasheet labelled the Icarus reset row "model" and gave the flow rows' worst as "(tt)".
      - The reset row's source is the RTL, the slack rows' place is the slow and fast Liberty, and the violations row's place is the routed layout.
      - ``make datasheet`` (``doc/datasheet.md``).
+   * - R-11
+     - serious
+     - Measurement code that makes gating or published figures had no tests: the flow report parser inside ``scripts/flow_wake.sh``, ``measure/blocker.py`` (which printed -200 with no blocker) and the model sweeps' intercept fit. The sweeps record gave its ripple figure as fixed text.
+     - The parser is ``scripts/flow_report.py`` with report cases. The blocker reading fails with no blocker. The intercept takes the small-signal gain from the fundamental's gain taken back to zero drive, because a test on a known cubic read 0.11 dB low with the old fit (design note "Intercept fit pulled down by a compressed fundamental"). The ripple is computed from the AM-AM tables.
+     - ``make test``: report cases with either corner worse, a missing corner, a garbled slack and a violation count that disagrees; synthetic two-tone records of known wanted gain within 0.002 dB; known cubics within 0.01 dB of their IIP3; a table of known ripple. ``flow`` bench in the sign-off run.

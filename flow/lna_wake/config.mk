@@ -32,5 +32,5 @@ export PLACE_DENSITY = 0.40
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED           = 1
 
-# Per-corner slack report, read by scripts/flow_wake.sh
+# Per-corner slack report, read by scripts/flow_report.py
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/lna_wake/corner_slack.tcl
