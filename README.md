@@ -118,7 +118,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 11 min 35 s on this 8-core machine and about 64 CPU minutes. The wake bench takes about 5 CPU minutes a corner since the bonds and the decoupling went in (`signoff sim signoff/selkie_lna.toml wake --corner ff_cold`, 5 min 9 s), and at typical the model bench takes 131 CPU s and the logic bench 114 s (`signoff sim -j 1` of each). A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 855 s on all eight cores (66.6 CPU minutes), and ended SIGNOFF PASS for both `lna_core` and `selkie_lna`, with all four planted faults caught. That is over the 60 CPU-minute budget that the design review sets (DR-26), and the wake bench's record is most of it. It was not run pinned to two cores this time.
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 11 min 35 s on this 8-core machine and about 64 CPU minutes. The wake bench takes about 5 CPU minutes a corner since the bonds and the decoupling went in (`signoff sim signoff/selkie_lna.toml wake --corner ff_cold`, 5 min 9 s), and at typical the model bench takes 131 CPU s and the logic bench 114 s (`signoff sim -j 1` of each). A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 855 s on all eight cores (66.6 CPU minutes), and on the last commit 832 s (66.0 CPU minutes), and ended SIGNOFF PASS for both `lna_core` (with its LEF) and `selkie_lna`, with all four planted faults caught. That is over the 60 CPU-minute budget that the design review sets (DR-26), and the wake bench's record is most of it. It was not run pinned to two cores this time.
 
 ## Tools
 
