@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,22 +8,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure_cli import run_cli  # noqa: E402
 from measure import blocker  # noqa: E402
 
 WANTED_EMF = 2e-3
 GAIN = 10.0
 DELAY = 37e-12
-
-
-def run_blocker(folder):
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    result = subprocess.run([sys.executable, "-m", "measure.blocker", str(folder)], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
 
 
 def blocker_emf(dbm):
@@ -75,7 +63,7 @@ CUBIC = -0.2 * GAIN / (blocker_emf(-13.0) / 2) ** 2
 ])
 def test_known_wanted_gain(tmp_path, blocker_dbm, cubic):
     write_record(tmp_path, blocker_dbm, cubic)
-    code, figures, stderr = run_blocker(tmp_path)
+    code, figures, stderr = run_cli("blocker", tmp_path)
     assert code == 0, stderr
     assert figures["wanted_gain_db"] == pytest.approx(expected_gain_db(blocker_dbm, cubic), abs=0.002)
     assert figures["blocker_in_dbm"] == pytest.approx(blocker_dbm, abs=0.01)
@@ -89,21 +77,21 @@ def test_compression_under_the_blocker_is_seen():
 
 def test_half_gain_reads_six_decibels_lower(tmp_path):
     write_record(tmp_path, -27.0, 0.0, gain=GAIN / 2)
-    code, figures, stderr = run_blocker(tmp_path)
+    code, figures, stderr = run_cli("blocker", tmp_path)
     assert code == 0, stderr
     assert figures["wanted_gain_db"] == pytest.approx(20 * math.log10(GAIN) - 6.02, abs=0.01)
 
 
 def test_no_blocker_fails(tmp_path):
     write_record(tmp_path, None, 0.0)
-    code, figures, stderr = run_blocker(tmp_path)
+    code, figures, stderr = run_cli("blocker", tmp_path)
     assert code == 1
     assert figures == {}
     assert "no blocker at 1.95 GHz" in stderr
 
 
 def test_no_record_fails(tmp_path):
-    code, figures, stderr = run_blocker(tmp_path)
+    code, figures, stderr = run_cli("blocker", tmp_path)
     assert code == 1
     assert figures == {}
     assert "no such waveform file" in stderr

@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,22 +8,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure_cli import run_cli  # noqa: E402
 from measure import compress, waveform  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 STEPS_DBM = np.array([-40.0, -20.0, -16.0, -12.0, -8.0, -4.0])
 THETA = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
-
-
-def run_cli(module, folder):
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    result = subprocess.run([sys.executable, "-m", f"measure.{module}", str(folder)], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
 
 
 def emf_peak(dbm):
