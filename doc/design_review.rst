@@ -117,7 +117,7 @@ The plan for the drawn core, the model and the logic had a review of the same ki
    * - DR-14
      - serious
      - Once the core is extracted, the ``ac`` bench's noise-share vectors name devices that no longer exist, ngspice prints "no such vector" and every ``ac`` figure is void at every corner.
-     - The ``ac`` deck names no device inside the core. The shares of Rd1, L1's loss and M3 moved to ``benches/noise_shares.sp``, run on the schematic only by ``make noise-shares``.
+     - The ``ac`` deck names no device inside the core. The shares of Rd1, L1's loss and M3 moved to ``benches/noise_shares/noise_shares.sp``, run on the schematic only by ``make noise-shares``.
      - ``ac`` bench on the extracted core at every corner in the sign-off run.
    * - DR-15
      - serious
@@ -321,6 +321,6 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - ``make datasheet`` (``doc/datasheet.md``).
    * - R-11
      - serious
-     - Measurement code that makes gating or published figures had no tests: the flow report parser inside ``scripts/flow_wake.sh``, ``measure/blocker.py`` (which printed -200 with no blocker) and the model sweeps' intercept fit. The sweeps record gave its ripple figure as fixed text.
-     - The parser is ``scripts/flow_report.py`` with report cases. The blocker reading fails with no blocker. The intercept takes the small-signal gain from the fundamental's gain taken back to zero drive, because a test on a known cubic read 0.11 dB low with the old fit (design note "Intercept fit pulled down by a compressed fundamental"). The ripple is computed from the AM-AM tables.
+     - Measurement code that makes gating or published figures had no tests: the flow report parser inside ``benches/flow/flow_wake.sh``, ``measure/blocker.py`` (which printed -200 with no blocker) and the model sweeps' intercept fit. The sweeps record gave its ripple figure as fixed text.
+     - The parser is ``benches/flow/flow_report.py`` with report cases. The blocker reading fails with no blocker. The intercept takes the small-signal gain from the fundamental's gain taken back to zero drive, because a test on a known cubic read 0.11 dB low with the old fit (design note "Intercept fit pulled down by a compressed fundamental"). The ripple is computed from the AM-AM tables.
      - ``make test``: report cases with either corner worse, a missing corner, a garbled slack and a violation count that disagrees; synthetic two-tone records of known wanted gain within 0.002 dB; known cubics within 0.01 dB of their IIP3; a table of known ripple. ``flow`` bench in the sign-off run.

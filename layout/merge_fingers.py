@@ -86,7 +86,7 @@ def merge(text, ports):
         else:
             raise MergeError(f"line {number}: unexpected statement {line.strip()!r}")
 
-    out = [f"* {cell}, Magic's flat extraction with parallel fingers merged by scripts/merge_fingers.py",
+    out = [f"* {cell}, Magic's flat extraction with parallel fingers merged by layout/merge_fingers.py",
            f".subckt {cell} {' '.join(ports)}"]
     for index, devices in enumerate(groups.values()):
         first = devices[0]

@@ -1,27 +1,20 @@
-"""Model bench: transistor runs at one corner, the model's parameters, and the model against the steps."""
+"""Runs shared by the command benches: the run folder, localized decks, the transistor runs behind the model's
+parameters, and the model's Verilator build and runs."""
 
-import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 
-from measure import MeasureError, main
-from measure import compress, model_params
-from measure.compress import p1db_from_steps
+from measure import MeasureError
+from measure import model_params
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 NGSPICE_MINUTES = 10
-MODEL_SOURCES = ["model/selkie_lna.sv", "tb/model_tb.sv"]
-
-# Read-back tolerances between the model's output and its parameter file
-GAIN_TOLERANCE_DB = 0.05
-PHASE_TOLERANCE_DEG = 0.5
-NF_TOLERANCE_DB = 0.1
-
-STEP_LEVELS_DBM = [-40.0, -20.0, -16.0, -12.0, -8.0, -4.0]
+RF_CELL = os.path.join(ROOT, "spice", "lna_rf.spice")
+MODEL_SOURCES = ["model/selkie_lna.sv", "benches/model/model_tb.sv"]
+MODEL_DECKS = ["benches/model/model_ac.sp", "benches/model/model_ramp.sp", "benches/model/model_wake.sp"]
 
 
 def corner_name(folder):
@@ -38,7 +31,7 @@ def corner_name(folder):
 
 def write_rf(folder):
     """lna_rf without its schematic core, since the run's netlist brings the core."""
-    with open(os.path.join(ROOT, "spice", "lna_rf.spice"), encoding="ascii") as handle:
+    with open(RF_CELL, encoding="ascii") as handle:
         lines = handle.read().splitlines()
     kept = []
     for line in lines:
@@ -55,22 +48,23 @@ def write_rf(folder):
 
 
 def localize(deck, folder):
-    """Copy a bench deck into the run folder with the corner's header, the run's netlist and rf.spice."""
-    with open(os.path.join(ROOT, "benches", deck), encoding="ascii") as handle:
+    """Copy a bench deck into the run folder with the corner's header, the run's netlist and rf.spice.
+
+    deck is the deck's path from the project's root, and its includes are taken from the deck's own folder."""
+    source = os.path.join(ROOT, deck)
+    with open(source, encoding="ascii") as handle:
         lines = handle.read().splitlines()
     out = [lines[0], ".include header.spice", ".include cells.spice"]
     for line in lines[1:]:
         words = line.split()
         if words[:1] == [".include"]:
-            if words[1] == "../spice/lna_rf.spice":
-                line = ".include rf.spice"
-            else:
-                line = f".include {os.path.join(ROOT, 'benches', words[1])}"
+            path = os.path.normpath(os.path.join(os.path.dirname(source), words[1]))
+            line = ".include rf.spice" if path == RF_CELL else f".include {path}"
         elif words[:1] == [".param"]:
             # The corner's header sets vdd
             line = " ".join(word for word in words if not word.lower().startswith("vdd="))
         out.append(line)
-    with open(os.path.join(folder, deck), "w", encoding="ascii") as handle:
+    with open(os.path.join(folder, os.path.basename(deck)), "w", encoding="ascii") as handle:
         handle.write("\n".join(out) + "\n")
 
 
@@ -89,20 +83,22 @@ def prepare(folder):
 
 
 def run_deck(folder, deck):
+    """Run a bench deck, given by its path from the project's root, in the run folder."""
     localize(deck, folder)
-    log = os.path.join(folder, deck.replace(".sp", ".log"))
+    name = os.path.basename(deck)
+    log = os.path.join(folder, name.replace(".sp", ".log"))
     with open(log, "w", encoding="ascii") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+            result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                                     timeout=60 * NGSPICE_MINUTES)
         except subprocess.TimeoutExpired:
-            raise MeasureError(f"{deck} ran longer than {NGSPICE_MINUTES} minutes") from None
+            raise MeasureError(f"{name} ran longer than {NGSPICE_MINUTES} minutes") from None
     with open(log, encoding="ascii", errors="replace") as handle:
         text = handle.read()
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         detail = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise MeasureError(f"{deck} failed ({detail}), see {log}")
+        raise MeasureError(f"{name} failed ({detail}), see {log}")
 
 
 def build_model(folder, sources, top):
@@ -139,7 +135,7 @@ def run_model(binary, folder, params, mode, extra=()):
 
 def transistor_parameters(folder, corner):
     """AC, noise, ramp and wake-up runs on the transistors, the parameter file and the data files."""
-    for deck in ("model_ac.sp", "model_ramp.sp", "model_wake.sp"):
+    for deck in MODEL_DECKS:
         run_deck(folder, deck)
 
     h195, h214 = model_params.ac_gains(os.path.join(folder, "model_ac.txt"))
@@ -157,71 +153,3 @@ def transistor_parameters(folder, corner):
     model_params.write_csv(os.path.join(folder, "ac_sweep.csv"), ["freq_hz", "gain_db", "nf_db", "s11_db"], sweep)
     model_params.write_csv(os.path.join(folder, "ramp.csv"), ["pin_dbm", "gain_db", "phase_deg", "i_m1_ma"], am)
     return params, {"h195": h195, "h214": h214, "nf_db": nf_db[2], "am": am, "wake": wake}
-
-
-def read_back(gain_csv, sweep_csv, transistors):
-    """Model gain, NF and 1.95 GHz gain checked against the file it read, with the transistors' 2.14 GHz gain."""
-    gain_row = model_params.read_csv(gain_csv, ["gain_db", "nf_db"])[0]
-    sweep = model_params.read_csv(sweep_csv, ["pin_dbm", "gain_db", "phase_deg"])
-    expected_214 = 20 * math.log10(2 * abs(transistors["h214"]))
-    expected_195 = 20 * math.log10(2 * abs(transistors["h195"]))
-    phase_195 = math.degrees(math.atan2(transistors["h195"].imag, transistors["h195"].real))
-    checks = [
-        ("gain at 2.14 GHz", gain_row[0], expected_214, GAIN_TOLERANCE_DB),
-        ("gain at 1.95 GHz", sweep[0, 1], expected_195, GAIN_TOLERANCE_DB),
-        ("noise figure", gain_row[1], transistors["nf_db"], NF_TOLERANCE_DB),
-    ]
-    for name, got, want, tolerance in checks:
-        if not abs(got - want) <= tolerance:
-            raise MeasureError(f"model {name} reads {got:.3f} against {want:.3f} in its parameter file")
-    phase_error = (sweep[0, 2] - phase_195 + 180) % 360 - 180
-    if not abs(phase_error) <= PHASE_TOLERANCE_DEG:
-        raise MeasureError(f"model phase at 1.95 GHz is {phase_error:.2f} degrees off its parameter file")
-    return gain_row[0], gain_row[1], sweep, expected_214
-
-
-def measure(folder):
-    folder = os.path.abspath(folder)
-    prepare(folder)
-    corner = corner_name(folder)
-
-    params, transistors = transistor_parameters(folder, corner)
-    run_deck(folder, "compress.sp")
-    steps = compress.measure(folder)
-
-    binary = build_model(folder, MODEL_SOURCES, "model_tb")
-    gain_csv = run_model(binary, folder, params, "gain")
-    sweep_csv = run_model(binary, folder, params, "sweep", ["+from=-40", "+to=-4", "+step=0.25"])
-    wake_csv = run_model(binary, folder, params, "wake")
-    model_gain, model_nf, sweep, gain_db = read_back(gain_csv, sweep_csv, transistors)
-
-    # Model P1dB from its own 0.25 dB sweep, and at the six step levels for comparison
-    model_p1db = p1db_from_steps(sweep[:, 0], sweep[:, 1])
-    at_steps = [row for row in sweep if any(abs(row[0] - level) < 1e-6 for level in STEP_LEVELS_DBM)]
-    if len(at_steps) != len(STEP_LEVELS_DBM):
-        raise MeasureError("the model sweep misses a step level")
-    model_steps_p1db = p1db_from_steps([row[0] for row in at_steps], [row[1] for row in at_steps])
-    am = transistors["am"]
-    ramp_p1db = p1db_from_steps([row[0] for row in am], [row[1] for row in am])
-
-    wake = model_params.read_csv(wake_csv, ["time_ns", "gain_db"])
-    model_wake_s, _ = model_params.wake_time(wake[:, 0] * 1e-9, wake[:, 1], 5e-9)
-
-    return {
-        "p1db_error_db": model_p1db - steps["p1db_dbm"],
-        "model_p1db_dbm": model_p1db,
-        "steps_p1db_dbm": steps["p1db_dbm"],
-        "model_steps_p1db_dbm": model_steps_p1db,
-        "ramp_p1db_dbm": ramp_p1db,
-        "model_gain_db": model_gain,
-        "gain_db": gain_db,
-        "model_nf_db": model_nf,
-        "nf_db": transistors["nf_db"],
-        "model_wake_ns": 1e9 * model_wake_s,
-        "wake_ns": transistors["wake"]["wake_ns"],
-        "rdy_gain_error_db": transistors["wake"]["rdy_gain_error_db"],
-    }
-
-
-if __name__ == "__main__":
-    sys.exit(main(measure))

@@ -13,14 +13,14 @@ from measure.waveform import average, fit_tone, read, window
 CARRIER_195 = 1.95e9
 CARRIER_214 = 2.14e9
 
-# Ramp of benches/model_ramp.sp
+# Ramp of benches/model/model_ramp.sp
 RAMP_START = 60e-9
 RAMP_LENGTH = 400e-9
 RAMP_SPAN_DB = 36.0
 AM_STEP_DB = 0.5
 RAMP_WINDOW_PERIODS = 10
 
-# Wake-up run of benches/model_wake.sp
+# Wake-up run of benches/model/model_wake.sp
 WAKE_WINDOW_PERIODS = 5
 SETTLED_LENGTH = 100e-9
 BAND_DB = 0.5

@@ -14,5 +14,5 @@ datasheet: build
 	@test -f $(DATASHEET_RUN)/report.json || { echo "datasheet: no sign-off run in $(DATASHEET_RUN); run make signoff" >&2; exit 1; }
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml supply --corner $(DATASHEET_HOT); \
 	echo "datasheet: signoff sim supply exited $$?"
-	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) scripts/datasheet.py $(DATASHEET_RUN) --name '$(DATASHEET_NAME)' \
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) report/datasheet.py $(DATASHEET_RUN) --name '$(DATASHEET_NAME)' \
 	  --also $(DATASHEET_SUPPLY)

@@ -3,4 +3,4 @@
 .PHONY: flow
 
 flow:
-	bash scripts/flow_wake.sh
+	bash benches/flow/flow_wake.sh

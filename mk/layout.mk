@@ -27,9 +27,9 @@ $(LAYOUT_GDS): $(LAYOUT_SCRIPTS)
 
 # LEF abstract of the same GDS. The ports come from the schematic's subcircuit
 # line, and each must be a PIN of the abstract.
-$(LAYOUT_LEF): $(LAYOUT_GDS) scripts/lef_core.tcl spice/lna_core.spice
+$(LAYOUT_LEF): $(LAYOUT_GDS) layout/lef_core.tcl spice/lna_core.spice
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) scripts/lef_core.tcl \
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef_core.tcl \
 		< /dev/null > $(LAYOUT_BUILD)/lef.log 2>&1 \
 		|| { tail -n 20 $(LAYOUT_BUILD)/lef.log >&2; rm -f $@; exit 1; }
 	@if grep -q '^Error' $(LAYOUT_BUILD)/lef.log || ! grep -q '^END LIBRARY' $@ 2>/dev/null; then \
@@ -42,8 +42,8 @@ $(LAYOUT_LEF): $(LAYOUT_GDS) scripts/lef_core.tcl spice/lna_core.spice
 
 layout-png: $(LAYOUT_PNG)
 
-$(LAYOUT_PNG): $(LAYOUT_GDS) scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py --gds $(LAYOUT_GDS) --png $@
+$(LAYOUT_PNG): $(LAYOUT_GDS) layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py --gds $(LAYOUT_GDS) --png $@
 
 # Extraction that the benches simulate: Magic's flat netlist with every
 # capacitor, fingers merged back into one device each
@@ -54,12 +54,12 @@ EXTRACTED := $(EXTRACT_BUILD)/lna_core.spice
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED): $(LAYOUT_GDS) scripts/extract_core.tcl scripts/merge_fingers.py spice/lna_core.spice
+$(EXTRACTED): $(LAYOUT_GDS) layout/extract_core.tcl layout/merge_fingers.py spice/lna_core.spice
 	rm -rf $(EXTRACT_BUILD)
 	mkdir -p $(EXTRACT_BUILD)
-	cd $(EXTRACT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../scripts/extract_core.tcl \
+	cd $(EXTRACT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/extract_core.tcl \
 		< /dev/null > magic.log 2>&1 || { tail -n 20 magic.log >&2; exit 1; }
 	@if grep -q '^Error' $(EXTRACT_BUILD)/magic.log || test ! -s $(EXTRACT_BUILD)/lna_core.flat.spice; then \
 		grep '^Error' $(EXTRACT_BUILD)/magic.log >&2; \
 		echo "extract: Magic wrote no $(EXTRACT_BUILD)/lna_core.flat.spice" >&2; exit 1; fi
-	python3 scripts/merge_fingers.py $(EXTRACT_BUILD)/lna_core.flat.spice spice/lna_core.spice $@
+	python3 layout/merge_fingers.py $(EXTRACT_BUILD)/lna_core.flat.spice spice/lna_core.spice $@

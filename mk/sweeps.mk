@@ -13,14 +13,14 @@ SHARE_CORNERS := tt,ss_hot,ff_hot
 crossings: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS); \
 	status=$$?; \
-	python3 scripts/sweep_table.py $(CROSSING_RUN) \
+	python3 report/sweep_table.py $(CROSSING_RUN) \
 	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS). The corners are defined in sweeps/crossings.toml, and a configured netlist is the extracted core." \
 	  > doc/crossings.md && echo "crossings: signoff sim exited $$status, table in doc/crossings.md"
 
 mismatch-300: build
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --corner tt --samples 300; \
 	status=$$?; \
-	python3 scripts/sweep_table.py build/signoff/selkie_lna.sim.mismatch/spec \
+	python3 report/sweep_table.py build/signoff/selkie_lna.sim.mismatch/spec \
 	  "Made by \`make mismatch-300\`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300. A configured netlist is the extracted core." \
 	  > doc/mismatch-300.md && echo "mismatch-300: signoff sim exited $$status, table in doc/mismatch-300.md"
 
@@ -30,12 +30,12 @@ BIAS_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold,$(CROSSINGS)
 bias-error: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS); \
 	echo "bias-error: signoff sim exited $$?"
-	python3 scripts/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(BIAS_CORNERS) ibias_error_pct \
+	python3 report/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(BIAS_CORNERS) ibias_error_pct \
 	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS). M1's bias error in percent with no mismatch. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml. A configured netlist is the extracted core." \
 	  > build/bias-error.md
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2; \
 	echo "bias-error: signoff sim exited $$?"
-	python3 scripts/log_table.py build/signoff/selkie_lna.sim.mismatch/spec/mismatch \
+	python3 report/log_table.py build/signoff/selkie_lna.sim.mismatch/spec/mismatch \
 	  tt_ls_rscale_0.5,tt_ls_rscale_1.0,tt_ls_rscale_2.0 ibias_error_pct \
 	  "Made by \`make bias-error\`: signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2. M1's bias error in percent with no mismatch, with the series resistance of Ls at half, once and twice its value at 2.14 GHz. A configured netlist is the extracted core." \
 	  > build/ls-resistance.md
@@ -50,7 +50,7 @@ ground-bond: build
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml stability \
 	  --corner $(subst $(eval) ,$(comma),$(LOCKED_CORNERS)) --at vss_bond_nh=$(subst $(eval) ,$(comma),$(GROUND_BONDS)); \
 	echo "ground-bond: signoff sim exited $$?"
-	python3 scripts/log_table.py build/signoff/selkie_lna.sim.stability/spec/stability $(GROUND_RUNS) k_min,b1_min \
+	python3 report/log_table.py build/signoff/selkie_lna.sim.stability/spec/stability $(GROUND_RUNS) k_min,b1_min \
 	  "Made by \`make ground-bond\`: signoff sim signoff/selkie_lna.toml stability --corner $(subst $(eval) ,$(comma),$(LOCKED_CORNERS)) --at vss_bond_nh=$(subst $(eval) ,$(comma),$(GROUND_BONDS)). Least Rollett K and B1 from 0.1 to 10 GHz with the vss bond at each inductance in nH, the vdd bond at 1 nH. A configured netlist is the extracted core." \
 	  > build/ground-bond.md
 	mv build/ground-bond.md doc/ground-bond.md
@@ -64,6 +64,6 @@ model-sweeps: build
 	echo "model-sweeps: signoff sim model exited $$?"
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/model.toml blocker --corner tt --at blocker_dbm=-60,-27,-13; \
 	echo "model-sweeps: signoff sim blocker exited $$?"
-	python3 scripts/model_sweeps.py build/signoff/selkie_lna.sim.model/spec/model \
+	python3 report/model_sweeps.py build/signoff/selkie_lna.sim.model/spec/model \
 	  build/signoff/model.sim.blocker/spec build/model_sweeps > build/model-sweeps.md
 	mv build/model-sweeps.md doc/model-sweeps.md

@@ -8,16 +8,16 @@ WAKE_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc
 
 wake: $(WAKE_BUILD)/lna_wake.spice
 
-$(WAKE_BUILD)/lna_wake.json: $(WAKE_RTL) scripts/synth_wake.tcl
+$(WAKE_BUILD)/lna_wake.json: $(WAKE_RTL) synth/synth_wake.tcl
 	@test -n "$(PDK_ROOT)" || { echo "wake: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(WAKE_BUILD)
-	TMPDIR=/tmp yosys -q -l $(WAKE_BUILD)/synth.log -c scripts/synth_wake.tcl
+	TMPDIR=/tmp yosys -q -l $(WAKE_BUILD)/synth.log -c synth/synth_wake.tcl
 
-$(WAKE_BUILD)/lna_wake.spice: $(WAKE_BUILD)/lna_wake.json scripts/wake_netlist.py
+$(WAKE_BUILD)/lna_wake.spice: $(WAKE_BUILD)/lna_wake.json synth/wake_netlist.py
 	@test -n "$(PDK_ROOT)" || { echo "wake: PDK_ROOT is not set" >&2; exit 1; }
-	python3 scripts/wake_netlist.py --kit-spice $(WAKE_KIT_SPICE) $< $@
+	python3 synth/wake_netlist.py --kit-spice $(WAKE_KIT_SPICE) $< $@
 
-test-rtl: $(WAKE_RTL) tests/rtl/lna_wake_tb.sv
+test-rtl: $(WAKE_RTL) benches/sequencer/lna_wake_tb.sv
 	mkdir -p $(WAKE_BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -o $(WAKE_BUILD)/lna_wake_tb.vvp $^
 	vvp -n $(WAKE_BUILD)/lna_wake_tb.vvp

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, compress, wake  # noqa: E402
 from measure.waveform import average, read, window  # noqa: E402
 
-TEMPLATE = ROOT / "scripts" / "datasheet.md.in"
+TEMPLATE = ROOT / "report" / "datasheet.md.in"
 PLOT_SIZE = (6.4, 4.0)
 PLOT_DPI = 100
 PLOT_BYTES = 100_000

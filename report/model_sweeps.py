@@ -140,7 +140,7 @@ def main(argv):
     print("\n".join([
         "# Blocker and intercept on the model",
         "",
-        "Made by `make model-sweeps` with scripts/model_sweeps.py, from the parameter files of "
+        "Made by `make model-sweeps` with report/model_sweeps.py, from the parameter files of "
         f"`signoff sim signoff/selkie_lna.toml model` in {model_run} and the transistor runs of "
         f"`signoff sim sweeps/model.toml blocker --corner tt` in {blocker_run}. "
         "Every parameter file was written from the extracted core at its corner.",

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "report"))
 
 import datasheet  # noqa: E402
 from datasheet import DatasheetError, worst_corner  # noqa: E402

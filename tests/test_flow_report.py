@@ -12,7 +12,7 @@ FILES = ["6_corner_slack.rpt", "6_report.json", "5_2_route.json", "5_route_drc.r
 
 
 def run_report(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "flow_report.py"),
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "flow" / "flow_report.py"),
                              *[str(Path(folder) / name) for name in FILES]],
                             capture_output=True, text=True, timeout=60)
     return result.returncode, result.stdout, result.stderr

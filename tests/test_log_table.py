@@ -2,7 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "log_table.py"
+SCRIPT = Path(__file__).resolve().parents[1] / "report" / "log_table.py"
 
 
 def run(bench, runs="a,b"):

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "scripts" / "merge_fingers.py"
+SCRIPT = ROOT / "layout" / "merge_fingers.py"
 
 
 def merge(tmp_path, case):

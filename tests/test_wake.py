@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RTL = ROOT / "rtl" / "lna_wake.sv"
-GENERATOR = ROOT / "scripts" / "wake_netlist.py"
+GENERATOR = ROOT / "synth" / "wake_netlist.py"
 NETLIST = ROOT / "build" / "wake" / "lna_wake.spice"
 DECK = CASES / "wake_netlist_tb.sp"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -103,7 +103,7 @@ def test_rtl_bench():
 
 def test_netlist_header(netlist):
     assert netlist[0].startswith("*")
-    assert "scripts/wake_netlist.py" in netlist[0]
+    assert "synth/wake_netlist.py" in netlist[0]
     assert "rtl/lna_wake.sv" in netlist[0]
 
     subckts = [line.split() for line in netlist if line.lower().startswith(".subckt")]

@@ -1,8 +1,8 @@
 selkie-lna blocker: 2.14 GHz gain of a -50 dBm tone under a 1.95 GHz blocker
-.include ../spice/lna_rf.spice
-.include mixer_load.spice
-.include supplies.spice
-.include enabled.spice
+.include ../../spice/lna_rf.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
+.include ../common/enabled.spice
 
 .param vdd=1.8 lg=8.5n blocker_dbm=-27
 

@@ -1,8 +1,8 @@
 selkie-lna compress: input P1dB at 1.95 GHz from six 40 ns power steps
-.include ../spice/lna_rf.spice
-.include mixer_load.spice
-.include supplies.spice
-.include enabled.spice
+.include ../../spice/lna_rf.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
+.include ../common/enabled.spice
 
 .param vdd=1.8 lg=8.5n
 

@@ -7,7 +7,7 @@ PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/../..)
 KIT_LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/lna_wake.sv
-export SDC_FILE           = $(PROJECT_ROOT)/flow/lna_wake/constraint.sdc
+export SDC_FILE           = $(PROJECT_ROOT)/benches/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # The flow reads the SDC's period in ns as a target in ps, so give abc the
@@ -32,5 +32,5 @@ export PLACE_DENSITY = 0.40
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED           = 1
 
-# Per-corner slack report, read by scripts/flow_report.py
-export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/lna_wake/corner_slack.tcl
+# Per-corner slack report, read by benches/flow/flow_report.py
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/benches/flow/corner_slack.tcl

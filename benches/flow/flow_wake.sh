@@ -2,9 +2,9 @@
 # lna_wake through the OpenROAD flow on sky130hd, with worst slack and route violations
 set -euo pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
-config=$root/flow/lna_wake/config.mk
+config=$root/benches/flow/config.mk
 
 if [[ -z "${FLOW_HOME:-}" || ! -f "$FLOW_HOME/Makefile" ]]; then
   echo "flow_wake: FLOW_HOME does not hold the OpenROAD flow" >&2
@@ -45,5 +45,5 @@ done
 # Figures
 # Slack comes from the per-corner report written in the final step, and must
 # agree with the flow's own worst slack over both corners.
-python3 "$root/scripts/flow_report.py" "$reports/6_corner_slack.rpt" "$logs/6_report.json" \
+python3 "$root/benches/flow/flow_report.py" "$reports/6_corner_slack.rpt" "$logs/6_report.json" \
     "$logs/5_2_route.json" "$reports/5_route_drc.rpt"

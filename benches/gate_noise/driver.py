@@ -74,7 +74,7 @@ def measure(folder):
         os.makedirs(run, exist_ok=True)
         model_bench.prepare(run)
         write_core(run, with_gates)
-        model_bench.run_deck(run, "ac.sp")
+        model_bench.run_deck(run, "benches/ac/ac.sp")
         figures[label] = noise_figure(run)
     figures["nf_added_db"] = figures["nf_gates_db"] - figures["nf_db"]
     return figures

@@ -8,7 +8,7 @@ import sys
 from measure import MeasureError, main
 from measure import model_bench
 
-LOGIC_SOURCES = ["rtl/lna_wake.sv", "model/selkie_lna.sv", "tb/logic_tb.sv"]
+LOGIC_SOURCES = ["rtl/lna_wake.sv", "model/selkie_lna.sv", "benches/logic/logic_tb.sv"]
 
 
 def count(text, name, source):
@@ -37,7 +37,7 @@ def measure(folder):
         if line.startswith("FAIL"):
             print(line, file=sys.stderr)
 
-    reset = subprocess.run(["bash", os.path.join(model_bench.ROOT, "scripts", "reset_test.sh"),
+    reset = subprocess.run(["bash", os.path.join(model_bench.ROOT, "benches", "logic", "reset_test.sh"),
                             os.path.join(folder, "reset")], capture_output=True, text=True, timeout=600)
     if reset.returncode != 0:
         raise MeasureError(f"the reset test did not run: {reset.stderr.strip().splitlines()[-1:]}")

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Icarus reset test of lna_wake: prints reset_unknowns
-# Usage: scripts/reset_test.sh DIR [RTL]
+# Usage: benches/logic/reset_test.sh DIR [RTL]
 set -uo pipefail
 
 if [[ $# -lt 1 || $# -gt 2 ]]; then
@@ -8,14 +8,14 @@ if [[ $# -lt 1 || $# -gt 2 ]]; then
   exit 2
 fi
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 dir=$1
 rtl=${2:-$root/rtl/lna_wake.sv}
 mkdir -p "$dir" || exit 1
 rm -f "$dir/reset_tb.vvp" "$dir/reset_tb.log"
 
 if ! iverilog -g2012 -Wall -Wno-timescale -o "$dir/reset_tb.vvp" \
-    "$root/tb/reset_tb.sv" "$rtl" > "$dir/compile.log" 2>&1; then
+    "$root/benches/logic/reset_tb.sv" "$rtl" > "$dir/compile.log" 2>&1; then
   cat "$dir/compile.log" >&2
   echo "reset_test: compile failed" >&2
   exit 1

@@ -1,8 +1,8 @@
 selkie-lna mismatch: input-device bias current against 48 times the reference
-.include ../spice/lna_rf.spice
-.include mixer_load.spice
-.include supplies.spice
-.include enabled.spice
+.include ../../spice/lna_rf.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
+.include ../common/enabled.spice
 
 .param vdd=1.8 lg=8.5n ls_rscale=1
 

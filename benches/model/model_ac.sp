@@ -1,8 +1,8 @@
 selkie-lna model: complex gain at both carriers, noise, and the 0.5 to 4 GHz sweep
-.include ../spice/lna_rf.spice
-.include mixer_load.spice
-.include supplies.spice
-.include enabled.spice
+.include ../../spice/lna_rf.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
+.include ../common/enabled.spice
 
 .param vdd=1.8 lg=8.5n
 

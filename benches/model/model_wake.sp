@@ -1,7 +1,7 @@
 selkie-lna model: gain against time after bias_en and pre edges, -40 dBm at 2.14 GHz
-.include ../spice/lna_rf.spice
-.include mixer_load.spice
-.include supplies.spice
+.include ../../spice/lna_rf.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
 
 .param vdd=1.8 lg=8.5n
 

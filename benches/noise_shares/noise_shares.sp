@@ -1,8 +1,8 @@
 selkie-lna noise shares: what Rd1, L1's loss and M3 add to the noise factor, schematic only
-.include ../spice/lna_rf.spice
-.include mixer_load.spice
-.include supplies.spice
-.include enabled.spice
+.include ../../spice/lna_rf.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
+.include ../common/enabled.spice
 
 .param vdd=1.8 lg=8.5n
 

@@ -1,7 +1,7 @@
 selkie-lna stability: Rollett K and B1 from 0.1 to 10 GHz, mixer removed
-.include ../spice/lna_rf.spice
-.include supplies.spice
-.include enabled.spice
+.include ../../spice/lna_rf.spice
+.include ../common/supplies.spice
+.include ../common/enabled.spice
 
 .param vdd=1.8 lg=8.5n
 

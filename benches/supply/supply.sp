@@ -1,7 +1,7 @@
 selkie-lna supply: enabled and power-down current of the IP's own supply
-.include ../spice/lna_rf.spice
-.include mixer_load.spice
-.include supplies.spice
+.include ../../spice/lna_rf.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
 
 .param vdd=1.8 lg=8.5n
 

@@ -1,7 +1,7 @@
 selkie-lna wake: whole circuit woken by its sequencer, -40 dBm at 2.14 GHz
-.include ../spice/selkie_lna.spice
-.include mixer_load.spice
-.include supplies.spice
+.include ../../spice/selkie_lna.spice
+.include ../common/mixer_load.spice
+.include ../common/supplies.spice
 
 .param vdd=1.8 lg=8.5n
 

@@ -80,7 +80,7 @@ The noise factor that Rd1, the loss of L1 and M3 add is 0.11, 0.03 and 0.18 at t
 
 The blocker case that the modem meets, and a two-tone intercept, run on the model outside CI (`make model-sweeps`, record in `doc/model-sweeps.md`). At typical a -27 dBm blocker at 1.95 GHz changes the gain of a -50 dBm wanted tone at 2.14 GHz by +0.17 dB on the extracted core and -0.03 dB on the model, and a -13 dBm blocker by -3.26 and -4.01 dB.
 
-The `logic` bench runs `rtl/lna_wake.sv` around the model in Verilator (`tb/logic_tb.sv`), with wake-up tables from its own transistor run at typical, and the Icarus reset test (`tb/reset_tb.sv`). The `flow` bench takes `lna_wake` through the stock OpenROAD flow on sky130hd (`scripts/flow_wake.sh`), times it against the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, which lie outside the IP's own range on both sides, and counts routing violations.
+The `logic` bench runs `rtl/lna_wake.sv` around the model in Verilator (`benches/logic/logic_tb.sv`), with wake-up tables from its own transistor run at typical, and the Icarus reset test (`benches/logic/reset_tb.sv`). The `flow` bench takes `lna_wake` through the stock OpenROAD flow on sky130hd (`benches/flow/flow_wake.sh`), times it against the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, which lie outside the IP's own range on both sides, and counts routing violations.
 
 ### Range crossings
 
@@ -88,13 +88,13 @@ Each block's shortest bench (ac, stability, supply and compress) was run once on
 
 ## Layout
 
-`layout/lna_core.tcl` draws the core in Magic from the kit's device generators, and `layout/lna_mirror.tcl` draws the bias mirrors as a subcell that it places. Both are hand-written, and every wire is placed by coordinates. `make layout` writes `build/layout/lna_core.gds`, and `make layout-png` redraws `doc/lna_core_layout.png` with `scripts/layout_png.py`. From the same GDS, `make layout` also writes the LEF abstract `build/layout/lna_core.lef` (`scripts/lef_core.tcl`), in which every port is a pin over all of its net's metal and every other piece of metal, the MIM capacitors' plate metal and the replica's met1 resistor included, is an obstruction. The build stops if a port of the schematic is missing from it, and the sign-off's `lef` item checks it against the layout.
+`layout/lna_core.tcl` draws the core in Magic from the kit's device generators, and `layout/lna_mirror.tcl` draws the bias mirrors as a subcell that it places. Both are hand-written, and every wire is placed by coordinates. `make layout` writes `build/layout/lna_core.gds`, and `make layout-png` redraws `doc/lna_core_layout.png` with `layout/layout_png.py`. From the same GDS, `make layout` also writes the LEF abstract `build/layout/lna_core.lef` (`layout/lef_core.tcl`), in which every port is a pin over all of its net's metal and every other piece of metal, the MIM capacitors' plate metal and the replica's met1 resistor included, is an obstruction. The build stops if a port of the schematic is missing from it, and the sign-off's `lef` item checks it against the layout.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 M1 and M2 sit in the middle, one row of 96 fingers of 5 um each with a dummy at both ends, M2 above M1 and x1 between them, inside a p+ ring. The M1 replica pair is split into a column on each side in the same rows and finger width (M1r 12 and 13 fingers, M2r 12 and 12), with dummies at every array end. Every gate of M1, M2 and their replicas is contacted at both ends, through a poly bar level with the generator's heads that carries two licons a gate and joins the gate ring on li and met1, which gives M1 and M2 1.98 ohm each. M1's source runs on a 10 um met2 strap straight down to the `src` port. The replica's source resistor is a met1 serpentine under the resistor marker below the rows (88.55 squares), fed from both replica halves over a 3 um met1 bus. M3 is one row of 36 gates above, with the four M3r fingers at its centre, inside an n-well ring, and its gates are contacted at both ends in the same way, with the bars split around M3r (5.24 ohm). The NMOS mirror (9 units of 10/2 um) and the PMOS mirror (14 units of 40/1 um) are common-centroid arrays with dummies at both ends, in the bias cell at the lower left. The coupling and bypass MIMs lie around the amplifier with their bottom plates on the driven side, and the enable switches sit beside the nodes they clamp. The supply decoupling at the right is a 3 by 4 array of met4 MIM units behind the damping resistor, stacked over met3 units straight across vdd and vss.
 
-The benches simulate the project's own extraction (`make extract`): Magic's flat netlist of the GDS with every capacitor it finds, with the parallel fingers of each device merged back into one device by `scripts/merge_fingers.py`. The sign-off command checks that it matches the schematic and holds at least half of its own extraction's capacitance. The merge is needed for the run time, because the per-finger extraction has 410 devices against 50 and a compress run at typical took 141 s on it against 15 s on the merged netlist. Merging also gives each device the mismatch draw of its whole area, as in the schematic.
+The benches simulate the project's own extraction (`make extract`): Magic's flat netlist of the GDS with every capacitor it finds, with the parallel fingers of each device merged back into one device by `layout/merge_fingers.py`. The sign-off command checks that it matches the schematic and holds at least half of its own extraction's capacitance. The merge is needed for the run time, because the per-finger extraction has 410 devices against 50 and a compress run at typical took 141 s on it against 15 s on the merged netlist. Merging also gives each device the mismatch draw of its whole area, as in the schematic.
 
 ## Running it
 
@@ -129,19 +129,37 @@ The project needs these on the machine: the `signoff` command, which is the proj
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_enable`, `lna_decap`, `lna_core`, `lna_coil`, `lna_rf`, `lna_logic_supply`, `selkie_lna` |
-| `layout/` | The Magic scripts of the core and its bias mirror cell |
+| `layout/` | The Magic scripts of the core and its bias mirror cell, the extraction and its finger merge, the LEF writer and the layout picture |
 | `rtl/` | `lna_wake.sv`, the wake-up sequencer |
+| `synth/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist |
 | `model/` | `selkie_lna.sv`, the real-number model |
-| `tb/` | SystemVerilog benches: the model's drive bench, the sequencer's bench around the model, the Icarus reset test |
-| `flow/` | The OpenROAD flow configuration and constraints of `lna_wake` |
-| `scripts/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist, the extraction and finger merge, the LEF writer, the layout picture, the sweep tables, the flow and reset-test scripts, the model sweeps and the datasheet generator |
-| `benches/` | ngspice decks, one a bench, and the mixer load |
-| `measure/` | Compression, wake-up, noise-figure and blocker extraction that the benches run after ngspice, and the model and logic benches with the model's parameter writer |
+| `benches/` | One folder a bench, each with its decks, its SystemVerilog bench and its driver, and the parts that several decks include (table below) |
+| `measure/` | The measurement library: compression, wake-up, noise-figure and blocker extraction that the benches run after ngspice, the model's parameter writer, and the runs that the command benches share |
+| `report/` | The datasheet generator and its template, the sweep and log tables, and the model sweeps |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | The configurations of the range crossings, the schematic-only noise shares and the transistor blocker runs |
 | `mk/` | Make fragments for the sequencer, the layout, the flow, the datasheet and the sweeps |
-| `tests/` | Python tests, the Icarus smoke bench, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | Python tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | The datasheet and its plots, the model's description, the design review table, the crossings, mismatch and model sweep records, the layout picture and short notes on design failures |
+
+The benches' own folders:
+
+| Folder | Bench |
+|---|---|
+| `benches/common/` | The mixer load, the supplies with their bonds and the reference source, and the enable held on, which several decks include |
+| `benches/ac/` | Gain, noise figure and S11 at 2.14 GHz |
+| `benches/compress/` | Input P1dB from six power steps at 1.95 GHz |
+| `benches/stability/` | Rollett K and B1 from 0.1 to 10 GHz |
+| `benches/supply/` | Enabled and power-down supply current |
+| `benches/mismatch/` | M1's bias current against the reference |
+| `benches/wake/` | The whole circuit woken by its sequencer |
+| `benches/model/` | The model's transistor runs (AC and noise, ramp, wake-up), its drive bench and the driver that compares the model with the steps |
+| `benches/logic/` | The sequencer's bench around the model, the Icarus reset test and its script, and the driver that runs both |
+| `benches/flow/` | The OpenROAD flow configuration and constraints of `lna_wake`, its per-corner slack report, the flow script and its report reader |
+| `benches/blocker/` | The transistor run of the blocker case |
+| `benches/noise_shares/` | The schematic-only noise shares of Rd1, L1's loss and M3 |
+| `benches/gate_noise/` | The driver that adds M2's and M3's gate resistance to a schematic noise run of the ac deck |
+| `benches/sequencer/` | The sequencer's Icarus smoke bench (`make test-rtl`) |
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # Blocker and intercept on the model
 
-Made by `make model-sweeps` with scripts/model_sweeps.py, from the parameter files of `signoff sim signoff/selkie_lna.toml model` in build/signoff/selkie_lna.sim.model/spec/model and the transistor runs of `signoff sim sweeps/model.toml blocker --corner tt` in build/signoff/model.sim.blocker/spec. Every parameter file was written from the extracted core at its corner.
+Made by `make model-sweeps` with report/model_sweeps.py, from the parameter files of `signoff sim signoff/selkie_lna.toml model` in build/signoff/selkie_lna.sim.model/spec/model and the transistor runs of `signoff sim sweeps/model.toml blocker --corner tt` in build/signoff/model.sim.blocker/spec. Every parameter file was written from the extracted core at its corner.
 
 ## Gain under a 1.95 GHz blocker
 

@@ -70,7 +70,7 @@ The `model` bench runs at every corner on the extracted core (`cell = "lna_core"
 | `lna_rf` transient at -40 dBm and 2.14 GHz, `bias_en` rising at 5 ns and `pre` falling 308 ns later (the sequencer's shortest precharge), 760 ns in all so that the record passes the latest `rdy` | P and S, 2.34 ns apart (five carrier periods), the transistors' wake time, and their gain error 10 clock periods after `pre` falls, where `rdy` rises |
 | The six 40 ns steps of the compress bench | the transistors' P1dB |
 
-The model is then built in the run folder and driven by `tb/model_tb.sv` with a 1.95 GHz tone from -40 to -4 dBm in 0.25 dB steps. Its P1dB is picked from its own output with the same pick as the compress bench, and the bench prints `p1db_error_db`, the model's P1dB less the steps'. Beside it the bench prints the model's pick at the six step levels alone (`model_steps_p1db_dbm`) and the ramp's own P1dB. The model at the six levels against the steps is the like-for-like comparison of the two curves.
+The model is then built in the run folder and driven by `benches/model/model_tb.sv` with a 1.95 GHz tone from -40 to -4 dBm in 0.25 dB steps. Its P1dB is picked from its own output with the same pick as the compress bench, and the bench prints `p1db_error_db`, the model's P1dB less the steps'. Beside it the bench prints the model's pick at the six step levels alone (`model_steps_p1db_dbm`) and the ramp's own P1dB. The model at the six levels against the steps is the like-for-like comparison of the two curves.
 
 The bench also prints the model's gain, NF and wake time beside the transistors', and fails if the model's gain at either carrier is more than 0.05 dB (or its phase at 1.95 GHz more than 0.5 degrees) from its parameter file, or its NF more than 0.1 dB. The model's NF comes from its output noise with no input. Its wake time comes from the same `bias_en` and `pre` edges as the transistor transient, so it shows that the tables are read back right, not that the model predicts anything new. Only `p1db_error_db` is a row, and it covers the AM-AM path alone.
 
@@ -78,7 +78,7 @@ The ramp and the steps are two measurements of the same circuit. Both are fast a
 
 ## Logic bench
 
-The `logic` bench runs once at typical. Benches share no results, so it repeats the AC, noise, ramp and wake runs on the extracted core at typical, writes its own parameter file and builds `tb/logic_tb.sv` with `rtl/lna_wake.sv` and the model in Verilator. The ramp is not needed by a -40 dBm tone, but it keeps the parameter file whole and costs about 25 CPU seconds. The bench drives a -40 dBm tone at 2.14 GHz and a 26 MHz clock, and counts failures:
+The `logic` bench runs once at typical. Benches share no results, so it repeats the AC, noise, ramp and wake runs on the extracted core at typical, writes its own parameter file and builds `benches/logic/logic_tb.sv` with `rtl/lna_wake.sv` and the model in Verilator. The ramp is not needed by a -40 dBm tone, but it keeps the parameter file whole and costs about 25 CPU seconds. The bench drives a -40 dBm tone at 2.14 GHz and a 26 MHz clock, and counts failures:
 
 | Case | Check |
 |---|---|
@@ -88,10 +88,10 @@ The `logic` bench runs once at typical. Benches share no results, so it repeats 
 | `en` pulse of 10 ns, once across a rising edge and once between edges | outputs return low with `en`, `rdy` stays low, and the next wake-up has normal timing |
 | Clock starting 1 us after `en` | `bias_en` and `pre` high and `rdy` low until the clock starts, then normal timing counted from the first edge |
 
-The same bench runs the Icarus reset test (`tb/reset_tb.sv`), which starts with every input and flop unknown, asserts reset and counts the outputs that are X or Z.
+The same bench runs the Icarus reset test (`benches/logic/reset_tb.sv`), which starts with every input and flop unknown, asserts reset and counts the outputs that are X or Z.
 
 ## Blocker and intercept on the model
 
-`make model-sweeps` reads the parameter files of a `signoff sim` run of the model bench at every corner and runs the model, without transistors, for two records too long for CI: the gain at 2.14 GHz for a -50 dBm wanted tone under a 1.95 GHz blocker from -40 to -10 dBm, and a two-tone third-order intercept from tones at 1.95 and 1.931 GHz. The intercept is taken near 1.95 GHz because the AM-AM curve was measured there. Transistor runs of the blocker case at typical (`benches/blocker.sp`, the blocker held 300 ns before a 100 ns fit) at -27 dBm, the modem's leak, and at -13 dBm, near P1dB, are compared with the model. The results go to `doc/model-sweeps.md`, failures too.
+`make model-sweeps` reads the parameter files of a `signoff sim` run of the model bench at every corner and runs the model, without transistors, for two records too long for CI: the gain at 2.14 GHz for a -50 dBm wanted tone under a 1.95 GHz blocker from -40 to -10 dBm, and a two-tone third-order intercept from tones at 1.95 and 1.931 GHz. The intercept is taken near 1.95 GHz because the AM-AM curve was measured there. Transistor runs of the blocker case at typical (`benches/blocker/blocker.sp`, the blocker held 300 ns before a 100 ns fit) at -27 dBm, the modem's leak, and at -13 dBm, near P1dB, are compared with the model. The results go to `doc/model-sweeps.md`, failures too.
 
 A held blocker is the slowest envelope there is, slower than the ramp, so the blocker record leans on the curve in just the way the ramp comparison can't vouch for. The desensitization of a weak tone also follows the slope of the AM-AM table, and the table's point-to-point ripple of about 0.01 dB makes that column step unevenly with blocker power.
