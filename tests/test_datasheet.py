@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "report"))
 
 import datasheet  # noqa: E402
-from datasheet import DatasheetError, worst_corner  # noqa: E402
+import signoff_run  # noqa: E402
+from signoff_run import DatasheetError, worst_corner  # noqa: E402
 from measure import compress, format_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -69,41 +70,41 @@ def test_worst_corner_unknown_sense():
 # Readers
 
 def test_model_log():
-    figures = datasheet.read_figures(CASES / "model" / "command_ss_hot.log", datasheet.MODEL_FIGURES)
+    figures = signoff_run.read_figures(CASES / "model" / "command_ss_hot.log", signoff_run.MODEL_FIGURES)
     assert figures["p1db_error_db"] == pytest.approx(-0.31)
     assert figures["steps_p1db_dbm"] == pytest.approx(-15.60)
 
 
 def test_model_log_missing_figure():
     with pytest.raises(DatasheetError, match="no nf_db"):
-        datasheet.read_figures(CASES / "command_missing.log", datasheet.MODEL_FIGURES)
+        signoff_run.read_figures(CASES / "command_missing.log", signoff_run.MODEL_FIGURES)
 
 
 def test_model_log_garbled_figure():
     with pytest.raises(DatasheetError, match="gain_db is not a number: '19.5O'"):
-        datasheet.read_figures(CASES / "command_garbled.log", datasheet.MODEL_FIGURES)
+        signoff_run.read_figures(CASES / "command_garbled.log", signoff_run.MODEL_FIGURES)
 
 
 def test_model_table_garbled():
     with pytest.raises(DatasheetError, match=r"ac_sweep_garbled.csv:4 is not a number: 'three'"):
-        datasheet.read_table(CASES / "ac_sweep_garbled.csv", datasheet.MODEL_FILES["ac_sweep.csv"])
+        signoff_run.read_table(CASES / "ac_sweep_garbled.csv", signoff_run.MODEL_FILES["ac_sweep.csv"])
 
 
 def test_model_table_wrong_header():
     with pytest.raises(DatasheetError, match="expected pin_dbm,gain_db,phase_deg,i_m1_ma"):
-        datasheet.read_table(CASES / "model" / "model_sweep.csv", datasheet.MODEL_FILES["ramp.csv"])
+        signoff_run.read_table(CASES / "model" / "model_sweep.csv", signoff_run.MODEL_FILES["ramp.csv"])
 
 
 def test_cells_extracted_and_schematic(tmp_path):
     for name in ("cells_extracted.spice", "cells_wake.spice"):
         (tmp_path / name.split(".")[0]).mkdir()
         shutil.copy(CASES / name, tmp_path / name.split(".")[0] / "cells.spice")
-    assert datasheet.netlist_word([tmp_path / "cells_extracted"]) == ("extracted", "lna_core extracted")
-    word, detail = datasheet.netlist_word([tmp_path / "cells_wake"])
+    assert signoff_run.netlist_word([tmp_path / "cells_extracted"]) == ("extracted", "lna_core extracted")
+    word, detail = signoff_run.netlist_word([tmp_path / "cells_wake"])
     assert word == "schematic"
     assert detail == "lna_core extracted and 2 standard cells from the kit's SPICE netlists"
     with pytest.raises(DatasheetError, match="different netlists"):
-        datasheet.netlist_word([tmp_path / "cells_extracted", tmp_path / "cells_wake"])
+        signoff_run.netlist_word([tmp_path / "cells_extracted", tmp_path / "cells_wake"])
 
 
 # A small run, written whole
@@ -182,7 +183,7 @@ def run(tmp_path):
         if corner == "tt":
             write_wake(wake)
         model = bench(main, "model", corner)
-        for name in datasheet.MODEL_FILES:
+        for name in signoff_run.MODEL_FILES:
             shutil.copy(CASES / "model" / name, model)
         shutil.copy(CASES / "model" / f"command_{corner}.log", model / "command.log")
     shutil.copy(CASES / "stability.txt", bench(main, "stability", "tt"))
