@@ -1,0 +1,84 @@
+"""Noise figure with M2's and M3's gate resistance drawn into the schematic core."""
+
+import os
+import sys
+
+from measure import MeasureError, main
+from measure import model_bench, noise
+
+ROOT = model_bench.ROOT
+
+# The gate nets sit inside the core, where no element outside it is equivalent, so
+# this run draws each resistor into a copy of the schematic stage. Values from the
+# drawn geometry, in kit poly so that they follow the sheet corner:
+# M2, gate on vcas: drawn as M1, 96 gates of 5 x 0.15 um on poly bars at both ends with
+# two licons a gate end, 1.98 ohm (derived beside xrg1 in the lna_rf cell).
+# M3, gate on g2: 30 gates of 5 x 0.25 um on poly bars at both ends, the bars split
+# around the replica's four gates. W/12L = 1.67 squares a gate plus a 0.11 um stem of
+# 0.44 squares at each end (half of it, ends in parallel), 1.89 squares, 0.0629 for 30
+# (w/l 15.90, and the kit narrows w by 0.056 um), 3.03 ohm at 48.2 ohm/sq. Heads: 116
+# licons of 152 ohm from the bars to the ring, 1.31 ohm. The met1 ring is fed from its
+# top right corner alone and adds about 0.9 ohm (a resistor network of the ring at
+# 0.125 ohm/sq), so r = 2.21 ohm and 5.24 ohm in all.
+GATE_RESISTORS = {
+    "lna_stage1.spice": ("xm2", "xrg2", "w=30.59 l=1 r=0.40"),
+    "lna_stage2.spice": ("xm3", "xrg3", "w=15.96 l=1 r=2.21"),
+}
+
+
+def stage_with_gate_resistor(text, device, resistor, size):
+    """The stage with the device's gate moved onto a new net behind a kit poly resistor."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(found) != 1:
+        raise MeasureError(f"{device} appears {len(found)} times, expected once")
+    words = lines[found[0]].split()
+    gate = words[2]
+    words[2] = f"{gate}_gate"
+    lines[found[0]] = " ".join(words)
+    lines.insert(found[0] + 1, f"{resistor} {gate} {gate}_gate sky130_fd_pr__res_generic_po {size}")
+    return "\n".join(lines) + "\n"
+
+
+def write_core(folder, with_gates):
+    """The schematic core, stages inlined, as cells.spice in the folder."""
+    with open(os.path.join(ROOT, "spice", "lna_core.spice"), encoding="ascii") as handle:
+        lines = handle.read().splitlines()
+    stages = [line.split()[1] for line in lines if line.startswith(".include")]
+    missing = set(GATE_RESISTORS) - set(stages)
+    if missing:
+        raise MeasureError(f"lna_core.spice does not include {', '.join(sorted(missing))}")
+    parts = []
+    for name in stages:
+        with open(os.path.join(ROOT, "spice", name), encoding="ascii") as handle:
+            text = handle.read()
+        if with_gates and name in GATE_RESISTORS:
+            text = stage_with_gate_resistor(text, *GATE_RESISTORS[name])
+        parts.append(text)
+    core = [line for line in lines if not line.startswith(".include")]
+    parts.append("\n".join(core) + "\n")
+    with open(os.path.join(folder, "cells.spice"), "w", encoding="ascii") as handle:
+        handle.write("".join(parts))
+
+
+def noise_figure(folder):
+    with open(os.path.join(folder, "ac.log"), encoding="ascii", errors="replace") as handle:
+        text = handle.read()
+    return noise.noise_figure_db(noise.printed_value(text, "nf_sout"), noise.printed_value(text, "nf_habs"))
+
+
+def measure(folder):
+    figures = {}
+    for label, with_gates in (("nf_db", False), ("nf_gates_db", True)):
+        run = os.path.join(folder, label)
+        os.makedirs(run, exist_ok=True)
+        model_bench.prepare(run)
+        write_core(run, with_gates)
+        model_bench.run_deck(run, "benches/ac/ac.sp")
+        figures[label] = noise_figure(run)
+    figures["nf_added_db"] = figures["nf_gates_db"] - figures["nf_db"]
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))
