@@ -5,6 +5,9 @@ CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff
 CROSSING_BENCHES := ac stability supply compress
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
 SHARE_CORNERS := tt,ss_hot,ff_hot
+# The fastest phase of en gives the shortest precharge, so it runs where the plateau is slowest
+SLOW_CROSSINGS := ss_cold_1v9,ss_rclow_cold,ss_rclow_hot
+FAST_PHASE := en_delay_ns=36.46
 
 .PHONY: crossings mismatch-300 bias-error ground-bond noise-shares model-sweeps
 
@@ -15,7 +18,13 @@ crossings: build
 	status=$$?; \
 	python3 report/sweep_table.py $(CROSSING_RUN) \
 	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS). The corners are defined in sweeps/crossings.toml, and a configured netlist is the extracted core." \
-	  > doc/crossings.md && echo "crossings: signoff sim exited $$status, table in doc/crossings.md"
+	  > build/crossings.md && echo "crossings: signoff sim exited $$status"
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml wake --corner $(SLOW_CROSSINGS) --at $(FAST_PHASE); \
+	status=$$?; \
+	{ echo; python3 report/sweep_table.py build/signoff/crossings.sim.wake/spec \
+	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml wake --corner $(SLOW_CROSSINGS) --at $(FAST_PHASE), the wake-up with en 2 ns before a clock edge. A configured netlist is the extracted core, and the sequencer is simulated from the kit's cell netlists."; } \
+	  >> build/crossings.md && echo "crossings: signoff sim wake exited $$status"
+	mv build/crossings.md doc/crossings.md
 
 mismatch-300: build
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --corner tt --samples 300; \
