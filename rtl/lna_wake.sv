@@ -4,7 +4,8 @@
 // and its nodes precharge without waiting for the clock. en also reaches the
 // clk domain through a two-flop synchronizer, after which a saturating counter
 // ends the precharge after PRE_CYCLES and raises rdy after READY_CYCLES. A low
-// en or rst_n clears every flop at once, so all outputs drop without a clock.
+// en or rst_n clears every flop at once, so all outputs drop without a clock,
+// and a low en also stops the flops' clock, which keeps running in standby.
 
 module lna_wake #(
   parameter int PRE_CYCLES   = 6,
@@ -25,6 +26,8 @@ module lna_wake #(
   end
 
   logic             clear_n;
+  logic             clock_enable;
+  logic             gated_clk;
   logic [1:0]       sync;
   logic [WIDTH-1:0] count;
   logic             pre_done;
@@ -35,14 +38,26 @@ module lna_wake #(
   // changing input. Every other flop holds a D of 0 until sync[1] rises.
   assign clear_n = rst_n & en;
 
+  // Clock gate
+  // The latch is transparent while clk is low, so gated_clk starts and stops
+  // with whole high phases. en is asynchronous and can reach the latch just as
+  // clk rises, which may give a runt first edge or none. That is safe because
+  // every flop is held in its clear while en is low, and when en rises only
+  // sync[0] sees a D that differs from its Q.
+  always_latch begin
+    if (!clk) clock_enable <= en;
+  end
+
+  assign gated_clk = clk & clock_enable;
+
   // Synchronizer
-  always_ff @(posedge clk or negedge clear_n) begin
+  always_ff @(posedge gated_clk or negedge clear_n) begin
     if (!clear_n) sync <= '0;
     else          sync <= {sync[0], en};
   end
 
   // Cycle counter, held at READY_CYCLES
-  always_ff @(posedge clk or negedge clear_n) begin
+  always_ff @(posedge gated_clk or negedge clear_n) begin
     if (!clear_n)
       count <= '0;
     else if (sync[1] && count != READY_CYCLES[WIDTH-1:0])
@@ -53,7 +68,7 @@ module lna_wake #(
   // Both come from flops so that counter transitions cannot glitch pre or rdy.
   // This adds one edge, so pre falls PRE_CYCLES + 2 to PRE_CYCLES + 3 cycles
   // after en, depending on the phase of en against clk.
-  always_ff @(posedge clk or negedge clear_n) begin
+  always_ff @(posedge gated_clk or negedge clear_n) begin
     if (!clear_n) begin
       pre_done <= 1'b0;
       rdy      <= 1'b0;

@@ -55,7 +55,9 @@ module logic_tb;
   // verilator lint_off BLKSEQ
   int edges;
   int pre_edge, rdy_edge;
+  int idle_edges = 0;
   always @(posedge clk) edges++;
+  always @(posedge wake.gated_clk) if (!en) idle_edges++;
   always @(negedge pre) if (en) pre_edge = edges;
   always @(posedge rdy) rdy_edge = edges;
   // verilator lint_on BLKSEQ
@@ -224,6 +226,9 @@ module logic_tb;
     clock_on = 1'b1;
     ready_checks("late clock");
     sleep();
+
+    // The flops' clock stops whenever en is low
+    check(idle_edges == 0, $sformatf("%0d edges of the gated clock with en low", idle_edges));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

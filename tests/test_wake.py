@@ -15,6 +15,7 @@ RTL = ROOT / "rtl" / "lna_wake.sv"
 GENERATOR = ROOT / "scripts" / "wake_netlist.py"
 NETLIST = ROOT / "build" / "wake" / "lna_wake.spice"
 DECK = CASES / "wake_netlist_tb.sp"
+STANDBY_LOG = ROOT / "build" / "wake" / "standby" / "wake_standby.log"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SUBCKT_PORTS = ["clk", "rst_n", "en", "bias_en", "pre", "rdy", "vdd", "vss"]
@@ -194,3 +195,18 @@ def test_generator_rejects(tmp_path, case, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
+
+
+# Standby current with the clock running
+
+def test_standby_current():
+    result = run(["make", "-s", "-f", "mk/wake.mk", "wake-standby"], timeout=600)
+    assert result.returncode == 0, f"make wake-standby failed\n{result.stdout}\n{result.stderr}"
+    found = dict(re.findall(r"^(idd_run_ua|idd_stop_ua) = (\S+)$", STANDBY_LOG.read_text(), re.MULTILINE))
+    assert sorted(found) == ["idd_run_ua", "idd_stop_ua"], f"no standby figures in {STANDBY_LOG}"
+    running, stopped = float(found["idd_run_ua"]), float(found["idd_stop_ua"])
+
+    # The IP's standby budget is 1 uA at 70 C, and the core takes 0.17 uA of it at ff_hot.
+    assert 0 < stopped < 0.01
+    assert stopped < running < 0.5
+

@@ -19,6 +19,7 @@ module lna_wake_tb;
   realtime pre_fall_time;
   realtime rdy_rise_time;
   int      pre_falls;
+  int      gated_edges;
 
   lna_wake #(
     .PRE_CYCLES  (PRE_CYCLES),
@@ -45,6 +46,8 @@ module lna_wake_tb;
   end
 
   always @(posedge rdy) rdy_rise_time = $realtime;
+
+  always @(posedge dut.gated_clk) gated_edges++;
 
   task automatic check(input bit condition, input string what);
     if (condition) begin
@@ -128,8 +131,10 @@ module lna_wake_tb;
     clock_running = 1'b1;
     #(3 * PERIOD);
     rst_n = 1'b1;
+    gated_edges = 0;
     #(3 * PERIOD);
     check_all_low("en low after reset");
+    check(gated_edges == 0, "en low: the flops' clock stays stopped");
 
     // Wake-ups at slow, middle and fast phases of en
     wake(1.0, "en 1 ns after clk");
