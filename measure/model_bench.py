@@ -10,6 +10,7 @@ import sys
 from measure import MeasureError, main
 from measure import compress, model_params
 from measure.compress import p1db_from_steps
+from measure.wake import settling
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
@@ -22,6 +23,9 @@ PHASE_TOLERANCE_DEG = 0.5
 NF_TOLERANCE_DB = 0.1
 
 STEP_LEVELS_DBM = [-40.0, -20.0, -16.0, -12.0, -8.0, -4.0]
+
+# bias_en edge of the model's wake mode, as in benches/model_wake.sp
+MODEL_WAKE_EDGE = 5e-9
 
 
 def corner_name(folder):
@@ -204,8 +208,8 @@ def measure(folder):
     am = transistors["am"]
     ramp_p1db = p1db_from_steps([row[0] for row in am], [row[1] for row in am])
 
-    wake = model_params.read_csv(wake_csv, ["time_ns", "gain_db"])
-    model_wake_s, _ = model_params.wake_time(wake[:, 0] * 1e-9, wake[:, 1], 5e-9)
+    model_wake = model_params.read_csv(wake_csv, ["time_ns", "gain_db"])
+    model_settled = settling(model_wake[:, 0] * 1e-9, model_wake[:, 1], MODEL_WAKE_EDGE)
 
     return {
         "p1db_error_db": model_p1db - steps["p1db_dbm"],
@@ -217,8 +221,9 @@ def measure(folder):
         "gain_db": gain_db,
         "model_nf_db": model_nf,
         "nf_db": transistors["nf_db"],
-        "model_wake_ns": 1e9 * model_wake_s,
+        "model_wake_ns": 1e9 * model_settled["wake_s"],
         "wake_ns": transistors["wake"]["wake_ns"],
+        "wake_drift_db": transistors["wake"]["drift_db"],
         "rdy_gain_error_db": transistors["wake"]["rdy_gain_error_db"],
     }
 

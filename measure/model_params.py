@@ -8,6 +8,7 @@ import numpy as np
 from measure import MeasureError
 from measure.compress import available_dbm
 from measure.noise import noise_figure_db
+from measure.wake import cycle_gains, gain_at, settling
 from measure.waveform import average, fit_tone, read, window
 
 CARRIER_195 = 1.95e9
@@ -21,11 +22,10 @@ AM_STEP_DB = 0.5
 RAMP_WINDOW_PERIODS = 10
 
 # Wake-up run of benches/model_wake.sp
+# The sequencer's rdy rises READY_CYCLES - PRE_CYCLES = 2 clock periods after pre falls.
 WAKE_WINDOW_PERIODS = 5
-SETTLED_LENGTH = 100e-9
-BAND_DB = 0.5
 LOGIC_THRESHOLD = 0.5
-RDY_AFTER_PRE = 10 / 26e6
+RDY_AFTER_PRE = 2 / 26e6
 
 
 def ac_gains(path):
@@ -116,28 +116,6 @@ def window_gains(time, emf, out, start, stop, length):
     return centres, gains
 
 
-def wake_time(centres, gains_db, edge, settled_length=SETTLED_LENGTH):
-    """Time from the edge until the gain stays within 0.5 dB of its mean over the last settled_length."""
-    centres = np.asarray(centres, dtype=float)
-    gains_db = np.asarray(gains_db, dtype=float)
-    if centres.shape != gains_db.shape or len(centres) < 2:
-        raise MeasureError("need matching lists of window times and gains")
-    last_start = centres[-1] - settled_length
-    if last_start <= edge:
-        raise MeasureError("the settled part of the record starts before the enable edge")
-    last = gains_db[centres >= last_start]
-    if not np.isfinite(last).all():
-        raise MeasureError("no output at the end of the record")
-    settled = float(np.mean(last))
-    awake = np.nonzero(centres >= edge)[0]
-    outside = awake[~(np.abs(gains_db[awake] - settled) <= BAND_DB)]
-    index = awake[0] if len(outside) == 0 else outside[-1] + 1
-    if index >= len(centres) or centres[index] > last_start:
-        raise MeasureError(f"gain is not within {BAND_DB} dB of its settled {settled:.3f} dB before the "
-                           "last part of the record, so it never settled")
-    return float(centres[index] - edge), settled
-
-
 def wake_tables(path, h214):
     """Gain tables during precharge and after it, over the AC gain, and the transistors' wake figures.
 
@@ -158,31 +136,25 @@ def wake_tables(path, h214):
 
     length = WAKE_WINDOW_PERIODS / CARRIER_214
     stop = time[-1] - length / 2
-    if stop - release < SETTLED_LENGTH + length:
-        raise MeasureError(f"{path}: record ends {1e9 * (time[-1] - release):.1f} ns after pre falls, "
-                           f"too short to see the settled gain")
-
-    precharge_centres, precharge = window_gains(time, emf, out, enable, release, length)
-    settle_centres, settle = window_gains(time, emf, out, release, stop, length)
-
-    centres = np.concatenate([precharge_centres, settle_centres])
-    gains = np.concatenate([precharge, settle])
-    with np.errstate(divide="ignore"):
-        gains_db = 20 * np.log10(np.abs(gains))
-    wake_s, settled_db = wake_time(centres, gains_db, enable)
-
-    # The sequencer's rdy comes READY_CYCLES - PRE_CYCLES = 10 clock periods after pre falls
     ready = release + RDY_AFTER_PRE
-    if ready > settle_centres[-1]:
-        raise MeasureError(f"{path}: record ends before the time of rdy")
-    ready_db = float(np.interp(ready, settle_centres, gains_db[len(precharge):]))
+    if ready + length > stop:
+        raise MeasureError(f"{path}: record ends {1e9 * (time[-1] - release):.1f} ns after pre falls, "
+                           f"before the time of rdy")
+
+    _, precharge = window_gains(time, emf, out, enable, release, length)
+    _, settle = window_gains(time, emf, out, release, stop, length)
+
+    # Wake figures by the wake bench's rule, on the gain of each RF period
+    centres, gains_db = cycle_gains(time, emf, out)
+    settled = settling(centres, gains_db, enable)
     return {
         "step_ns": 1e9 * length,
         "precharge": [complex(value) for value in precharge / (2 * h214)],
         "settle": [complex(value) for value in settle / (2 * h214)],
-        "wake_ns": 1e9 * wake_s,
-        "settled_db": settled_db,
-        "rdy_gain_error_db": ready_db - settled_db,
+        "wake_ns": 1e9 * settled["wake_s"],
+        "settled_db": settled["settled_db"],
+        "drift_db": settled["drift_db"],
+        "rdy_gain_error_db": gain_at(centres, gains_db, ready) - settled["settled_db"],
     }
 
 

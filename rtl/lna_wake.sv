@@ -8,8 +8,8 @@
 // and a low en also stops the flops' clock, which keeps running in standby.
 
 module lna_wake #(
-  parameter int PRE_CYCLES   = 6,
-  parameter int READY_CYCLES = 16
+  parameter int PRE_CYCLES   = 2,
+  parameter int READY_CYCLES = 4
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -546,7 +546,7 @@ def model_section(spec, run, data):
             "The model picked at the same six levels is given beside it, so the difference between that column "
             "and the steps is the part of the error that the two curves make. The wake columns come from the model bench's own "
             "transient of the core with its coils, with `bias_en` and `pre` driven as the sequencer makes them "
-            "and `pre` falling 308 ns after `bias_en`, and count from the `bias_en` edge. The whole circuit's "
+            "and `pre` falling 153.8 ns after `bias_en`, and count from the `bias_en` edge. The whole circuit's "
             "wake time, with its sequencer, is the wake row above. Blocker and two-tone records on the model, "
             "with transistor runs of the blocker beside them, are in the model sweeps record (`make model-sweeps`).")
     return text + "\n\n" + "\n".join(lines) + "\n\n" + note

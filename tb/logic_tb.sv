@@ -6,8 +6,8 @@ module logic_tb;
 
   localparam real SAMPLE_NS = 1.0 / 3.8;
   localparam real CLOCK_NS = 1000.0 / 26.0;
-  localparam int  PRE_CYCLES = 6;
-  localparam int  READY_CYCLES = 16;
+  localparam int  PRE_CYCLES = 2;
+  localparam int  READY_CYCLES = 4;
   localparam real BAND_DB = 0.5;
   localparam real SETTLE_NS = 400.0;
 

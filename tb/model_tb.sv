@@ -120,17 +120,17 @@ module model_tb;
       end
 
       "wake": begin
-        // Same edges as the transistor run: bias_en and pre up at 5 ns, pre down at 313 ns
+        // Same edges as the transistor run: bias_en and pre up at 5 ns, pre down at 158.846 ns
         bias_en = 1'b0;
         amplitude = emf_peak(-40.0);
         $fwrite(out, "time_ns,gain_db\n");
-        while ($realtime < 760.0) begin
+        while ($realtime < 400.0) begin
           // Windows of nine samples, 2.37 ns
           a_re = 0.0;
           a_im = 0.0;
           for (int k = 0; k < 9; k++) begin
             bias_en = $realtime >= 5.0;
-            pre = $realtime >= 5.0 && $realtime < 313.0;
+            pre = $realtime >= 5.0 && $realtime < 158.846;
             step(amplitude, 0.0, yr, yi);
             a_re += yr / 9.0;
             a_im += yi / 9.0;

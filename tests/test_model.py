@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, model_bench, model_params  # noqa: E402
+from measure.wake import settling  # noqa: E402
 from measure.compress import p1db_from_steps  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -118,12 +119,14 @@ def test_wake_tables_gate_the_gain(model_binary, tmp_path):
     wake = model_params.read_csv(str(out), ["time_ns", "gain_db"])
     settled = 20 * math.log10(2 * abs(H214))
     asleep = wake[wake[:, 0] < 4.0, 1]
-    precharging = wake[(wake[:, 0] > 10.0) & (wake[:, 0] < 310.0), 1]
+    precharging = wake[(wake[:, 0] > 10.0) & (wake[:, 0] < 155.0), 1]
     assert (asleep < -100).all()
     assert precharging == pytest.approx(settled - 20.0, abs=0.2)
-    wake_s, _ = model_params.wake_time(wake[:, 0] * 1e-9, wake[:, 1], 5e-9)
-    # The settle table reaches 1 dB short of 0.5 dB at about 313 + 8.3 ns
-    assert 1e9 * wake_s == pytest.approx(316.3, abs=2.5)
+    figures = settling(wake[:, 0] * 1e-9, wake[:, 1], model_bench.MODEL_WAKE_EDGE)
+    # The settle table comes within 0.5 dB about 8.3 ns after pre falls at 158.8 ns, and the model
+    # counts from bias_en at 5 ns
+    assert 1e9 * figures["wake_s"] == pytest.approx(162.1, abs=2.5)
+    assert figures["settled_db"] == pytest.approx(settled, abs=0.02)
 
 
 # Parameter files that must not run
@@ -226,21 +229,22 @@ def test_garbled_ramp_fails(tmp_path):
         model_params.am_table(str(source))
 
 
-# Wake-up pick, against a known settling
+# Wake-up pick on the model's windows, against a known settling
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_wake_time_of_an_exponential(sign):
-    centres = np.arange(0, 700e-9, 2e-9)
-    gains = 20.0 + sign * 6.0 * np.exp(-np.clip(centres - 313e-9, 0, None) / 20e-9)
-    gains[centres < 313e-9] = 20.0 + sign * 6.0
-    wake_s, settled = model_params.wake_time(centres, gains, 5e-9)
-    expected = 313e-9 + 20e-9 * math.log(6.0 / 0.5)
-    assert settled == pytest.approx(20.0, abs=1e-6)
-    assert wake_s + 5e-9 == pytest.approx(expected, abs=2.1e-9)
+    centres = np.arange(0, 400e-9, 2e-9)
+    gains = 20.0 + sign * 6.0 * np.exp(-np.clip(centres - 158.8e-9, 0, None) / 5e-9)
+    gains[centres < 158.8e-9] = 20.0 + sign * 6.0
+    figures = settling(centres, gains, 5e-9)
+    expected = 158.8e-9 + 5e-9 * math.log(6.0 / 0.5)
+    assert figures["settled_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["drift_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["wake_s"] + 5e-9 == pytest.approx(expected, abs=2.1e-9)
 
 
 def test_wake_that_never_settles_fails():
-    centres = np.arange(0, 700e-9, 2e-9)
+    centres = np.arange(0, 400e-9, 2e-9)
     gains = 20.0 + 2.0 * np.sin(2 * np.pi * centres / 50e-9)
     with pytest.raises(MeasureError, match="never settled"):
-        model_params.wake_time(centres, gains, 5e-9)
+        settling(centres, gains, 5e-9)

@@ -48,11 +48,11 @@ meas tran bias_fall when v(bias_en)=0.9 fall=1 td=150n
 meas tran rdy_fall when v(rdy)=0.9 fall=1 td=150n
 
 * Levels between the edges
-* These windows assume the default PRE_CYCLES of 6 and READY_CYCLES of 16.
+* These windows assume the default PRE_CYCLES of 2 and READY_CYCLES of 4.
 meas tran bias_min min v(bias_en) from=210n to=995n
-meas tran pre_max_released max v(pre) from=560n to=1050n
-meas tran rdy_max_waiting max v(rdy) from=0 to=880n
-meas tran rdy_min_ready min v(rdy) from=950n to=995n
+meas tran pre_max_released max v(pre) from=420n to=1050n
+meas tran rdy_max_waiting max v(rdy) from=0 to=440n
+meas tran rdy_min_ready min v(rdy) from=500n to=995n
 meas tran bias_max_off max v(bias_en) from=1010n to=1100n
 meas tran rdy_max_off max v(rdy) from=1010n to=1100n
 

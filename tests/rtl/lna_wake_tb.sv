@@ -3,8 +3,8 @@
 
 module lna_wake_tb;
 
-  localparam int PRE_CYCLES   = 6;
-  localparam int READY_CYCLES = 16;
+  localparam int PRE_CYCLES   = 2;
+  localparam int READY_CYCLES = 4;
   localparam realtime PERIOD  = 38.4615;
 
   logic clk = 1'b0;

@@ -153,11 +153,11 @@ The project needs these on the machine: the `signoff` command, which is the proj
 | iref | in | 50 uA into the pin | Reference current. It keeps flowing into its clamp in power-down, so the system switches it off for the lowest standby current |
 | clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high. The sequencer gates it off inside while `en` is low |
 | en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset |
-| rdy | out | 1.8 V | Gain settled, 18 to 19 clock cycles after `en` |
+| rdy | out | 1.8 V | Gain settled, 6 to 7 clock cycles after `en` (READY_CYCLES + 2 to + 3) |
 
 ## Tests
 
-`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, a synthetic wake-up, one whose `rdy` never rises and a record too short for it), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, its standby current with `en` low and the clock running (`make wake-standby`), and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet copies each row's worst value, its corner and its status from signoff's own table, and keeps a worst-corner pick of its own only for figures that signoff does not judge (the power-down current at 70 C and the model's differences). Its tests give that pick unequal values in both orders, and missing or garbled figures, and check that a row of signoff's table is copied as printed and that one without its corner fails. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run. The flow's report reading picks the worst slack over the slow and fast corners with either corner worse, and fails on a missing corner, a garbled slack, a slack that disagrees with the flow's own worst, and a violation count that the route's DRC report does not list. The blocker reading is tested on synthetic two-tone records through a memoryless cubic, whose wanted gain it must give within 0.002 dB, and fails on a record with no blocker. The model sweeps' intercept fit must give the closed-form IIP3 of a cubic within 0.01 dB, and the AM-AM ripple that their record quotes is tested on a table of known ripple.
+`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, synthetic wake-ups of known wake time and `rdy` edge at two time constants, a gain step that tells the 100 ns settled window from a longer one, one whose `rdy` never rises, a record too short for it, and the model's wake tables read by the same rule), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, its standby current with `en` low and the clock running (`make wake-standby`), and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet copies each row's worst value, its corner and its status from signoff's own table, and keeps a worst-corner pick of its own only for figures that signoff does not judge (the power-down current at 70 C and the model's differences). Its tests give that pick unequal values in both orders, and missing or garbled figures, and check that a row of signoff's table is copied as printed and that one without its corner fails. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run. The flow's report reading picks the worst slack over the slow and fast corners with either corner worse, and fails on a missing corner, a garbled slack, a slack that disagrees with the flow's own worst, and a violation count that the route's DRC report does not list. The blocker reading is tested on synthetic two-tone records through a memoryless cubic, whose wanted gain it must give within 0.002 dB, and fails on a record with no blocker. The model sweeps' intercept fit must give the closed-form IIP3 of a cubic within 0.01 dB, and the AM-AM ripple that their record quotes is tested on a table of known ripple.
 
 The compression reading is tested on tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB, and on a record of only two steps, where a line in mW stands in for the parabola. No case is a listed miss.
 

@@ -67,12 +67,14 @@ The `model` bench runs at every corner on the extracted core (`cell = "lna_core"
 | AC at 1.95 and 2.14 GHz, and from 0.5 to 4 GHz for the datasheet | H195, H214, the transistors' gain |
 | .noise at 2.14 GHz | F, the transistors' NF |
 | Amplitude ramp at 1.95 GHz, -40 to -4 dBm over 400 ns after 60 ns at -40 dBm | the AM-AM and AM-PM table, 0.5 dB apart, each point a fit over whole periods |
-| `lna_rf` transient at -40 dBm and 2.14 GHz, `bias_en` rising at 5 ns and `pre` falling 308 ns later (the sequencer's shortest precharge), 760 ns in all so that the record passes the latest `rdy` | P and S, 2.34 ns apart (five carrier periods), the transistors' wake time, and their gain error 10 clock periods after `pre` falls, where `rdy` rises |
+| `lna_rf` transient at -40 dBm and 2.14 GHz, `bias_en` rising at 5 ns and `pre` falling 153.8 ns later (the sequencer's shortest precharge, PRE_CYCLES + 2 clock periods), 400 ns in all so that the record passes the latest `rdy` and its last 200 ns follow the settling | P and S, 2.34 ns apart (five carrier periods), the transistors' wake time, settled gain and drift, and their gain error 2 clock periods (READY_CYCLES - PRE_CYCLES) after `pre` falls, where `rdy` rises |
 | The six 40 ns steps of the compress bench | the transistors' P1dB |
 
 The model is then built in the run folder and driven by `tb/model_tb.sv` with a 1.95 GHz tone from -40 to -4 dBm in 0.25 dB steps. Its P1dB is picked from its own output with the same pick as the compress bench, and the bench prints `p1db_error_db`, the model's P1dB less the steps'. Beside it the bench prints the model's pick at the six step levels alone (`model_steps_p1db_dbm`) and the ramp's own P1dB. The model at the six levels against the steps is the like-for-like comparison of the two curves.
 
-The bench also prints the model's gain, NF and wake time beside the transistors', and fails if the model's gain at either carrier is more than 0.05 dB (or its phase at 1.95 GHz more than 0.5 degrees) from its parameter file, or its NF more than 0.1 dB. The model's NF comes from its output noise with no input. Its wake time comes from the same `bias_en` and `pre` edges as the transistor transient, so it shows that the tables are read back right, not that the model predicts anything new. Only `p1db_error_db` is a row, and it covers the AM-AM path alone.
+The wake figures follow the wake bench's rule (`measure/wake.py`): the settled gain is the mean of the gains of single RF periods over the last 100 ns of the record, the drift is that less the mean over the 100 ns before, and the wake time runs from the `bias_en` edge to the first period from which every period stays within 0.5 dB of the settled gain. The model's own wake time is read by the same rule from its output in windows of nine samples.
+
+The bench also prints the model's gain, NF and wake time beside the transistors', the transistors' drift (`wake_drift_db`), and fails if the model's gain at either carrier is more than 0.05 dB (or its phase at 1.95 GHz more than 0.5 degrees) from its parameter file, or its NF more than 0.1 dB. The model's NF comes from its output noise with no input. Its wake time comes from the same `bias_en` and `pre` edges as the transistor transient, so it shows that the tables are read back right, not that the model predicts anything new. Only `p1db_error_db` is a row, and it covers the AM-AM path alone.
 
 The ramp and the steps are two measurements of the same circuit. Both are fast against nothing slower than the gate feeds (Rb1 with Cin and Cgs, about 41 ns, and Rb2 with Cc, about 22 ns), and the ramp spends about 33 ns on each 3 dB. Agreement between them therefore does not show that the AM-AM curve is quasi-static, and the curve must not be used for envelopes that change slower than the ramp did.
 
@@ -87,6 +89,7 @@ The `logic` bench runs once at typical. Benches share no results, so it repeats 
 | `en` falls, `rst_n` falls | `bias_en`, `pre` and `rdy` all low 50 ps later, with the clock running and with it stopped |
 | `en` pulse of 10 ns, once across a rising edge and once between edges | outputs return low with `en`, `rdy` stays low, and the next wake-up has normal timing |
 | Clock starting 1 us after `en` | `bias_en` and `pre` high and `rdy` low until the clock starts, then normal timing counted from the first edge |
+| Every case | no rising edge of the sequencer's gated clock while `en` is low |
 
 The same bench runs the Icarus reset test (`tb/reset_tb.sv`), which starts with every input and flop unknown, asserts reset and counts the outputs that are X or Z.
 
