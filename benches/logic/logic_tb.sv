@@ -6,8 +6,8 @@ module logic_tb;
 
   localparam real SAMPLE_NS = 1.0 / 3.8;
   localparam real CLOCK_NS = 1000.0 / 26.0;
-  localparam int  PRE_CYCLES = 6;
-  localparam int  READY_CYCLES = 16;
+  localparam int  PRE_CYCLES = 2;
+  localparam int  READY_CYCLES = 4;
   localparam real BAND_DB = 0.5;
   localparam real SETTLE_NS = 400.0;
 
@@ -55,7 +55,9 @@ module logic_tb;
   // verilator lint_off BLKSEQ
   int edges;
   int pre_edge, rdy_edge;
+  int idle_edges = 0;
   always @(posedge clk) edges++;
+  always @(posedge wake.gated_clk) if (!en) idle_edges++;
   always @(negedge pre) if (en) pre_edge = edges;
   always @(posedge rdy) rdy_edge = edges;
   // verilator lint_on BLKSEQ
@@ -224,6 +226,9 @@ module logic_tb;
     clock_on = 1'b1;
     ready_checks("late clock");
     sleep();
+
+    // The flops' clock stops whenever en is low
+    check(idle_edges == 0, $sformatf("%0d edges of the gated clock with en low", idle_edges));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
