@@ -650,7 +650,7 @@ set mirror_pins {}
 load lna_mirror
 select top cell
 set mirror_box [box values]
-foreach net {iref vb1 vb2 vcas off on vdd vss} {
+foreach net {iref_int vb1 vb2 vcas off on vdd vss} {
     findlabel $net
     dict set mirror_pins $net [box values]
 }
@@ -681,10 +681,33 @@ foreach net {vcas vb2 off on vb1} {
     set level [expr {$level + 0.8}]
 }
 
-# iref pin out to a port label on the left edge
-lassign [pin iref] xa ya xb yb
-rect m2 [expr {$xa - 1.0}] $ya $xb $yb
-label_at iref m2 [expr {$xa - 1.0}] $ya [expr {$xa - 0.5}] $yb
+# iref switch above the mirror's left end, 20 fingers between two dummies in
+# its own tap ring. Source plate low (iref_int), drain plate high (iref).
+set sw_y -8.5
+set sw_x [expr {-111.3 + 2.715 + 11 * 0.48}]
+set swrow [finger_row nfet xmsiref $sw_x $sw_y 22 0.15]
+lassign $swrow sx0 sxn
+stripe_vias $swrow $sw_y -1
+plate $swrow $sw_y -1
+plate $swrow $sw_y 1
+tap_ring p [expr {$sx0 - 2.715}] [expr {$sw_y - 5.2}] [expr {$sxn + 2.715}] [expr {$sw_y + 5.2}]
+
+# Tap ring down onto the mirror's vss strap
+lassign [pin vss] xa ya xb yb
+rect m1 -106.0 [expr {$yb - 0.5}] -105.0 [expr {$sw_y - 5.2}]
+
+# iref_int: the mirror's pin up to the source plate
+lassign [pin iref_int] xa ya xb yb
+rect m2 $xa $ya [expr {$sx0 + 0.3}] [expr {$sw_y - 1.9}]
+
+# iref: drain plate out to a port label on the left edge
+rect m2 -111.8 [expr {$sw_y + 0.2}] $sx0 [expr {$sw_y + 2.4}]
+label_at iref m2 -111.8 [expr {$sw_y + 0.2}] -111.3 [expr {$sw_y + 2.4}]
+
+# on: gate ring up to met4 and across to the spine, below group 1's taps
+set xg [expr {$sxn + 0.865}]
+stack $xg -10.4 4
+tap on -10.4 $xg
 
 # Mirror vss strap to the NMOS ring, vdd strap up the left side
 lassign [pin vss] xa ya xb yb

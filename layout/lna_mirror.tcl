@@ -435,7 +435,7 @@ proc lna_mirror::draw {} {
     set on_x [dict get $vp_clamp cx]
     pin on metal2 [expr {$on_x - 0.2}] $top_pin [expr {$on_x + 0.2}] $cell_top
     pin vb1 metal2 [expr {$vb1_x - 0.3}] $top_pin [expr {$vb1_x + 0.3}] $cell_top
-    pin iref metal2 0 [expr {$track_2 - 0.4}] 0.5 [expr {$track_2 + 0.4}]
+    pin iref_int metal2 0 [expr {$track_2 - 0.4}] 0.5 [expr {$track_2 + 0.4}]
     pin vss metal1 0 [expr {$pring_top - $ring_width}] $cell_right $cell_top
     pin vdd metal1 0 0 $cell_right [expr {$pmos_y2 - 6.2}]
 
