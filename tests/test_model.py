@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.model import driver as model_driver  # noqa: E402
 from measure import MeasureError, model_bench, model_params  # noqa: E402
 from measure.wake import settling  # noqa: E402
 from measure.compress import p1db_from_steps  # noqa: E402
@@ -122,7 +123,7 @@ def test_wake_tables_gate_the_gain(model_binary, tmp_path):
     precharging = wake[(wake[:, 0] > 10.0) & (wake[:, 0] < 155.0), 1]
     assert (asleep < -100).all()
     assert precharging == pytest.approx(settled - 20.0, abs=0.2)
-    figures = settling(wake[:, 0] * 1e-9, wake[:, 1], model_bench.MODEL_WAKE_EDGE)
+    figures = settling(wake[:, 0] * 1e-9, wake[:, 1], model_driver.MODEL_WAKE_EDGE)
     # The settle table comes within 0.5 dB about 8.3 ns after pre falls at 158.8 ns, and the model
     # counts from bias_en at 5 ns
     assert 1e9 * figures["wake_s"] == pytest.approx(162.1, abs=2.5)
