@@ -9,7 +9,6 @@ selkie-lna wake: whole circuit woken by its sequencer, -40 dBm at 2.14 GHz
 * 1 ns is the slowest phase, since the sequencer first sees en one period later.
 * 36.46 ns puts en 2 ns ahead of the next edge, the fastest phase and the shortest precharge.
 .param en_delay_ns=1
-.param en_start={38.4615e-9 + en_delay_ns*1e-9}
 
 * 26 MHz modem clock with 1 ns edges, rising edges at multiples of its period, running
 * through standby as a modem's reference does
@@ -18,7 +17,7 @@ rclk clk_src clk 100
 * Reset released at 10 ns, then standby until en rises
 vrst rst_src 0 pwl(0 0 10n 0 11n {vdd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 {en_start} 0 {en_start + 1e-9} {vdd})
+ven en_src 0 pwl(0 0 {38.4615e-9 + en_delay_ns*1e-9} 0 {39.4615e-9 + en_delay_ns*1e-9} {vdd})
 rben en_src en 1k
 
 * -40 dBm available from the 50 ohm port
