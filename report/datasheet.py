@@ -114,29 +114,25 @@ def conditions_table(spec):
 def power_down(spec, runs):
     hottest = max(spec.corner_settings[name]["temp"] for name in spec.corners)
     corners = [name for name in spec.corners if spec.corner_settings[name]["temp"] == hottest]
+    names = ["idd_pd_ua", "iref_pd_ua", "standby_ua"]
     figures, sources = {}, {}
     for corner in corners:
         found = locate(runs, "supply", corner, "run.log")
         if found is None:
-            raise DatasheetError(f"no supply bench run at {corner} in {', '.join(str(run.folder) for run in runs)}: "
-                                 f"run `signoff sim signoff/selkie_lna.toml supply --corner {','.join(corners)}` "
-                                 "and pass its folder with --also")
+            raise DatasheetError(f"no supply bench run at {corner} in {', '.join(str(run.folder) for run in runs)}")
         run, path = found
-        figures[corner] = read_figures(path, ["idd_pd_ua", "iref_pd_ua"])
+        figures[corner] = read_figures(path, names)
         sources[corner] = (run, netlist_word([path.parent])[0])
-    idd = worst_corner({c: figures[c]["idd_pd_ua"] for c in corners}, corners, "high", what="idd_pd_ua")
-    iref = worst_corner({c: figures[c]["iref_pd_ua"] for c in corners}, corners, "high", what="iref_pd_ua")
-    lines = ["| Corner | vdd current | iref current | Netlist | Run |", "|---|---|---|---|---|"]
+    standby = worst_corner({c: figures[c]["standby_ua"] for c in corners}, corners, "high", what="standby_ua")
+    lines = ["| Corner | vdd current | iref current | Together | Netlist | Run |", "|---|---|---|---|---|---|"]
     for corner in corners:
         run, word = sources[corner]
-        lines.append(f"| {corner} | {fmt(figures[corner]['idd_pd_ua'])} uA | {fmt(figures[corner]['iref_pd_ua'])} uA "
-                     f"| {word} | {run.letter} |")
-    def source(corner):
-        return f"{corner}, run {sources[corner][0].letter}, {sources[corner][1]}"
-
-    text = (f"With `bias_en` low the IP draws at most {fmt(idd[1])} uA from vdd at {fmt(hottest)} C ({source(idd[0])}), "
-            f"and the reference keeps {fmt(iref[1])} uA flowing into the iref pin ({source(iref[0])}). "
-            "Both come from the supply bench, averaged from 0.7 to 1 us after `bias_en` falls.")
+        values = " | ".join(f"{fmt(figures[corner][name])} uA" for name in names)
+        lines.append(f"| {corner} | {values} | {word} | {run.letter} |")
+    run, word = sources[standby[0]]
+    text = (f"With `en` low and `clk` running at 26 MHz, the IP draws at most {fmt(standby[1])} uA at {fmt(hottest)} C "
+            f"from vdd and into the iref pin together ({standby[0]}, run {run.letter}, {word}). "
+            "The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.")
     return text + "\n\n" + "\n".join(lines)
 
 

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, model_bench, model_params  # noqa: E402
+from measure import MeasureError, bench_run, model_params  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 WANTED_DBM = -50.0
@@ -100,7 +100,7 @@ def main(argv):
         raise SystemExit(__doc__)
     model_run, blocker_run, work = Path(argv[1]), Path(argv[2]), Path(argv[3])
     work.mkdir(parents=True, exist_ok=True)
-    binary = model_bench.build_model(str(work), model_bench.MODEL_SOURCES, "model_tb")
+    binary = bench_run.build_model(str(work), bench_run.MODEL_SOURCES, "model_tb")
 
     blocker_lines = ["| Blocker (dBm) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     intercept_lines = ["| Corner | IIP3 (dBm) | Product slope | Gain alone (dB) |", "|---|---|---|---|"]
@@ -114,10 +114,10 @@ def main(argv):
         ripple[corner] = am_ripple(params)
         folder = work / corner
         folder.mkdir(parents=True, exist_ok=True)
-        path = model_bench.run_model(binary, str(folder), str(params), "blocker",
+        path = bench_run.run_model(binary, str(folder), str(params), "blocker",
                                      [f"+wanted={WANTED_DBM}", "+from=-40", "+to=-10", "+step=1"])
         alone[corner], tables[corner] = read_blocker_csv(path)
-        path = model_bench.run_model(binary, str(folder), str(params), "twotone", ["+from=-40", "+to=-20", "+step=2"])
+        path = bench_run.run_model(binary, str(folder), str(params), "twotone", ["+from=-40", "+to=-20", "+step=2"])
         rows = model_params.read_csv(path, ["pin_dbm", "fundamental_db", "product_db"])
         iip3, slope = intercept([tuple(row) for row in rows])
         intercept_lines.append(f"| {corner} | {iip3:.1f} | {slope:.2f} | {alone[corner]:.2f} |")

@@ -187,16 +187,15 @@ def run(tmp_path):
             shutil.copy(CASES / "model" / name, model)
         shutil.copy(CASES / "model" / f"command_{corner}.log", model / "command.log")
     shutil.copy(CASES / "stability.txt", bench(main, "stability", "tt"))
-    supply = tmp_path / "small.sim.supply"
     for corner in HOT:
-        shutil.copy(CASES / f"supply_{corner}.log", bench(supply, "supply", corner) / "run.log")
+        shutil.copy(CASES / f"supply_{corner}.log", bench(main, "supply", corner) / "run.log")
     (tmp_path / "doc").mkdir()
     return tmp_path
 
 
 def write_datasheet(run, gds, *extra):
     return datasheet.main([str(run / "run"), "--name", "test run", "--config", str(CASES / "small.toml"),
-                           "--also", str(run / "small.sim.supply"), "--gds", str(gds),
+                           "--gds", str(gds),
                            "--klayout-python", klayout_python(), "--out", str(run / "doc" / "datasheet.md"), *extra])
 
 
@@ -213,9 +212,9 @@ def test_whole_datasheet(run, gds, capsys):
     assert "| 346.7 ns (tt) | 345.8 to 346.7 ns | schematic | met on the schematic | A |" in text
     assert "| -1 to 1 dB | -0.31 dB (ss_hot) | -0.31 to 0.12 dB | model | met | A |" in text
     assert "- failed checks of the logic bench (at most 0)" in text
-    assert "| B | `signoff sim" in text and "small.toml supply --corner ss_hot,ff_hot` |" in text
-    assert "at most 0.1697 uA from vdd at 70 C (ff_hot, run B, extracted)" in text
-    assert "keeps 49.97 uA flowing into the iref pin (ss_hot, run B, extracted)" in text
+    # ss_hot has the larger reference current and ff_hot the larger sum, which is the figure
+    assert "at most 0.1739 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, extracted)" in text
+    assert "| ss_hot | 0.02038 uA | 0.0062 uA | 0.02658 uA | extracted | A |" in text
     assert "P1dB -0.31 dB (ss_hot), gain -0.1 dB (ff_hot)" in text
     for dbm, peak in zip(STEPS_DBM, emf_peak(STEPS_DBM)):
         supply = f"{5.70 + 80 * peak ** 2:.2f} mA"
@@ -253,7 +252,7 @@ def test_model_corner_missing_fails(run, gds, capsys):
 
 
 def test_hot_supply_missing_fails(run, gds, capsys):
-    shutil.rmtree(run / "small.sim.supply" / "spec" / "supply" / "ff_hot")
+    shutil.rmtree(run / "run" / "spec" / "supply" / "ff_hot")
     assert write_datasheet(run, gds) == 1
     assert "no supply bench run at ff_hot" in capsys.readouterr().err
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.model import driver as model_driver  # noqa: E402
-from measure import MeasureError, model_bench, model_params  # noqa: E402
+from measure import MeasureError, bench_run, model_params  # noqa: E402
 from measure.wake import settling  # noqa: E402
 from measure.compress import p1db_from_steps  # noqa: E402
 
@@ -53,7 +53,7 @@ def model_binary(tmp_path_factory):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed, so the model can't be built")
     folder = tmp_path_factory.mktemp("model")
-    return model_bench.build_model(str(folder), model_bench.MODEL_SOURCES, "model_tb")
+    return bench_run.build_model(str(folder), bench_run.MODEL_SOURCES, "model_tb")
 
 
 def run(binary, folder, params, mode, *extra):

@@ -4,9 +4,9 @@ import os
 import sys
 
 from measure import MeasureError, main
-from measure import model_bench, noise
+from measure import bench_run, noise
 
-ROOT = model_bench.ROOT
+ROOT = bench_run.ROOT
 
 # The gate nets sit inside the core, where no element outside it is equivalent, so
 # this run draws each resistor into a copy of the schematic stage. Values from the
@@ -72,9 +72,9 @@ def measure(folder):
     for label, with_gates in (("nf_db", False), ("nf_gates_db", True)):
         run = os.path.join(folder, label)
         os.makedirs(run, exist_ok=True)
-        model_bench.prepare(run)
+        bench_run.prepare(run)
         write_core(run, with_gates)
-        model_bench.run_deck(run, "benches/ac/ac.sp")
+        bench_run.run_deck(run, "benches/ac/ac.sp")
         figures[label] = noise_figure(run)
     figures["nf_added_db"] = figures["nf_gates_db"] - figures["nf_db"]
     return figures

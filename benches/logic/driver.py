@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 from measure import MeasureError, main
-from measure import model_bench
+from measure import bench_run
 
 LOGIC_SOURCES = ["rtl/lna_wake.sv", "model/selkie_lna.sv", "benches/logic/logic_tb.sv"]
 
@@ -20,11 +20,11 @@ def count(text, name, source):
 
 def measure(folder):
     folder = os.path.abspath(folder)
-    model_bench.prepare(folder)
-    corner = model_bench.corner_name(folder)
-    params, _ = model_bench.transistor_parameters(folder, corner)
+    bench_run.prepare(folder)
+    corner = bench_run.corner_name(folder)
+    params, _ = bench_run.transistor_parameters(folder, corner)
 
-    binary = model_bench.build_model(folder, LOGIC_SOURCES, "logic_tb")
+    binary = bench_run.build_model(folder, LOGIC_SOURCES, "logic_tb")
     log = os.path.join(folder, "logic_tb.log")
     with open(log, "w", encoding="ascii") as handle:
         result = subprocess.run([binary, f"+params={params}"], cwd=folder, stdout=handle,
@@ -37,7 +37,7 @@ def measure(folder):
         if line.startswith("FAIL"):
             print(line, file=sys.stderr)
 
-    reset = subprocess.run(["bash", os.path.join(model_bench.ROOT, "benches", "logic", "reset_test.sh"),
+    reset = subprocess.run(["bash", os.path.join(bench_run.ROOT, "benches", "logic", "reset_test.sh"),
                             os.path.join(folder, "reset")], capture_output=True, text=True, timeout=600)
     if reset.returncode != 0:
         raise MeasureError(f"the reset test did not run: {reset.stderr.strip().splitlines()[-1:]}")

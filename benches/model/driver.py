@@ -7,7 +7,7 @@ import sys
 from measure import MeasureError, main
 from measure import compress, model_params
 from measure.compress import p1db_from_steps
-from measure.model_bench import MODEL_SOURCES, build_model, corner_name, prepare, run_deck, run_model, \
+from measure.bench_run import MODEL_SOURCES, build_model, corner_name, prepare, run_deck, run_model, \
     transistor_parameters
 from measure.wake import settling
 
