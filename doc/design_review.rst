@@ -46,7 +46,7 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - minor
      - The CI time estimate left out the faults, the analog configuration and the build.
      - Faults aimed only at short benches. The wake bench shortened to 1.8 us.
-     - The sign-off timed at 8 cores and the whole CI run timed on 2 cores (482 s) are in the README.
+     - The whole CI run timed on 8 and on 2 cores, in the README (DR-26).
    * - DR-8
      - minor
      - With a late or stopped clock ``pre`` stays asserted and ``rdy`` never rises. The wake bench put ``en`` on the clock grid, and nothing checked the gain at ``rdy``.
@@ -133,7 +133,7 @@ The plan for the drawn core, the model and the logic had a review of the same ki
      - serious
      - Magic extracts one device per finger, about 335 MOS devices against 31, which could push a whole run past the CPU budget.
      - Time one compress run on the sign-off command's own extraction first, and sign off on a finger-merged extraction of the same layout only if the budget breaks.
-     - A compress run at typical took 141 s on the per-finger extraction (410 devices) and 15 s on the merged one (50 devices). The sign-off runs on the merged extraction, and the whole run took 13.7 CPU minutes (README).
+     - A compress run at typical took 141 s on the per-finger extraction (410 devices) and 15 s on the merged one (50 devices). The sign-off runs on the merged extraction. The CPU minutes of the whole run are in the README (DR-26).
    * - DR-18
      - serious
      - The logic bench would check the model's gain at ``rdy`` with no wake-up parameters, because benches share no results.
@@ -171,7 +171,7 @@ These repairs came from a review of the first circuit's netlists, its whole sign
      - Covered by
    * - R-1
      - serious
-     - The top compression step (-10 dBm) was 1.7 dB above ff_hot's P1dB, so a corner that compresses later had no figure, and 4 dB steps read a tanh curve 0.37 dB low where the limits fall.
+     - The top compression step (-10 dBm) was 1.7 dB above ff_hot's P1dB, so a corner that compresses later had no figure, and 4 dB steps read a tanh curve low where the limits fall.
      - Steps at -40, -20, -16, -12, -8 and -4 dBm. The limits are steps themselves, so the reading there is exact. The top step is -4 dBm because the passives-against-transistors crossing (ss, low resistance and capacitance, 70 C) had lost only 0.8 dB at -7 dBm on the schematic.
      - ``compress`` bench at every corner and at the crossings. The reading between steps was later fitted in mW (R-12).
    * - R-2
@@ -221,7 +221,7 @@ The plan for the real-number model, its bench, the logic bench and the model swe
      - ``make model-sweeps`` (``doc/model-sweeps.md``).
    * - M-4
      - minor
-     - The steps are 4 dB apart, so their linear interpolation reads a curved compression law 0.3 to 0.5 dB low, and a perfect model would already show that much error against a 0.25 dB sweep.
+     - The steps are 4 dB apart, so their linear interpolation reads a curved compression law low, and a perfect model would already show that error against a 0.25 dB sweep.
      - Not taken as proposed. The row keeps the planned figure, the model's 0.25 dB sweep against the steps, which is the harder one. The model picked at the six step levels is printed beside it (``model_steps_p1db_dbm``).
      - ``model`` bench: the row reads +0.05 to +0.39 dB since the steps are read in mW (R-12), and the model at the six levels reads 0.05 to 0.14 dB above the steps.
    * - M-5
@@ -253,7 +253,7 @@ The plan for the real-number model, its bench, the logic bench and the model swe
 Review of the drawn core and the parasitics plan
 ------------------------------------------------
 
-These repairs came from a review of the drawn core, the model and the logic on a clean clone, and from the review of the plan for the parasitics, standby and wake that followed it. The findings on standby, wake, the wake-time rule and the CI budget (R-9, R-16, DR-22, DR-23 and DR-26) are not built yet and have no row here. Each row names the run that covers it. The figures are from the extracted core unless a row says otherwise. With the parasitics in, three values of the circuit changed to win back the noise margin: Ls went to 0.85 nH, Rd1 to about 125 ohm and the off-chip Lg to 8.5 nH (design note "Noise margin with the parasitics in"). The blocks added are the decoupling ``lna_decap`` and the sequencer's supply filter ``lna_logic_supply``.
+These repairs came from a review of the drawn core, the model and the logic on a clean clone, and from the review of the plan for the parasitics, standby and wake that followed it. Each row names the run that covers it. The figures are from the extracted core unless a row says otherwise. With the parasitics in, three values of the circuit changed to win back the noise margin: Ls went to 0.85 nH, Rd1 to about 125 ohm and the off-chip Lg to 8.5 nH (design note "Noise margin with the parasitics in"). The blocks added are the decoupling ``lna_decap`` and the sequencer's supply filter ``lna_logic_supply``.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +291,7 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - ``ac`` and ``compress`` benches at every corner.
    * - R-12
      - serious
-     - The steps' P1dB was interpolated linearly in dB against dBm, which read a tanh curve 0.37 dB low halfway between steps and left the model row 0.04 dB from its limit.
+     - The steps' P1dB was interpolated linearly in dB against dBm, which read a tanh curve low between steps (the size is in the README) and left the model row 0.04 dB from its limit.
      - The compression is fitted against input power in mW by a parabola through three steps.
      - The extraction's tests: tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB. ``model`` bench: the model row reads +0.05 to +0.39 dB.
    * - DR-24
@@ -324,3 +324,44 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - Measurement code that makes gating or published figures had no tests: the flow report parser inside ``benches/flow/flow_wake.sh``, ``measure/blocker.py`` (which printed -200 with no blocker) and the model sweeps' intercept fit. The sweeps record gave its ripple figure as fixed text.
      - The parser is ``benches/flow/flow_report.py`` with report cases. The blocker reading fails with no blocker. The intercept takes the small-signal gain from the fundamental's gain taken back to zero drive, because a test on a known cubic read 0.11 dB low with the old fit (design note "Intercept fit pulled down by a compressed fundamental"). The ripple is computed from the AM-AM tables.
      - ``make test``: report cases with either corner worse, a missing corner, a garbled slack and a violation count that disagrees; synthetic two-tone records of known wanted gain within 0.002 dB; known cubics within 0.01 dB of their IIP3; a table of known ripple. ``flow`` bench in the sign-off run.
+
+Standby and wake
+----------------
+
+These repairs come from the same review and its plan for standby and wake. The IP now opens the reference path in power-down and gates the sequencer's clock with ``en``, the benches' reference is the output of a PMOS mirror from vdd, and the precharge count is two cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-9
+     - serious
+     - In power-down the whole reference current kept flowing into its clamp at every corner, which at 0.3 to 1% duty equals the whole active budget, and the benches' ideal reference hid its recovery.
+     - A series switch in ``lna_enable`` (nfet_01v8, 100/0.15 um in 20 fingers, gate on ``on``) opens the iref path, and the clamp holds the mirror's own input at vss (design note "Reference switch size"). The benches' reference is a kit PMOS mirror from its own supply at the corner's vdd, fed 50 uA into its diode, so its output falls into triode in power-down.
+     - ``supply`` bench on ``selkie_lna`` at every corner: the ``standby`` row, at most 1 uA from vdd and into the iref pin together. ``wake`` bench, which starts from that state. ``make crossings``.
+   * - R-16
+     - minor
+     - The wake-time rule existed twice with different settled windows, the review table cited figures that the README no longer held, and the P1dB reading caveat was given five times with three sizes.
+     - One rule, ``measure.wake.settling``, used by the wake bench and the model's parameter writer: settled gain over the last 100 ns, drift against the 100 ns before. Each figure stands once, in the document that names its run, and the caveat once, in the README.
+     - ``make test`` (synthetic wake-ups of known wake time and ``rdy``, read by both users of the rule). The README and the datasheet.
+   * - DR-22
+     - serious
+     - A precharge counted on the 26 MHz clock cannot give a 150 ns wake, and with ``en`` just before an edge a count of one would end the precharge before ss_cold's 117 ns plateau.
+     - PRE_CYCLES = 2 and READY_CYCLES = 4. The wake bench runs ``en`` 1 ns after a clock edge at every corner and 2 ns before one at ss_cold, and ``make crossings`` runs the latter at the slow crossings. The record ends at 500 ns (design note "Wake bench cost").
+     - ``wake`` bench: the ``wake_budget`` and ``rdy_after_settled`` rows (200 ns, and ``rdy`` within 100 ns after the gain has settled) at both phases. ``logic`` bench at every phase of ``en``, a short ``en`` pulse and a late clock. ``make crossings``.
+   * - DR-23
+     - serious
+     - With ``en`` low and ``clk`` running the sequencer's gate netlist drew 3.5 to 3.9 uA at ff, 1.9 V, 70 C, and the supply bench simulated ``lna_rf`` without it.
+     - A latch transparent while ``clk`` is low holds ``en``, and its AND with ``clk`` clocks every flop (design note "Sequencer clock gate"). The supply bench simulates ``selkie_lna`` with the clock running.
+     - ``make test`` (``make wake-standby`` on the gate netlist, with the clock running and stopped). ``supply`` bench on ``selkie_lna`` at every corner. ``flow`` bench.
+   * - DR-26
+     - minor
+     - A 120 CPU-minute budget allowed 60 minutes on CI's 2 cores, twice the specification's 30-minute aim.
+     - Budget 60 CPU minutes. The shorter wake record is the main saving.
+     - The whole ``.ci/run`` timed on 8 cores and pinned to 2, in the README.
+

@@ -71,3 +71,17 @@ The per-cycle gain moves by up to 0.1 dB within 2 ns of every clock edge, and rd
 | 25 ps | | 19.0859 dB |
 
 The step stays at 15 ps, 0.0085 dB above the 10 ps run of the same bench. At 17.5 ps the bench needs 13% fewer iterations but reads 0.0147 dB high.
+
+## Shorter wake counts
+
+With PRE_CYCLES at 2 and READY_CYCLES at 4, `pre` falls 191 ns after en at the slowest phase and rdy rises 268 ns after it, so the record now ends at 500 ns. At either phase both 100 ns gain windows of the wake-time rule start after the gain has settled. The IP also starts from standby now, with the clock running and the reference's output in triode, which adds nothing measurable to the cost.
+
+| Run, `signoff sim -j 1 signoff/selkie_lna.toml wake` under `/usr/bin/time` | Record | Runs | CPU s |
+|---|---|---|---|
+| Before, `--corner tt`, PRE_CYCLES 6 | 840 ns | 1 | 134 |
+| After, `--corner tt`, both phases of en | 500 ns | 2 | 151 |
+| After, `-j 3 --corner ss_cold,ff_cold`, both phases of en | 500 ns | 4 | 315 |
+
+A run now takes 76 to 79 CPU s, against 134 s at tt before and 309 s at ff_cold (the latter from the parasitics work's own timing).
+
+The phase is a deck parameter, `en_delay_ns`, which the rows at the fastest phase set with `at`. signoff looks for the parameter in the deck's element values and expressions, and refused the deck while the parameter was used only inside a second `.param` line, so the enable source's expression names it itself.
