@@ -13,7 +13,7 @@ The first stage is an inductively degenerated nfet_01v8 cascode biased near thre
                   |               |          |       |               |                      |
                   |              vb1         |      vdd             vb2                     |
                   |  lna_bias: iref -> mirrors -> M1 and M3 replicas -> vb1, vb2; vcas        |
-                  |  lna_enable: clamps on iref, vp, vb1, g1, vb2, g2; precharge across Rb1, Rb2 |
+                  |  lna_enable: iref switch; clamps on vp, vb1, g1, vb2, g2; precharge        |
                   |  lna_decap: 21.8 pF across vdd and vss, and 21.8 pF behind 8 ohm              |
                   +-------------------------|--------------------|-----------------|--------+
                                            src                   d1                d2
@@ -150,7 +150,7 @@ The benches' own folders:
 | `benches/ac/` | Gain, noise figure and S11 at 2.14 GHz |
 | `benches/compress/` | Input P1dB from six power steps at 1.95 GHz |
 | `benches/stability/` | Rollett K and B1 from 0.1 to 10 GHz |
-| `benches/supply/` | Enabled and power-down supply current |
+| `benches/supply/` | Enabled supply current and standby current of the whole IP, clock running |
 | `benches/mismatch/` | M1's bias current against the reference |
 | `benches/wake/` | The whole circuit woken by its sequencer |
 | `benches/model/` | The model's transistor runs (AC and noise, ramp, wake-up), its drive bench and the driver that compares the model with the steps |
@@ -168,7 +168,7 @@ The benches' own folders:
 | vdd, vss | supply | 1.7 to 1.9 V | One supply for the RF path, bias, enable network and sequencer |
 | rf_in | in | DC 0 V | Pad after the off-chip gate coil (8.5 nH, Q 50, in the benches) |
 | rf_out | out | AC-coupled | Mixer transconductor gate, biased by the mixer |
-| iref | in | 50 uA into the pin | Reference current. It keeps flowing into its clamp in power-down, so the system switches it off for the lowest standby current |
+| iref | in | 50 uA into the pin | Reference current, from a source whose compliance ends at vdd (a PMOS mirror output in the benches). The IP opens the path in power-down |
 | clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high. The sequencer gates it off inside while `en` is low |
 | en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset |
 | rdy | out | 1.8 V | Gain settled, 6 to 7 clock cycles after `en` (READY_CYCLES + 2 to + 3) |
