@@ -9,28 +9,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure_cli import run_cli  # noqa: E402
+from records import emf_peak, jittered_time, write_columns  # noqa: E402
 from measure import compress, waveform  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 STEPS_DBM = np.array([-40.0, -20.0, -16.0, -12.0, -8.0, -4.0])
 THETA = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
 
-
-def emf_peak(dbm):
-    return np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(dbm) / 10))
-
-
-def jittered_time(stop, step, seed):
-    rng = np.random.default_rng(seed)
-    count = int(round(stop / step))
-    time = np.arange(count + 1) * step
-    time[1:-1] += rng.uniform(-0.4, 0.4, count - 1) * step
-    return time
-
-
-def write_columns(path, names, columns):
-    header = " ".join(names)
-    np.savetxt(path, np.column_stack(columns), fmt="%.9e", header=header, comments="")
 
 
 def tanh_amplifier(gain, vsat, cubic=0.0, sign=1.0):

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure_cli import run_cli  # noqa: E402
+from records import emf_peak, jittered_time, write_columns  # noqa: E402
 from measure import MeasureError, model_params, wake  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -228,21 +229,6 @@ RECORD = 640e-9
 TAU = 50e-9
 BAND_DB = 0.5
 
-
-def emf_peak(dbm):
-    return np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(dbm) / 10))
-
-
-def jittered_time(stop, step, seed):
-    generator = np.random.default_rng(seed)
-    count = int(round(stop / step))
-    time = np.arange(count + 1) * step
-    time[1:-1] += generator.uniform(-0.4, 0.4, count - 1) * step
-    return time
-
-
-def write_columns(path, names, columns):
-    np.savetxt(path, np.column_stack(columns), fmt="%.9e", header=" ".join(names), comments="")
 
 
 def write_wake(folder, amplitude_gain, stop=RECORD, ready_after=300e-9):

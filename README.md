@@ -84,7 +84,7 @@ The `logic` bench runs `rtl/lna_wake.sv` around the model in Verilator (`benches
 
 ### Range crossings
 
-Each block's shortest bench (ac, stability, supply and compress) was run once on the extracted core at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The table, with the command that made it, is `doc/crossings.md`. Every binding row holds there. The least margin is the noise figure at slow transistors with low resistance and capacitance, 1.7 V and 70 C, 3.92 dB against 4.0 dB, to which M2's and M3's gate resistance add 0.04 dB in the schematic run. The design notes "Noise figure at the passives-against-transistors crossing" and "Noise margin with the parasitics in" give how it got there. The stretch P1dB reads -16.63 dBm at fast transistors with high resistance and capacitance, 1.9 V and -20 C, and -15.33 dBm at slow transistors, 1.9 V and -20 C.
+Each block's shortest bench (ac, stability, supply and compress) was run once on the extracted core at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The wake bench ran at the three slow crossings with `en` 2 ns before a clock edge, which gives the shortest precharge. The tables, with the commands that made them, are in `doc/crossings.md`. Every binding row and the standby and wake budgets hold there. The least margin is the noise figure at slow transistors with low resistance and capacitance, 1.7 V and 70 C, to which M2's and M3's gate resistance add about 0.04 dB in the schematic run. The design notes "Noise figure at the passives-against-transistors crossing" and "Noise margin with the parasitics in" give how it got there. The stretch P1dB is missed at fast transistors with high resistance and capacitance, 1.9 V and -20 C, where the gain is highest.
 
 ## Layout
 
