@@ -76,9 +76,12 @@ def row_netlist(spec, run, row, netlists, places):
     if len(netlists) != 1:
         raise DatasheetError(f"row {row}: values.csv gives netlists {sorted(netlists)}")
     netlist = netlists.pop()
-    corners = {place.split(",")[0].strip() for place in places}
+    # A row's place is its corner, with the parameters of its at table after a space
+    # ("ss_cold en_delay_ns=36.46"), which signoff's run folder joins with underscores.
+    # Mismatch samples have a folder each (tt_sample_7).
+    folder_names = {re.sub(r"[ =]", "_", place.split(",")[0].strip()) for place in places}
     folders = [run.folder / "spec" / bench / name for name in run.bench_corners(bench)
-               if any(name == corner or name.startswith(corner + "_") for corner in corners)]
+               if name in folder_names or re.sub(r"_sample_\d+$", "", name) in folder_names]
     if not folders:
         raise DatasheetError(f"row {row}: run {run.letter} has no folder of bench {bench}")
     word, detail = netlist_word(folders)

@@ -2,7 +2,7 @@
 
 selkie-lna is a 2.14 GHz low-noise amplifier IP on SKY130 for the cellular modem of a wearable cardiac monitor. The modem's own transmitter leaks up to -27 dBm into the amplifier's input in the 1.92 to 1.98 GHz band, so the amplifier is built for a high input 1 dB compression point while keeping gain, noise figure and input match. It wakes from power-down in well under a microsecond for duty-cycled reception. It runs from one 1.7 to 1.9 V supply from -20 to 70 C.
 
-The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. In the compression run at the typical corner, M1's average current rises from 2.35 mA at -40 dBm to 10.1 mA at -4 dBm. A pfet_01v8 common-source second stage with an inductive load restores the gain. The bias generator mirrors a 50 uA reference current into a replica of the input device with its own cascode, and that cascoded pair mirrors into M1 and M2. An enable network with power-down clamps and bias-node precharge is driven by a small SystemVerilog sequencer.
+The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. In the compression run at the typical corner, M1's average current rises from 2.38 mA at -40 dBm to 10.3 mA at -4 dBm. A pfet_01v8 common-source second stage with an inductive load restores the gain. The bias generator mirrors a 50 uA reference current into a replica of the input device with its own cascode, and that cascoded pair mirrors into M1 and M2. An enable network with power-down clamps and bias-node precharge is driven by a small SystemVerilog sequencer.
 
 ```
                   +------------------------------- lna_core -------------------------------+
@@ -30,25 +30,29 @@ Every RF figure includes the parasitics that the kit's models and the extraction
 
 | Figure | Specification | Worst (corner) | Range over corners | Source |
 |---|---|---|---|---|
-| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 18.90 dB (ff_hot) | 18.90 to 21.97 dB | extracted |
-| Noise figure at 2.14 GHz | at most 4.0 dB | 3.36 dB (ff_hot) | 2.03 to 3.36 dB | extracted |
-| S11 at 2.14 GHz | at most -8 dB | -10.55 dB (ff_hot) | -12.29 to -10.55 dB | extracted |
-| Input P1dB at 1.95 GHz | at least -20 dBm | -15.88 dBm (ss_cold) | -15.88 to -12.50 dBm | extracted |
-| Gain expansion below P1dB | at most 0.5 dB | 0.11 dB (ff_cold) | 0 to 0.11 dB | extracted |
-| Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 346.7 ns (ss_cold) | 346.2 to 346.7 ns | extracted core, sequencer from the kit's cell netlists |
-| M1 bias current error, three sigma of 30 samples | within 10% | -5.23% (tt) | -5.23 to +3.53% | extracted |
-| Enabled supply current at 1.8 V | at most 7.5 mA | 5.71 mA (tt) | | extracted |
-| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 63.1 (ff_cold) | 63.1 to 86.2 | extracted |
+| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 19.01 dB (ff_hot) | 19.01 to 22.06 dB | extracted |
+| Noise figure at 2.14 GHz | at most 4.0 dB | 3.33 dB (ff_hot) | 2.01 to 3.33 dB | extracted |
+| S11 at 2.14 GHz | at most -8 dB | -10.60 dB (ff_hot) | -12.37 to -10.60 dB | extracted |
+| Input P1dB at 1.95 GHz | at least -20 dBm | -16.12 dBm (ss_cold) | -16.12 to -12.73 dBm | extracted |
+| Gain expansion below P1dB | at most 0.5 dB | 0.12 dB (ff_cold) | 0 to 0.12 dB | extracted |
+| Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 193.0 ns (ss_cold) | 192.5 to 193.0 ns | extracted core, sequencer from the kit's cell netlists |
+| M1 bias current error, three sigma of 30 samples | within 10% | -6.99% (tt) | -6.99 to +4.84% | extracted |
+| Enabled supply current at 1.8 V, sequencer included | at most 7.5 mA | 5.78 mA (tt) | | extracted core, sequencer from the kit's cell netlists |
+| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 62.8 (ff_cold) | 62.8 to 86.4 | extracted |
 | Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
-| Whole-circuit settled transient gain | at least 12 dB | 18.99 dB (ff_hot) | 18.99 to 22.05 dB | extracted core, sequencer from the kit's cell netlists |
+| Whole-circuit settled transient gain | at least 12 dB | 19.10 dB (ff_hot) | 19.10 to 22.13 dB | extracted core, sequencer from the kit's cell netlists |
+| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.524 uA (ff_hot) | 0.179 to 0.524 uA | extracted core, sequencer from the kit's cell netlists |
+| Wake-up, `en` 1 ns after a clock edge (design review budget) | at most 200 ns | 193.0 ns (ss_cold) | 192.5 to 193.0 ns | extracted core, sequencer from the kit's cell netlists |
+| Wake-up, `en` 2 ns before a clock edge, ss_cold (design review budget) | at most 200 ns | 157.5 ns | | extracted core, sequencer from the kit's cell netlists |
+| `rdy` after the gain has settled, either phase (design review budget) | 0 to 100 ns | 76.2 ns (ss_cold) | 75.7 to 76.2 ns | extracted core, sequencer from the kit's cell netlists |
 | Core area | | 42,867 um^2 (317.6 x 135.0 um) | | layout |
-| Model P1dB less the transistors' steps | within 1.0 dB | +0.39 dB (tt) | +0.05 to +0.39 dB | model against extracted |
-| Failed checks of the sequencer's bench around the model | none | 0 of 102 (tt) | | model and RTL |
+| Model P1dB less the transistors' steps | within 1.0 dB | +0.20 dB (ff_hot) | +0.12 to +0.20 dB | model against extracted |
+| Failed checks of the sequencer's bench around the model | none | 0 of 103 (tt) | | model and RTL |
 | Outputs unknown after reset (Icarus) | none | 0 | | RTL |
-| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.90 and 0.153 ns | | routed `lna_wake` |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.94 and 0.152 ns | | routed `lna_wake` |
 | Routing violations | none | 0 | | routed `lna_wake` |
 
-The sequencer `lna_wake` is not laid out yet, so the two whole-circuit rows simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. Both are met: the noise figure at the typical corner is 2.80 dB against 3.0 dB, and input P1dB is -15.88 dBm or better at every corner against -16 dBm. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`). It also states the ground inductance allowed and the DC resistance of Ls that the bias assumes.
+The sequencer `lna_wake` is not laid out yet, so the rows of the supply and wake benches simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. The noise figure at the typical corner is 2.79 dB against 3.0 dB. Input P1dB misses the stretch level at ss_cold, -16.12 dBm against -16 dBm, and meets it at the other four corners. It read -15.88 dBm there before the reference switch went into the core and the bench's reference became a PMOS mirror (design note "Stretch P1dB at ss_cold after the reference switch"). The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`). It also states the ground inductance allowed and the DC resistance of Ls that the bias assumes.
 
 The compression steps are -40, -20, -16, -12, -8 and -4 dBm. Weak compression grows with the square of the amplitude, so P1dB is read from the compression against input power in mW, by a parabola through the first step that is short by 1 dB or more and its two neighbours. Read linearly in dB against dBm, the same steps put a tanh-shaped curve up to 0.37 dB low halfway between two steps.
 
@@ -56,13 +60,12 @@ Other figures, also from the extracted core:
 
 | Figure | Value | Run |
 |---|---|---|
-| M1 bias error, 300 fixed-seed samples at typical | mean -0.73%, sigma 1.75%, three sigma -5.97% and +4.52% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
-| M1 average current against input power, tt | 2.35 mA at -40 dBm, 4.78 mA at -12 dBm, 10.3 mA at -4 dBm | `compress` bench in the sign-off run |
-| Power-down current of vdd, 70 C | 0.021 uA (ss_hot), 0.170 uA (ff_hot) | `signoff sim signoff/selkie_lna.toml supply --corner ss_hot,ff_hot` |
-| Power-down current into the iref pin, 70 C | 49.97 uA (ss_hot), 49.98 uA (ff_hot) | the same run |
-| Gain error at the `rdy` edge | -0.18 to +0.05 dB | `wake` bench in the sign-off run |
+| M1 bias error, 300 fixed-seed samples at typical | mean -0.66%, sigma 1.89%, three sigma -6.31% and +5.01% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
+| M1 average current against input power, tt | 2.38 mA at -40 dBm, 4.77 mA at -12 dBm, 10.3 mA at -4 dBm | `compress` bench in the sign-off run |
+| Gain error at the `rdy` edge | -0.14 to +0.35 dB | `wake` bench in the sign-off run |
+| Standby of the sequencer's gate netlist alone, ff, 1.9 V, 70 C, `clk` running and stopped | 0.337 uA and 0.0012 uA | `make wake-standby` (schematic) |
 
-The reference current keeps flowing into its clamp in power-down, about 300 times what vdd draws at ff_hot. For the lowest standby current the system must switch the reference off while `en` is low.
+In power-down the IP opens the iref path with a series switch (nfet_01v8, 100/0.15 um) and clamps the mirror's own input to vss, so the reference's output falls into triode and only leakage flows into the pin. The sequencer gates its own clock with `en` through a latch, so a running `clk` costs only the latch's clock input. The benches' reference is the output of a PMOS mirror from its own supply at vdd, fed 50 uA into its diode, as a system's is. The datasheet gives the standby current at 70 C split into vdd and the pin.
 
 M1's bias error with no mismatch, from `make bias-error` (extracted), in percent:
 
@@ -98,7 +101,7 @@ The benches simulate the project's own extraction (`make extract`): Magic's flat
 
 ## Running it
 
-The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 7 min 4 s on this 8-core machine once the build was made (15.8 CPU minutes), with the model, logic and flow benches running beside the wake bench:
+The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 2 min 28 s on this 8-core machine once the build was made (6.8 CPU minutes):
 
     make tt
 
@@ -118,7 +121,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. `make signoff` in a built working tree took 11 min 35 s on this 8-core machine and about 64 CPU minutes. The wake bench takes about 5 CPU minutes a corner since the bonds and the decoupling went in (`signoff sim signoff/selkie_lna.toml wake --corner ff_cold`, 5 min 9 s), and at typical the model bench takes 131 CPU s and the logic bench 114 s (`signoff sim -j 1` of each). A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 855 s on all eight cores (66.6 CPU minutes), and on the last commit 832 s (66.0 CPU minutes), and ended SIGNOFF PASS for both `lna_core` (with its LEF) and `selkie_lna`, with all four planted faults caught. That is over the 60 CPU-minute budget that the design review sets (DR-26), and the wake bench's record is most of it. It was not run pinned to two cores this time.
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 459 s on all eight cores (26.0 CPU minutes), and ended SIGNOFF PASS for both `lna_core` (with its LEF) and `selkie_lna`, with all four planted faults caught. CPU_TWO_CORES That is inside the 60 CPU-minute budget that the design review sets (DR-26). The wake bench is no longer most of it: a wake run takes 76 to 79 CPU s since its record was cut to 500 ns (design note "Wake bench cost"), against 134 s at tt and 309 s at ff_cold before.
 
 ## Tools
 

@@ -13,10 +13,10 @@ The IP `selkie_lna` is the drawn core `lna_core`, the three on-chip coils Ls (0.
 | vdd, vss | supply | 1.7 to 1.9 V | One supply for the RF path, bias, enable network and sequencer |
 | rf_in | in | DC 0 V | Pad after the off-chip gate coil |
 | rf_out | out | AC-coupled | Mixer transconductor gate, biased by the mixer |
-| iref | in | 50 uA into the pin | Reference current |
-| clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high |
+| iref | in | 50 uA into the pin | Reference current from a source whose compliance ends at vdd. The IP opens it in power-down |
+| clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high. Gated inside the IP while `en` is low |
 | en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset |
-| rdy | out | 1.8 V | Gain settled, 18 to 19 clock cycles after `en` |
+| rdy | out | 1.8 V | Gain settled, 6 to 7 clock cycles after `en` |
 
 ## Operating conditions
 
@@ -37,34 +37,38 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Run | Command | Kind |
 |---|---|---|
 | A | `signoff run signoff/selkie_lna.toml` | whole sign-off, verdict SIGNOFF PASS (signoff 1.6c) |
-| B | `signoff sim signoff/selkie_lna.toml supply --corner ss_hot,ff_hot` | benches outside the sign-off |
 
 ## Figures
 
 | Figure | Limit | Worst (corner) | Range | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
-| Gain at 2.14 GHz, mixer gate over half the source EMF | at least 12 dB | 18.91 dB (ff_hot) | 18.91 to 21.97 dB | extracted | met | A |
-| Noise figure at 2.14 GHz from .noise | at most 4 dB | 3.355 dB (ff_hot) | 2.025 to 3.355 dB | extracted | met | A |
-| Input reflection S11 at 2.14 GHz | at most -8 dB | -10.55 dB (ff_hot) | -12.29 to -10.55 dB | extracted | met | A |
-| Input 1 dB compression at 1.95 GHz, six 40 ns power steps | at least -20 dBm | -15.88 dBm (ss_cold) | -15.88 to -12.5 dBm | extracted | met | A |
-| Gain expansion below the 1 dB compression point | at most 0.5 dB | 0.111 dB (ff_cold) | 0 to 0.111 dB | extracted | met | A |
-| Enable edge to gain within 0.5 dB of settled, -40 dBm tone at 2.14 GHz | at most 1000 ns | 346.7 ns (ss_cold) | 346.2 to 346.7 ns | schematic | met on the schematic | A |
-| Input-device bias current against nominal, three sigma, before trim | -10 to 10 % | -5.23 % (tt, 3sigma of 30 samples) | -5.23 to 3.535 % | extracted | met | A |
-| Enabled supply current at 1.8 V | at most 7.5 mA | 5.712 mA (tt) | 5.712 mA | extracted | met | A |
-| Least Rollett K from 0.1 to 10 GHz | at least 1 | 63.08 (ff_cold) | 63.08 to 86.17 | extracted | met | A |
+| Gain at 2.14 GHz, mixer gate over half the source EMF | at least 12 dB | 19.01 dB (ff_hot) | 19.01 to 22.06 dB | extracted | met | A |
+| Noise figure at 2.14 GHz from .noise | at most 4 dB | 3.326 dB (ff_hot) | 2.012 to 3.326 dB | extracted | met | A |
+| Input reflection S11 at 2.14 GHz | at most -8 dB | -10.6 dB (ff_hot) | -12.37 to -10.6 dB | extracted | met | A |
+| Input 1 dB compression at 1.95 GHz, six 40 ns power steps | at least -20 dBm | -16.12 dBm (ss_cold) | -16.12 to -12.73 dBm | extracted | met | A |
+| Gain expansion below the 1 dB compression point | at most 0.5 dB | 0.1151 dB (ff_cold) | 0 to 0.1151 dB | extracted | met | A |
+| Enable edge to gain within 0.5 dB of settled, -40 dBm tone at 2.14 GHz | at most 1000 ns | 193 ns (ss_cold) | 192.5 to 193 ns | schematic | met on the schematic | A |
+| Input-device bias current against nominal, three sigma, before trim | -10 to 10 % | -6.994 % (tt, 3sigma of 30 samples) | -6.994 to 4.836 % | extracted | met | A |
+| Enabled supply current at 1.8 V | at most 7.5 mA | 5.779 mA (tt) | 5.779 mA | schematic | met on the schematic | A |
+| Least Rollett K from 0.1 to 10 GHz | at least 1 | 62.8 (ff_cold) | 62.8 to 86.41 | extracted | met | A |
 | Least B1 from 0.1 to 10 GHz | at least 0 | 0.01263 (ff_cold) | 0.01263 to 0.01999 | extracted | met | A |
-| Whole-circuit settled transient gain, 2.14 GHz, typical corner | at least 12 dB | 20.47 dB (tt) | 20.47 dB | schematic | met on the schematic | A |
-| Whole-circuit settled transient gain, 2.14 GHz | at least 12 dB | 18.99 dB (ff_hot) | 18.99 to 22.05 dB | schematic | met on the schematic | A |
-| Model input P1dB at 1.95 GHz less the transistors' value | -1 to 1 dB | 0.3899 dB (tt) | 0.0511 to 0.3899 dB | model | met | A |
+| Whole-circuit settled transient gain, 2.14 GHz, typical corner | at least 12 dB | 20.56 dB (tt) | 20.56 dB | schematic | met on the schematic | A |
+| Whole-circuit settled transient gain, 2.14 GHz | at least 12 dB | 19.09 dB (ff_hot) | 19.09 to 22.13 dB | schematic | met on the schematic | A |
+| Model input P1dB at 1.95 GHz less the transistors' value | -1 to 1 dB | 0.1998 dB (ff_hot) | 0.1174 to 0.1998 dB | model | met | A |
 | Failed checks of the self-checking logic bench | at most 0 | 0 (tt) | 0 | model | met | A |
 | Outputs unknown after reset | at most 0 | 0 (tt) | 0 | RTL | met | A |
-| Worst setup slack at the slow and fast corners | at least 0 ns | 7.899 ns (slow and fast Liberty) | 7.899 ns | routed gate layout | met | A |
-| Worst hold slack at the slow and fast corners | at least 0 ns | 0.1525 ns (slow and fast Liberty) | 0.1525 ns | routed gate layout | met | A |
+| Worst setup slack at the slow and fast corners | at least 0 ns | 7.938 ns (slow and fast Liberty) | 7.938 ns | routed gate layout | met | A |
+| Worst hold slack at the slow and fast corners | at least 0 ns | 0.1518 ns (slow and fast Liberty) | 0.1518 ns | routed gate layout | met | A |
 | Routing and design-rule violations after detailed routing | at most 0 | 0 (routed layout) | 0 | routed gate layout | met | A |
-| Input 1 dB compression at 1.95 GHz, stretch | at least -16 dBm (stretch) | -15.88 dBm (ss_cold) | -15.88 to -12.5 dBm | extracted | met (stretch) | A |
-| Noise figure at 2.14 GHz, stretch | at most 3 dB (stretch) | 2.803 dB (tt) | 2.803 dB | extracted | met (stretch) | A |
+| Input 1 dB compression at 1.95 GHz, stretch | at least -16 dBm (stretch) | -16.12 dBm (ss_cold) | -16.12 to -12.73 dBm | extracted | missed (stretch) | A |
+| Noise figure at 2.14 GHz, stretch | at most 3 dB (stretch) | 2.786 dB (tt) | 2.786 dB | extracted | met (stretch) | A |
+| Power-down current from vdd and into the reference pin together, clk running at 26 MHz | at most 1 uA | 0.5242 uA (ff_hot) | 0.1791 to 0.5242 uA | schematic | met on the schematic | A |
+| Enable edge to gain within 0.5 dB of settled, en just after a clock edge (the slowest phase) | at most 200 ns | 193 ns (ss_cold) | 192.5 to 193 ns | schematic | met on the schematic | A |
+| Enable edge to gain within 0.5 dB of settled, en 2 ns before a clock edge | at most 200 ns | 157.5 ns (ss_cold en_delay_ns=36.46) | 157.5 ns | schematic | met on the schematic | A |
+| Rdy edge less the moment the gain settled, at the slowest phase | 0 to 100 ns | 76.17 ns (ss_cold) | 75.67 to 76.17 ns | schematic | met on the schematic | A |
+| Rdy edge less the moment the gain settled, en 2 ns before a clock edge | 0 to 100 ns | 76.17 ns (ss_cold en_delay_ns=36.46) | 76.17 ns | schematic | met on the schematic | A |
 
-Extracted means that the drawn core was simulated from its own extraction, with the coils and the bench around it. Every RF figure includes M1's gate resistance (1.98 ohm, a kit poly resistor in series with rf_in, where it is equivalent because Cin is in series), the bond wires, and the contact heads of every precision resistor (the replica's source resistor is met1, which has none, and the kit's res_high_po model holds its own heads). M2's and M3's gates sit on inner nodes, so their resistance is only in a schematic run, which adds 0.030 dB to the noise figure at tt and 0.037 dB at ff_hot (`make noise-shares`). The rows marked schematic simulate lna_core extracted and 16 standard cells from the kit's SPICE netlists. signoff calls a row schematic whenever any cell of its bench has no extracted layout.
+Extracted means that the drawn core was simulated from its own extraction, with the coils and the bench around it. Every RF figure includes M1's gate resistance (1.98 ohm, a kit poly resistor in series with rf_in, where it is equivalent because Cin is in series), the bond wires, and the contact heads of every precision resistor (the replica's source resistor is met1, which has none, and the kit's res_high_po model holds its own heads). M2's and M3's gates sit on inner nodes, so their resistance is only in a schematic run, which adds 0.030 dB to the noise figure at tt and 0.037 dB at ff_hot (`make noise-shares`). The rows marked schematic simulate lna_core extracted and 10 standard cells from the kit's SPICE netlists. signoff calls a row schematic whenever any cell of its bench has no extracted layout.
 
 Gain is the voltage at the mixer gate over half the source EMF. Input P1dB is read from six 40 ns steps at -40, -20, -16, -12, -8 and -4 dBm. Weak compression grows with the square of the amplitude, so between steps the compression is fitted against input power in mW, by a parabola through the first step short by 1 dB or more and its two neighbours. On tanh-shaped curves with P1dB anywhere from -22 to -6 dBm, `make test` reads P1dB within 0.1 dB.
 
@@ -80,24 +84,24 @@ Gain, noise figure and S11 from 0.5 to 4 GHz at every corner, from the transisto
 
 Gain and current against input power at tt and at ss_cold, the corner of the least P1dB. Dots are the compress bench's six 40 ns steps, with M1's average current below and the IP's supply current as open squares where the run recorded it. The steps at tt from run A (extracted), ss_cold from run A (extracted). Solid lines are the model bench's slow ramp on the transistors, and dashed lines the model's output in 0.25 dB steps (run A, model).
 
-The supply current rises by 10.83 mA from the first step to the last at tt, while M1's own current rises by 7.93 mA. Gain and M1 current are the compress bench's printed step figures at tt. The supply current is the current of the IP's vdd source in the same waveform, averaged over each step's 20 ns fit window in the same way (run A, extracted).
+The supply current rises by 10.81 mA from the first step to the last at tt, while M1's own current rises by 7.92 mA. Gain and M1 current are the compress bench's printed step figures at tt. The supply current is the current of the IP's vdd source in the same waveform, averaged over each step's 20 ns fit window in the same way (run A, extracted).
 
 | Input power | Gain | M1 current | Supply current, tt | Supply current, ss_cold | Supply current, ss_hot | Supply current, ff_hot | Supply current, ff_cold |
 |---|---|---|---|---|---|---|---|
-| -40 dBm | 19.45 dB | 2.35 mA | 5.72 mA | 5.49 mA | 5.69 mA | 6.03 mA | 5.84 mA |
-| -20 dBm | 19.56 dB | 2.80 mA | 6.47 mA | 6.45 mA | 6.42 mA | 6.59 mA | 6.73 mA |
-| -16 dBm | 19.12 dB | 3.44 mA | 7.52 mA | 7.65 mA | 7.44 mA | 7.39 mA | 7.93 mA |
-| -12 dBm | 17.41 dB | 4.78 mA | 9.45 mA | 9.75 mA | 9.31 mA | 9.06 mA | 9.93 mA |
-| -8 dBm | 15.41 dB | 7.29 mA | 12.66 mA | 13.19 mA | 12.31 mA | 11.75 mA | 13.14 mA |
-| -4 dBm | 13.21 dB | 10.28 mA | 16.55 mA | 16.29 mA | 15.33 mA | 15.74 mA | 17.92 mA |
+| -40 dBm | 19.55 dB | 2.38 mA | 5.78 mA | 5.54 mA | 5.74 mA | 6.10 mA | 5.91 mA |
+| -20 dBm | 19.64 dB | 2.82 mA | 6.53 mA | 6.48 mA | 6.47 mA | 6.66 mA | 6.79 mA |
+| -16 dBm | 19.14 dB | 3.44 mA | 7.54 mA | 7.65 mA | 7.45 mA | 7.46 mA | 7.93 mA |
+| -12 dBm | 17.56 dB | 4.77 mA | 9.42 mA | 9.73 mA | 9.30 mA | 9.09 mA | 9.89 mA |
+| -8 dBm | 15.43 dB | 7.30 mA | 12.65 mA | 13.22 mA | 12.34 mA | 11.77 mA | 13.09 mA |
+| -4 dBm | 13.25 dB | 10.30 mA | 16.59 mA | 16.38 mA | 15.38 mA | 15.74 mA | 17.93 mA |
 
 ### Wake-up
 
 ![Wake-up transient](datasheet_wake.png)
 
-Gain over each 2.14 GHz period after `en` rises at tt, ss_cold, ss_hot, ff_hot, ff_cold, with `en`, `pre` and `rdy` below. The dotted line is the wake time that the bench printed. The bench simulates lna_core extracted and 16 standard cells from the kit's SPICE netlists. Run A, schematic.
+Gain over each 2.14 GHz period after `en` rises at tt, ss_cold, ss_hot, ff_hot, ff_cold, with `en`, `pre` and `rdy` below. The dotted line is the wake time that the bench printed. The bench simulates lna_core extracted and 10 standard cells from the kit's SPICE netlists. Run A, schematic.
 
-`en` rises at any phase of the clock. The bench places it 1 ns after a rising clock edge, which is the slowest phase.
+`en` rises at any phase of the clock. The bench places it 1 ns after a rising clock edge, the slowest phase, at every corner, and 2 ns before one, the fastest phase and so the shortest precharge, at ss_cold, where the precharge plateau is slowest. The IP starts from standby in both, with the clock running and the reference's output in triode.
 
 ### Stability
 
@@ -113,18 +117,18 @@ The bias replica copies the DC drop on Ls with a source resistor of four times L
 
 ## Power-down current
 
-With `bias_en` low the IP draws at most 0.1704 uA from vdd at 70 C (ff_hot, run B, extracted), and the reference keeps 49.98 uA flowing into the iref pin (ff_hot, run B, extracted). Both come from the supply bench, averaged from 0.7 to 1 us after `bias_en` falls.
+With `en` low and `clk` running at 26 MHz, the IP draws at most 0.5242 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, schematic). The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.
 
-| Corner | vdd current | iref current | Netlist | Run |
-|---|---|---|---|---|
-| ss_hot | 0.0211 uA | 49.97 uA | extracted | B |
-| ff_hot | 0.1704 uA | 49.98 uA | extracted | B |
+| Corner | vdd current | iref current | Together | Netlist | Run |
+|---|---|---|---|---|---|
+| ss_hot | 0.1961 uA | 0.0006656 uA | 0.1968 uA | schematic | A |
+| ff_hot | 0.52 uA | 0.004219 uA | 0.5242 uA | schematic | A |
 
-The reference current keeps flowing into its clamp in power-down. For the lowest standby current the system must switch the reference off while `en` is low.
+In power-down the IP opens the iref path with a series switch and clamps the mirror's own input to vss, so the reference's output device falls into triode and only leakage flows into the pin. The sequencer's clock is gated by `en`, so a running `clk` costs only the gate's latch. The bench's reference is the output of a PMOS mirror from vdd fed with 50 uA, as a system's is.
 
 ## Layout and area
 
-The core `lna_core` covers 42,867 um^2, a bounding box of 317.6 x 135.0 um read with KLayout from the GDS that run A extracted (build/layout/lna_core.gds). No inductor is drawn, so the area holds no coil.
+The core `lna_core` covers 42,867 um^2, a bounding box of 317.6 x 135.0 um read with KLayout from build/layout/lna_core.gds as `make layout` wrote it. That file is not byte for byte the GDS that run A read. No inductor is drawn, so the area holds no coil.
 
 ![lna_core layout](lna_core_layout.png)
 
@@ -132,17 +136,17 @@ M1 and M2 sit in the middle as one row of 96 fingers each, every gate contacted 
 
 ## Real-number model
 
-The model bench of run A sets the model's parameters from the transistors (lna_core extracted) at each corner, runs the model, and prints its figures beside the transistors'. The model columns are the model's own output, and the others are transistor runs of the same bench. The largest differences are: P1dB +0.39 dB (tt), gain +0.0193 dB (ff_cold), noise figure -0.0092 dB (ff_hot), wake time +0.78 ns (ff_cold).
+The model bench of run A sets the model's parameters from the transistors (lna_core extracted) at each corner, runs the model, and prints its figures beside the transistors'. The model columns are the model's own output, and the others are transistor runs of the same bench. The largest differences are: P1dB +0.2 dB (ff_hot), gain +0.031 dB (ff_cold), noise figure -0.0092 dB (ss_hot), wake time +2.7 ns (tt).
 
 | Corner | P1dB, model | P1dB, steps | Error | P1dB, model at the steps | Gain, model | Gain | NF, model | NF | Wake, model | Wake |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -13.74 dBm | -14.13 dBm | +0.39 dB | -14.01 dBm | 20.40 dB | 20.39 dB | 2.80 dB | 2.81 dB | 311.1 ns | 310.3 ns |
-| ss_cold | -15.81 dBm | -15.88 dBm | +0.07 dB | -15.76 dBm | 21.99 dB | 21.98 dB | 2.24 dB | 2.24 dB | 311.1 ns | 310.3 ns |
-| ss_hot | -14.06 dBm | -14.11 dBm | +0.05 dB | -14.06 dBm | 20.41 dB | 20.39 dB | 3.31 dB | 3.32 dB | 311.1 ns | 310.3 ns |
-| ff_hot | -12.27 dBm | -12.50 dBm | +0.23 dB | -12.36 dBm | 18.92 dB | 18.90 dB | 3.35 dB | 3.36 dB | 311.1 ns | 310.3 ns |
-| ff_cold | -14.48 dBm | -14.55 dBm | +0.07 dB | -14.47 dBm | 21.14 dB | 21.12 dB | 2.02 dB | 2.03 dB | 311.1 ns | 310.3 ns |
+| tt | -14.04 dBm | -14.17 dBm | +0.13 dB | -14.03 dBm | 20.50 dB | 20.48 dB | 2.77 dB | 2.78 dB | 157.2 ns | 154.5 ns |
+| ss_cold | -15.94 dBm | -16.12 dBm | +0.18 dB | -15.92 dBm | 22.07 dB | 22.06 dB | 2.23 dB | 2.23 dB | 157.2 ns | 154.9 ns |
+| ss_hot | -14.26 dBm | -14.38 dBm | +0.12 dB | -14.26 dBm | 20.50 dB | 20.48 dB | 3.29 dB | 3.30 dB | 157.2 ns | 154.9 ns |
+| ff_hot | -12.53 dBm | -12.73 dBm | +0.20 dB | -12.60 dBm | 19.02 dB | 19.01 dB | 3.32 dB | 3.33 dB | 157.2 ns | 154.9 ns |
+| ff_cold | -14.65 dBm | -14.85 dBm | +0.20 dB | -14.67 dBm | 21.23 dB | 21.20 dB | 2.01 dB | 2.01 dB | 157.2 ns | 154.9 ns |
 
-The error is the model's P1dB from its own 0.25 dB sweep less the P1dB of the six 40 ns steps. The model picked at the same six levels is given beside it, so the difference between that column and the steps is the part of the error that the two curves make. The wake columns come from the model bench's own transient of the core with its coils, with `bias_en` and `pre` driven as the sequencer makes them and `pre` falling 308 ns after `bias_en`, and count from the `bias_en` edge. The whole circuit's wake time, with its sequencer, is the wake row above. Blocker and two-tone records on the model, with transistor runs of the blocker beside them, are in the model sweeps record (`make model-sweeps`).
+The error is the model's P1dB from its own 0.25 dB sweep less the P1dB of the six 40 ns steps. The model picked at the same six levels is given beside it, so the difference between that column and the steps is the part of the error that the two curves make. The wake columns come from the model bench's own transient of the core with its coils, with `bias_en` and `pre` driven as the sequencer makes them and `pre` falling 153.8 ns after `bias_en`, and count from the `bias_en` edge. The whole circuit's wake time, with its sequencer, is the wake row above. Blocker and two-tone records on the model, with transistor runs of the blocker beside them, are in the model sweeps record (`make model-sweeps`).
 
 ## Limits of these figures
 
