@@ -138,7 +138,7 @@ The plan for the drawn core, the model and the logic had a review of the same ki
      - serious
      - The logic bench would check the model's gain at ``rdy`` with no wake-up parameters, because benches share no results.
      - The logic bench takes its wake-up parameters from its own short ``lna_rf`` transient at typical.
-     - ``logic`` bench: it runs the AC, ramp and wake-up decks on the extracted core at typical and writes its own parameter file before the Verilator run, 67 s in all. 0 of 102 checks failed (``signoff sim signoff/selkie_lna.toml logic``).
+     - ``logic`` bench: it runs the AC, ramp and wake-up decks on the extracted core at typical and writes its own parameter file before the Verilator run. Its failures are the ``logic_bench`` row of the sign-off run.
    * - DR-19
      - minor
      - The drawn core's configuration had no locked limits file of its name.
@@ -182,8 +182,8 @@ These repairs came from a review of the first circuit's netlists, its whole sign
    * - R-3
      - minor
      - In power-down the reference's 50 uA keeps flowing into its clamp, 300 times what vdd draws at ff_hot, and the power-down figure hid it.
-     - The ``supply`` bench prints ``iref_pd_ua`` beside ``idd_pd_ua``. The README says that the system must switch the reference off for the lowest standby current.
-     - ``supply`` bench at ss_hot and ff_hot: 49.97 and 49.98 uA into iref against 0.021 and 0.170 uA from vdd.
+     - The ``supply`` bench prints ``iref_pd_ua`` beside ``idd_pd_ua``. The reference path is now opened in power-down (R-9).
+     - ``supply`` bench at every corner, the ``standby`` row (R-9).
    * - R-4
      - minor
      - ``make tt`` took 12 min 13 s, nearly all of it the wake bench, and the README did not say so.
@@ -207,8 +207,8 @@ The plan for the real-number model, its bench, the logic bench and the model swe
    * - M-1
      - serious
      - The wake-up record ended 265 ns after ``pre`` fell, while ``rdy`` rises 385 ns after it, so the logic bench's gain check at ``rdy`` read the table's held last value against itself and could not fail.
-     - The tables are taken over the AC gain H214, not over the end of their own record, and the record runs to 760 ns, past the latest ``rdy``. The model bench prints the transistors' gain error 10 clock periods after ``pre`` falls.
-     - ``model`` bench (``rdy_gain_error_db``, -0.0009 to -0.0006 dB) and the ``logic`` bench's gain checks at every wake-up.
+     - The tables are taken over the AC gain H214, not over the end of their own record, and the record runs past the latest ``rdy``. The model bench prints the transistors' gain error where ``rdy`` rises, READY_CYCLES - PRE_CYCLES clock periods after ``pre`` falls.
+     - ``model`` bench (``rdy_gain_error_db``) and the ``logic`` bench's gain checks at every wake-up.
    * - M-2
      - serious
      - The 3 CPU minute budget of the model and logic benches was not shown on the extraction, and the logic bench's ramp serves a -40 dBm tone that never reaches the table's second point.
@@ -227,7 +227,7 @@ The plan for the real-number model, its bench, the logic bench and the model swe
    * - M-5
      - minor
      - The sequencer's shortest precharge (308 ns, ``en`` just before a clock edge) was simulated nowhere.
-     - ``pre`` falls 308 ns after ``bias_en`` in the model and logic benches' transient. Longer precharges hold the precharge table's last value.
+     - ``pre`` falls PRE_CYCLES + 2 clock periods after ``bias_en`` in the model and logic benches' transient (153.8 ns since PRE_CYCLES is 2). Longer precharges hold the precharge table's last value.
      - ``model`` and ``logic`` benches.
    * - M-6
      - minor
