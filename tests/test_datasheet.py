@@ -257,6 +257,18 @@ def test_hot_supply_missing_fails(run, gds, capsys):
     assert "no supply bench run at ff_hot" in capsys.readouterr().err
 
 
+def test_hot_supply_from_another_run(run, gds, capsys):
+    # A signoff sim run passed with --also stands in for what the main run lacks, under its own letter
+    supply = run / "small.sim.supply"
+    for corner in HOT:
+        shutil.copy(CASES / f"supply_{corner}.log", bench(supply, "supply", corner) / "run.log")
+    shutil.rmtree(run / "run" / "spec" / "supply")
+    assert write_datasheet(run, gds, "--also", str(supply)) == 0, capsys.readouterr().err
+    text = (run / "doc" / "datasheet.md").read_text()
+    assert "| B | `signoff sim" in text and "small.toml supply --corner ss_hot,ff_hot` |" in text
+    assert "together (ff_hot, run B, extracted)" in text
+
+
 def test_worst_copied_from_signoff(run, gds, capsys):
     # The datasheet prints signoff's pick as it stands, and never judges it again
     table = run / "run" / "spec" / "table.md"
