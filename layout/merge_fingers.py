@@ -6,6 +6,7 @@ import sys
 from collections import OrderedDict
 
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+METAL_RESISTOR = re.compile(r"^sky130_fd_pr__res_generic_m\d$")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 
@@ -57,7 +58,92 @@ def parse_mos(fields, number):
     return {"name": name, "drain": drain, "gate": gate, "source": source, "body": body, "model": model, **values}
 
 
-def merge(text, ports):
+def metal_bodies(ext_text):
+    """Body node of each metal resistor in the top cell's .ext file, as (model, length in ext units, node)."""
+    bodies = []
+    for number, line in enumerate(ext_text.splitlines(), start=1):
+        fields = line.split()
+        if len(fields) < 3 or fields[:2] != ["device", "devres"] or not METAL_RESISTOR.match(fields[2]):
+            continue
+        names = re.findall(r'"([^"]*)"', line)
+        if len(fields) < 9 or len(names) != 3:
+            raise MergeError(f"ext line {number}: a metal resistor needs its length, width, body and two terminals")
+        bodies.append((fields[2], spice_number(fields[7]), names[0]))
+    return bodies
+
+
+def split_metal_resistors(resistors, bodies):
+    """Split each metal resistor in two at its body node, so the body has the DC path it has in silicon.
+
+    Magic extracts a metal resistor's body as a node of its own, joined to the rest by
+    capacitance only. Fed to ngspice as it stands, that node leaves the matrix singular.
+    """
+    lines = []
+    for model in sorted({resistor[1] for resistor in resistors} | {body[0] for body in bodies}):
+        found = sorted((r for r in resistors if r[1] == model), key=lambda r: r[2]["l"])
+        named = sorted((b for b in bodies if b[0] == model), key=lambda b: b[1])
+        if len(found) != len(named):
+            raise MergeError(f"{len(found)} {model} in the netlist but {len(named)} in the .ext")
+        ratios = {round(body[1] / resistor[2]["l"], 6) for resistor, body in zip(found, named)}
+        if len(ratios) > 1:
+            raise MergeError(f"the lengths of the {model} resistors do not pair with the .ext")
+        for (name, _, values, first, second), (_, _, body) in zip(found, named):
+            half = f"w={values['w']:.6g} l={values['l'] / 2:.6g}"
+            lines.append(f"{name}a {first} {body} {model} {half}")
+            lines.append(f"{name}b {body} {second} {model} {half}")
+    return lines
+
+
+def parse_metal_resistor(fields, number):
+    values = {}
+    for field in fields[4:]:
+        key, _, value = field.partition("=")
+        values[key.lower()] = spice_number(value)
+    if len(fields) != 6 or set(values) != {"w", "l"}:
+        raise MergeError(f"line {number}: a metal resistor needs 2 nodes, its model and w l, got {' '.join(fields)}")
+    return fields[0], fields[3], values, fields[1], fields[2]
+
+
+def dc_links(line, number):
+    """An element's nodes, and the pairs of them that it joins at DC (MOS channel and junctions, resistors)."""
+    fields = line.split("$")[0].split()
+    if fields[0][0] in "CcRr":
+        nodes = fields[1:3]
+        return nodes, [tuple(nodes)] if fields[0][0] in "Rr" else []
+    nodes = [field for field in fields[1:] if "=" not in field]
+    model = nodes.pop()
+    if model in MOS_MODELS:
+        drain, _, source, body = nodes
+        return nodes, [(drain, source), (drain, body), (source, body)]
+    if "__res_" in model:
+        return nodes, [(nodes[0], nodes[1])]
+    if "__cap_" in model:
+        return nodes, []
+    raise MergeError(f"line {number}: no DC rule for model {model}")
+
+
+def floating_nodes(lines, ports):
+    """Nodes with no DC path to a port."""
+    links = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.split() or line.lstrip().startswith(("*", ".")):
+            continue
+        nodes, pairs = dc_links(line, number)
+        for node in nodes:
+            links.setdefault(node, set())
+        for first, second in pairs:
+            links[first].add(second)
+            links[second].add(first)
+    reached = {port for port in ports if port in links}
+    frontier = list(reached)
+    while frontier:
+        for neighbour in links[frontier.pop()] - reached:
+            reached.add(neighbour)
+            frontier.append(neighbour)
+    return sorted(set(links) - reached)
+
+
+def merge(text, ports, bodies=()):
     """Return the merged netlist text and the number of devices before and after."""
     lines = joined_lines(text)
     header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
@@ -70,6 +156,7 @@ def merge(text, ports):
 
     groups = OrderedDict()
     others = []
+    resistors = []
     fingers = 0
     for number, line in enumerate(lines[header[0] + 1:], start=header[0] + 2):
         fields = line.split()
@@ -81,6 +168,8 @@ def merge(text, ports):
             key = (device["model"], device["gate"], device["body"],
                    frozenset((device["drain"], device["source"])), device["w"], device["l"])
             groups.setdefault(key, []).append(device)
+        elif fields[0][0] in "Rr" and len(fields) > 3 and METAL_RESISTOR.match(fields[3]):
+            resistors.append(parse_metal_resistor(fields, number))
         elif fields[0][0] in "XxCcRr":
             others.append(line)
         else:
@@ -106,7 +195,11 @@ def merge(text, ports):
         out.append(f"XM{index} {drain} {first['gate']} {source} {first['body']} {first['model']} "
                    f"w={first['w'] * count:.6g} l={first['l']:.6g} nf={count} "
                    f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
+    out.extend(split_metal_resistors(resistors, bodies))
     out.extend(others)
+    floating = floating_nodes(out[2:], ports)
+    if floating:
+        raise MergeError(f"no DC path to a port from {' '.join(floating)}")
     out.append(".ends")
     return "\n".join(out) + "\n", fingers, len(groups)
 
@@ -116,13 +209,15 @@ def main(argv=None):
     parser.add_argument("flat", help="Magic's flat extraction (ext2spice hierarchy off, merge none)")
     parser.add_argument("schematic", help="the cell's schematic, for the port order")
     parser.add_argument("output")
+    parser.add_argument("--ext", help="the top cell's .ext file, which names each metal resistor's body node")
     arguments = parser.parse_args(argv)
     try:
         text = open(arguments.flat).read()
         cell = next((line.split()[1] for line in joined_lines(text) if line.lower().startswith(".subckt")), None)
         if cell is None:
             raise MergeError(f"{arguments.flat}: no .subckt")
-        merged, fingers, devices = merge(text, schematic_ports(arguments.schematic, cell))
+        bodies = metal_bodies(open(arguments.ext).read()) if arguments.ext else []
+        merged, fingers, devices = merge(text, schematic_ports(arguments.schematic, cell), bodies)
     except (MergeError, OSError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

@@ -62,4 +62,4 @@ $(EXTRACTED): $(LAYOUT_GDS) layout/extract_core.tcl layout/merge_fingers.py spic
 	@if grep -q '^Error' $(EXTRACT_BUILD)/magic.log || test ! -s $(EXTRACT_BUILD)/lna_core.flat.spice; then \
 		grep '^Error' $(EXTRACT_BUILD)/magic.log >&2; \
 		echo "extract: Magic wrote no $(EXTRACT_BUILD)/lna_core.flat.spice" >&2; exit 1; fi
-	python3 layout/merge_fingers.py $(EXTRACT_BUILD)/lna_core.flat.spice spice/lna_core.spice $@
+	python3 layout/merge_fingers.py $(EXTRACT_BUILD)/lna_core.flat.spice spice/lna_core.spice $@ --ext $(EXTRACT_BUILD)/lna_core.ext

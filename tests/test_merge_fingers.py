@@ -9,10 +9,10 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "layout" / "merge_fingers.py"
 
 
-def merge(tmp_path, case):
+def merge(tmp_path, case, *extra):
     output = tmp_path / "merged.spice"
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(CASES / "merge_schematic.spice"),
-                             str(output)], capture_output=True, text=True, timeout=60)
+                             str(output), *extra], capture_output=True, text=True, timeout=60)
     return result, output
 
 
@@ -58,4 +58,28 @@ def test_broken_extraction_fails(tmp_path, case, message):
     result, output = merge(tmp_path, case)
     assert result.returncode != 0
     assert message in result.stderr
+    assert not output.exists()
+
+
+def test_metal_resistor_body_is_its_midpoint(tmp_path):
+    result, output = merge(tmp_path, "merge_metal.spice", "--ext", str(CASES / "merge_metal.ext"))
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "R0a src m1_n100_n200# sky130_fd_pr__res_generic_m1 w=1 l=10" in text
+    assert "R0b m1_n100_n200# vss sky130_fd_pr__res_generic_m1 w=1 l=10" in text
+    assert "R0 src vss" not in text
+    assert "C0 m1_n100_n200# vss 5.3f" in text
+
+
+def test_metal_resistor_without_its_body_fails(tmp_path):
+    result, output = merge(tmp_path, "merge_metal.spice")
+    assert result.returncode != 0
+    assert "1 sky130_fd_pr__res_generic_m1 in the netlist but 0 in the .ext" in result.stderr
+    assert not output.exists()
+
+
+def test_node_without_dc_path_fails(tmp_path):
+    result, output = merge(tmp_path, "merge_floating.spice")
+    assert result.returncode != 0
+    assert "no DC path to a port from plate" in result.stderr
     assert not output.exists()
