@@ -1,4 +1,4 @@
-"""Noise figure with M2's and M3's gate resistance drawn into the schematic core."""
+"""Noise figure with M2's and M3's gate resistance drawn into the run's core netlist."""
 
 import os
 import sys
@@ -9,8 +9,8 @@ from measure import bench_run, noise
 ROOT = bench_run.ROOT
 
 # The gate nets sit inside the core, where no element outside it is equivalent, so
-# this run draws each resistor into a copy of the schematic stage. Values from the
-# drawn geometry, in kit poly so that they follow the sheet corner:
+# this run draws each resistor into a copy of the run's own core netlist, schematic or
+# extracted. Values from the drawn geometry, in kit poly so that they follow the sheet corner:
 # M2, gate on vcas: drawn as M1, 96 gates of 5 x 0.15 um on poly bars at both ends with
 # two licons a gate end, 1.98 ohm (derived beside xrg1 in the lna_rf cell).
 # M3, gate on g2: 30 gates of 5 x 0.25 um on poly bars at both ends, the bars split
@@ -20,45 +20,41 @@ ROOT = bench_run.ROOT
 # licons of 152 ohm from the bars to the ring, 1.31 ohm. The met1 ring is fed from its
 # top right corner alone and adds about 0.9 ohm (a resistor network of the ring at
 # 0.125 ohm/sq), so r = 2.21 ohm and 5.24 ohm in all.
-GATE_RESISTORS = {
-    "lna_stage1.spice": ("xm2", "xrg2", "w=30.59 l=1 r=0.40"),
-    "lna_stage2.spice": ("xm3", "xrg3", "w=15.96 l=1 r=2.21"),
-}
+# Each device is found by its channel on the core's own port: M2 is the one nfet on d1
+# and M3 the one pfet on d2, in either netlist, leaving out dummies shorted across it.
+GATE_RESISTORS = (
+    ("sky130_fd_pr__nfet_01v8", "d1", "xrg2", "w=30.59 l=1 r=0.40"),
+    ("sky130_fd_pr__pfet_01v8", "d2", "xrg3", "w=15.96 l=1 r=2.21"),
+)
 
 
-def stage_with_gate_resistor(text, device, resistor, size):
-    """The stage with the device's gate moved onto a new net behind a kit poly resistor."""
-    lines = text.splitlines()
-    found = [k for k, line in enumerate(lines) if line.split()[:1] == [device]]
+def with_gate_resistor(lines, model, channel, resistor, size):
+    """The netlist with one device's gate moved onto a new net behind a kit poly resistor."""
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if (len(words) > 5 and words[0][0] in "Xx" and words[5] == model and channel in (words[1], words[3])
+                and words[1] != words[3]):
+            found.append(index)
     if len(found) != 1:
-        raise MeasureError(f"{device} appears {len(found)} times, expected once")
+        raise MeasureError(f"{len(found)} {model} devices have a channel on {channel}, expected one")
     words = lines[found[0]].split()
     gate = words[2]
     words[2] = f"{gate}_gate"
     lines[found[0]] = " ".join(words)
     lines.insert(found[0] + 1, f"{resistor} {gate} {gate}_gate sky130_fd_pr__res_generic_po {size}")
-    return "\n".join(lines) + "\n"
 
 
 def write_core(folder, with_gates):
-    """The schematic core, stages inlined, as cells.spice in the folder."""
-    with open(os.path.join(ROOT, "spice", "lna_core.spice"), encoding="ascii") as handle:
+    """The run's core netlist, with M2's and M3's gate resistance drawn in when asked."""
+    path = os.path.join(folder, "cells.spice")
+    with open(path, encoding="ascii") as handle:
         lines = handle.read().splitlines()
-    stages = [line.split()[1] for line in lines if line.startswith(".include")]
-    missing = set(GATE_RESISTORS) - set(stages)
-    if missing:
-        raise MeasureError(f"lna_core.spice does not include {', '.join(sorted(missing))}")
-    parts = []
-    for name in stages:
-        with open(os.path.join(ROOT, "spice", name), encoding="ascii") as handle:
-            text = handle.read()
-        if with_gates and name in GATE_RESISTORS:
-            text = stage_with_gate_resistor(text, *GATE_RESISTORS[name])
-        parts.append(text)
-    core = [line for line in lines if not line.startswith(".include")]
-    parts.append("\n".join(core) + "\n")
-    with open(os.path.join(folder, "cells.spice"), "w", encoding="ascii") as handle:
-        handle.write("".join(parts))
+    if with_gates:
+        for gate in GATE_RESISTORS:
+            with_gate_resistor(lines, *gate)
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def noise_figure(folder):
