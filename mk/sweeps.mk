@@ -2,7 +2,8 @@
 # mismatch, the ground inductance allowed, schematic noise shares, and the blocker and intercept records on the model
 
 CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
-CROSSING_BENCHES := ac stability supply compress
+RANGE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold,$(CROSSINGS)
+CROSSING_BENCHES := ac stability supply compress gate_noise
 CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
 SHARE_CORNERS := tt,ss_hot,ff_hot
 # The fastest phase of en gives the shortest precharge, so it runs where the plateau is slowest
@@ -14,10 +15,10 @@ FAST_PHASE := en_delay_ns=36.46
 # signoff sim exits non-zero when a row is missed, and the table records misses too.
 # It empties its run folder first, so a run that made no figures leaves no table.
 crossings: build
-	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS); \
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS); \
 	status=$$?; \
-	python3 report/sweep_table.py $(CROSSING_RUN) \
-	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS). The corners are defined in sweeps/crossings.toml, and a configured netlist is the extracted core." \
+	python3 report/sweep_table.py $(CROSSING_RUN) --span gain \
+	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS), the five locked corners and the six crossings. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml, and a configured netlist is the extracted core." \
 	  > build/crossings.md && echo "crossings: signoff sim exited $$status"
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml wake --corner $(SLOW_CROSSINGS) --at $(FAST_PHASE); \
 	status=$$?; \
