@@ -1,9 +1,10 @@
 * lna_bias: mirrors from the reference current, M1 and M3 replicas
 .subckt lna_bias iref vp vb1 vcas vb2 vsw vdd vss
 
-* Reference diode and NMOS mirror, 20 um^2 units at gm/ID near 7
-xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn1 vp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Reference diode and M1's leg, which follows T/R
+xlaw iref vp vss lna_law
+
+* M3's constant leg, six of the diode's 10/2 um units at gm/ID near 7
 xmn2 vb2 iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * PMOS mirror, 40 um^2 units at 50 uA each

@@ -1,6 +1,7 @@
 * lna_core: both stages, bias, enable and supply decoupling, the drawn core
 .include lna_stage1.spice
 .include lna_stage2.spice
+.include lna_law.spice
 .include lna_bias.spice
 .include lna_enable.spice
 .include lna_decap.spice
