@@ -2,7 +2,7 @@
 .subckt lna_bias iref vp vb1 vcas vb2 vsw vdd vss
 
 * Reference diode and M1's leg, which follows T/R
-xlaw iref vp vss lna_law
+xlaw iref vp vdd vss lna_law
 
 * M3's constant leg, six of the diode's 10/2 um units at gm/ID near 7
 xmn2 vb2 iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
