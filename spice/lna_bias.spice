@@ -1,5 +1,5 @@
 * lna_bias: mirrors from the reference current, M1 and M3 replicas
-.subckt lna_bias iref vp vb1 vcas vb2 vsw vdd vss
+.subckt lna_bias iref vp vb1 vdr vcas vb2 vsw vdd vss
 
 * Reference diode and NMOS mirror, 20 um^2 units at gm/ID near 7
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -7,16 +7,29 @@ xmn1 vp iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.5
 xmn2 vb2 iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * PMOS mirror, 40 um^2 units at 50 uA each
-* The diode's Vsg is close to the output's Vsd, so without a cascode this mirror errs by 0.3% at typical
-xmp0 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.2
-xmp1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1 nf=12 ad=69.6 as=81.2 pd=483.5 ps=564.1
+xmp0 ap0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.2
+* 40.67 um fingers, 1.7% above six, centre M1's error over the corners, since M1r moves only by whole fingers
+xmp1 ap1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=488 l=1 nf=12 ad=70.76 as=82.55 pd=491.5 ps=573.4
+* Cascodes with their gates on vp, so xmp1 sees xmp0's drain voltage whatever vdr does. Both
+* upper devices sit 70 to 100 mV into triode, which costs nothing while their drains match.
+xmp0c vp vp ap0 vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9
+xmp1c vdr vp ap1 vdd sky130_fd_pr__pfet_01v8 w=1952 l=1 nf=48 ad=283 as=294.8 pd=1965.9 ps=2047.8
 
 * M1 replica with its own cascode, so its Vds follows M1
-* Drawn at 1:3.84, because DIBL at M1's higher cascode Vds lifts its current 4% above the geometric ratio
-xm2r vb1 vcas xr vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+* Drawn at 1:3.84 with M1's 5 um fingers. 5 um is the edge of a model bin, and a finger a
+* rounding error narrower lands M1r in the next bin down and 3.5% weak, so never compute it.
+xm2r vdr vcas xr vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
 xm1r xr vb1 sr vss sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=25 ad=18.85 as=18.85 pd=137.54 ps=137.54
 * Four times the series resistance of Ls, so the DC drop matches. Metal, as Ls is, with no contact heads
 rsr sr vss sky130_fd_pr__res_generic_m1 w=1 l=88.55
+
+* Level shift from M2r's drain down to vb1, on its own 10 uA from vdd
+* A low-threshold follower, because a standard one shifts 0.8 V and leaves xmp1c no headroom at ss_cold.
+* 4 um fingers keep it off the bin edge at 5 um.
+xmf vdd vdr vb1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+xmn3 vb1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Without this bypass across the follower, vb1 overshoots by 45% on a step of the loop
+xcbyp vdr vb1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * M3 replica, drawn at 1:7.5 so that M3 at its real Vsd draws about 8 times its current
 xm3r vb2 vb2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

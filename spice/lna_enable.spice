@@ -1,5 +1,5 @@
 * lna_enable: power-down clamps, bias cut-off and precharge switches
-.subckt lna_enable bias_en pre iref iref_int vp vb1 g1 vb2 g2 vsw vdd vss
+.subckt lna_enable bias_en pre iref iref_int vp vb1 vdr g1 vb2 g2 vsw vdd vss
 
 * Drivers
 xmdi1n off bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,6 +21,7 @@ xmsw vsw off vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 
 * Gate clamps
 xmcvb1 vb1 off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcvdr vdr off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcg1 g1 off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcvb2 vb2 on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcg2 g2 on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
