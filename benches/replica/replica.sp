@@ -24,7 +24,8 @@ istep 0 xdut.xcore.vdr pulse(0 6u 100n 0.1n 0.1n 1u 2u)
 .control
 set num_threads=1
 save all
-+ @m.xdut.xcore.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xbias.xlaw.xmw.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.xbias.xlaw.xmpc.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -32,7 +33,8 @@ save all
 + @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[id]
 op
 
-let law_a = @m.xdut.xcore.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+* The law generator's output: its Widlar leg less the constant it takes back
+let law_a = @m.xdut.xcore.xbias.xlaw.xmw.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xcore.xbias.xlaw.xmpc.msky130_fd_pr__pfet_01v8[id]
 let diode_a = -@m.xdut.xcore.xbias.xmp0.msky130_fd_pr__pfet_01v8[id]
 let mirror_a = -@m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 let m1r_a = @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[id]
