@@ -34,20 +34,20 @@ mismatch-300: build
 	  "Made by \`make mismatch-300\`: signoff sim signoff/selkie_lna.toml mismatch --corner tt --samples 300. A configured netlist is the extracted core." \
 	  > doc/mismatch-300.md && echo "mismatch-300: signoff sim exited $$status, table in doc/mismatch-300.md"
 
-# M1's bias error without mismatch at the locked corners and the crossings, then
+# M1 against the law generator without mismatch at the locked corners and the crossings, then
 # at typical with the series resistance of Ls halved and doubled
 BIAS_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold,$(CROSSINGS)
 bias-error: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS); \
 	echo "bias-error: signoff sim exited $$?"
-	python3 report/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(BIAS_CORNERS) ibias_error_pct \
-	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS). M1's bias error in percent with no mismatch. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml. A configured netlist is the extracted core." \
+	python3 report/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(BIAS_CORNERS) law_error_pct,im1_ma,law_ua \
+	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS). M1's error in percent against the law generator's own output times 24 with no mismatch, M1's current in mA and the generator's output in uA. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml. A configured netlist is the extracted core." \
 	  > build/bias-error.md
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2; \
 	echo "bias-error: signoff sim exited $$?"
 	python3 report/log_table.py build/signoff/selkie_lna.sim.mismatch/spec/mismatch \
-	  tt_ls_rscale_0.5,tt_ls_rscale_1.0,tt_ls_rscale_2.0 ibias_error_pct \
-	  "Made by \`make bias-error\`: signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2. M1's bias error in percent with no mismatch, with the series resistance of Ls at half, once and twice its value at 2.14 GHz. A configured netlist is the extracted core." \
+	  tt_ls_rscale_0.5,tt_ls_rscale_1.0,tt_ls_rscale_2.0 ibias_error_pct,law_error_pct \
+	  "Made by \`make bias-error\`: signoff sim signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2. M1's error in percent with no mismatch against 48 times the reference and against 24 times the law generator's output, with the series resistance of Ls at half, once and twice its value at 2.14 GHz. A configured netlist is the extracted core." \
 	  > build/ls-resistance.md
 	cat build/bias-error.md build/ls-resistance.md
 
