@@ -613,7 +613,6 @@ set xv [expr {[lindex $group2p 1] - 0.2}]
 rect m1 $xv 19.0 [expr {$xv + 0.4}] [lindex $group2p 2]
 via1 $xv 18.8 [expr {$xv + 0.4}] 19.2
 set xv [expr {[lindex $driversp 3] - 0.2}]
-rect m2 -113.0 18.8 [lindex $group2p 1] 19.2
 rect m2 $xv 12.0 [expr {$xv + 0.4}] 19.2
 via1 $xv 11.8 [expr {$xv + 0.4}] 12.2
 
@@ -643,7 +642,9 @@ foreach net {bias_en pre} x {-66.0 -65.2} {
 }
 
 # ---------------------------------------------------------------------------
-# Bias mirror cell: placed below the drivers, its pins read from the cell
+# Bias mirror cell: placed below the drivers, its pins read from the cell.
+# Its right edge stays 2 um clear of Cin1, and what lies above its left end
+# (the iref switch, the iref port and the vdd riser) follows its left edge.
 
 source [file join $root layout/lna_mirror.tcl]
 set mirror_pins {}
@@ -657,7 +658,7 @@ foreach net {iref_int vb1 vb2 vcas off on vdd vss} {
 load lna_core
 set mirror_w [expr {([lindex $mirror_box 2] - [lindex $mirror_box 0]) * 0.005}]
 set mirror_h [expr {([lindex $mirror_box 3] - [lindex $mirror_box 1]) * 0.005}]
-set mx [expr {-49.5 - $mirror_w}]
+set mx [expr {-39.5 - $mirror_w}]
 set my [expr {-16.0 - $mirror_h}]
 at $mx $my $mx $my
 getcell lna_mirror
@@ -684,7 +685,7 @@ foreach net {vcas vb2 off on vb1} {
 # iref switch above the mirror's left end, 20 fingers between two dummies in
 # its own tap ring. Source plate low (iref_int), drain plate high (iref).
 set sw_y -8.5
-set sw_x [expr {-111.3 + 2.715 + 11 * 0.48}]
+set sw_x [expr {$mx - 1.8 + 2.715 + 11 * 0.48}]
 set swrow [finger_row nfet xmsiref $sw_x $sw_y 22 0.15]
 lassign $swrow sx0 sxn
 stripe_vias $swrow $sw_y -1
@@ -694,15 +695,15 @@ tap_ring p [expr {$sx0 - 2.715}] [expr {$sw_y - 5.2}] [expr {$sxn + 2.715}] [exp
 
 # Tap ring down onto the mirror's vss strap
 lassign [pin vss] xa ya xb yb
-rect m1 -106.0 [expr {$yb - 0.5}] -105.0 [expr {$sw_y - 5.2}]
+rect m1 [expr {$mx + 3.5}] [expr {$yb - 0.5}] [expr {$mx + 4.5}] [expr {$sw_y - 5.2}]
 
 # iref_int: the mirror's pin up to the source plate
 lassign [pin iref_int] xa ya xb yb
 rect m2 $xa $ya [expr {$sx0 + 0.3}] [expr {$sw_y - 1.9}]
 
 # iref: drain plate out to a port label on the left edge
-rect m2 -111.8 [expr {$sw_y + 0.2}] $sx0 [expr {$sw_y + 2.4}]
-label_at iref m2 -111.8 [expr {$sw_y + 0.2}] -111.3 [expr {$sw_y + 2.4}]
+rect m2 [expr {$mx - 2.3}] [expr {$sw_y + 0.2}] $sx0 [expr {$sw_y + 2.4}]
+label_at iref m2 [expr {$mx - 2.3}] [expr {$sw_y + 0.2}] [expr {$mx - 1.8}] [expr {$sw_y + 2.4}]
 
 # on: gate ring up to met4 and across to the spine, below group 1's taps
 set xg [expr {$sxn + 0.865}]
@@ -717,9 +718,11 @@ rect m1 [expr {$xb - 1.0}] [expr {$yv - 0.5}] [expr {$xr + 0.4}] [expr {$yv + 0.
 rect m1 $xr [expr {$yv - 0.5}] [expr {$xr + 0.4}] [lindex $ring1 1]
 lassign [pin vdd] xa ya xb yb
 set yv [expr {($ya + $yb) / 2.0}]
-rect m1 -112.6 [expr {$yv - 0.4}] [expr {$xa + 1.0}] [expr {$yv + 0.4}]
-via1 -112.6 [expr {$yv - 0.3}] -112.0 [expr {$yv + 0.3}]
-rect m2 -113.0 [expr {$yv - 0.4}] -112.0 19.2
+set xv [expr {$mx - 3.5}]
+rect m1 [expr {$xv + 0.4}] [expr {$yv - 0.4}] [expr {$xa + 1.0}] [expr {$yv + 0.4}]
+via1 [expr {$xv + 0.4}] [expr {$yv - 0.3}] [expr {$xv + 1.0}] [expr {$yv + 0.3}]
+rect m2 $xv [expr {$yv - 0.4}] [expr {$xv + 1.0}] 19.2
+rect m2 $xv 18.8 [lindex $group2p 1] 19.2
 
 # Spine columns
 foreach net [array names spine_y] {

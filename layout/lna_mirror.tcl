@@ -33,6 +33,12 @@ proc lna_mirror::via1_at {x y} {
         [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc lna_mirror::via2_at {x y} {
+    paint_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    paint_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    paint_rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # Move the selection by (dx, dy) um
 proc lna_mirror::shift_selection {dx dy} {
     set dx [expr {round($dx * 200)}]
@@ -182,46 +188,67 @@ proc lna_mirror::draw {} {
 
     # Floorplan
     set ring_width 0.6
-    set nmos_y 37.2
-    set res_y [expr {$nmos_y - 7.0}]
+    set row_pitch 12.0
+    set nmos_y 49.2
+    set low_y [expr {$nmos_y - $row_pitch}]
+    set res_y [expr {$low_y - 7.0}]
     set track_1 [expr {$nmos_y + 3.5}]
     set track_2 [expr {$nmos_y + 1.2}]
     set track_3 [expr {$nmos_y - 1.2}]
     set track_4 [expr {$nmos_y - 3.5}]
-    set pmos_y1 [expr {$nmos_y - 17.6}]
+    set pmos_y1 [expr {$low_y - 17.6}]
     set pmos_y2 [expr {$pmos_y1 - 11.6}]
+    set law_y [expr {($pmos_y1 + $pmos_y2) / 2.0}]
     set cell_top [expr {$nmos_y + 8.24}]
-    set cell_right 60.0
     set pring_top [expr {$nmos_y + 6.84}]
-    set pring_bottom [expr {$nmos_y - 9.1}]
-    set nring_top [expr {$nmos_y - 10.8}]
+    set pring_bottom [expr {$low_y - 9.1}]
+    set nring_top [expr {$low_y - 10.8}]
 
-    # NMOS row: vcas diodes, mirror array, iref clamp
+    # vcas diodes at the left of the upper row
     set x 1.6
     set row_bottom [expr {$nmos_y - 5.44}]
     set mv1 [place_device xmv1 nfet 10 0.5 4 $x $row_bottom]
     set x [expr {[dict get $mv1 x2] + $unit_gap}]
     set mv2 [place_device xmv2 nfet 10 0.5 4 $x $row_bottom]
-    set x [expr {[dict get $mv2 x2] + 0.8}]
+    set array_x [expr {[dict get $mv2 x2] + 0.8}]
 
-    # Unit order D C C C B A B C C C D (A xmn0, B xmn1, C xmn2, D dummy)
-    set nmos_order {D C C C B A B C C C D}
-    set nmos_units {}
-    set index 0
-    foreach role $nmos_order {
-        switch $role {
-            A {set length $mirror_length}
-            B {set length $mirror_length}
-            default {set length $xmn2_length}
+    # Mirror array (A xmn0, N xmnc, W xmw, C xmn2, D dummy). The lower row is
+    # the upper one turned about the array centre, so xmw and xmn2 share their
+    # centroid with the pair xmn0 and xmnc, which sit at the centre.
+    set orders [list \
+        {D W W W C W W A C W W C W W W D} \
+        {D W W W C W W C N W W C W W W D}]
+    set rows {}
+    foreach order $orders centre [list $nmos_y $low_y] row {1 2} {
+        set x $array_x
+        set units {}
+        set index 0
+        foreach role $order {
+            set length [expr {$role eq "C" ? $xmn2_length : $mirror_length}]
+            set unit [place_device xmn_r${row}_u$index nfet 10 $length 1 $x [expr {$centre - 5.44}]]
+            lappend units [list $role $unit]
+            set x [expr {[dict get $unit x2] + $unit_gap}]
+            incr index
         }
-        set unit [place_device xmn_u$index nfet 10 $length 1 $x $row_bottom]
-        lappend nmos_units [list $role $unit]
-        set x [expr {[dict get $unit x2] + $unit_gap}]
-        incr index
+        lappend rows $units
     }
-    set x [expr {$x - $unit_gap + 0.8}]
+    set last_x [dict get [lindex $rows 0 end 1] x2]
+    set x [expr {$last_x + 0.8}]
     set clamp [place_device xmciref nfet 2 0.15 1 $x $track_2 botc 0]
     set clamp [centre_device xmciref $clamp $track_2]
+
+    # Widlar resistor at the array's right end, its upper head level with the
+    # upper row's source bus
+    set_box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 xrw \
+        w 4 l 8.36 wmax 4 guard 0
+    select cell xrw
+    lassign [sky130::getbox] wx1 wy1 wx2 wy2
+    shift_selection [expr {$last_x + 1.2 - $wx1}] [expr {$track_4 - 5.18 - ($wy1 + $wy2) / 2.0}]
+    lassign [sky130::getbox] wx1 wy1 wx2 wy2
+    select clear
+    set law_x [expr {($wx1 + $wx2) / 2.0}]
+    set law_foot [expr {$track_4 - 10.36}]
 
     # Resistor, turned to run along the row below it
     set_box 0 0 0 0
@@ -236,31 +263,49 @@ proc lna_mirror::draw {} {
     set res_left_head [expr {$rx1 + 1.05}]
     set res_right_head [expr {$rx2 - 1.05}]
 
+    # PMOS rows, unit order D B B B A B B B D (A xmp0, B xmp1, D dummy)
+    set pmos_order {D B B B A B B B D}
+    set pmos_rows {}
+    foreach row {1 2} center [list $pmos_y1 $pmos_y2] {
+        set x 1.4
+        set units {}
+        set index 0
+        foreach role $pmos_order {
+            set unit [place_device xmp_r${row}_u$index pfet 10 1 4 $x [expr {$center - 5.5}]]
+            lappend units [list $role $unit]
+            set x [expr {[dict get $unit x2] + $pmos_gap}]
+            incr index
+        }
+        lappend pmos_rows $units
+    }
+
+    # Subtraction mirror beside them, D C P C P C D (P xmpd, C xmpc)
+    set law_units {}
+    set index 0
+    foreach role {D C P C P C D} {
+        set unit [place_device xmpl_u$index pfet 20 1 1 $x [expr {$law_y - 10.5}]]
+        set unit [centre_device xmpl_u$index $unit $law_y]
+        lappend law_units [list $role $unit]
+        set x [expr {[dict get $unit x2] + $pmos_gap}]
+        incr index
+    }
+
+    # Cell width
+    set pring_right [expr {max([dict get $clamp x2], $rx2, $wx2) + 1.0 + $ring_width}]
+    set switch_well_x [expr {$pring_right + 1.8}]
+    set nwell_right [expr {[dict get [lindex $law_units end 1] x2] + 1.4}]
+    set cell_right [expr {max($nwell_right + 1.71, $switch_well_x + 6.6)}]
+    set nwell_right [expr {$cell_right - 1.71}]
+
     # Substrate ring and vss strap
-    set pring_right [expr {max([dict get $clamp x2], $rx2) + 1.0 + $ring_width}]
     tap_ring psd psc 0.2 $pring_bottom $pring_right $pring_top $ring_width
     paint_rect metal1 0 [expr {$pring_top - $ring_width}] $cell_right $cell_top
 
-    # NMOS tracks on metal2
-    set last_x [dict get [lindex $nmos_units end 1] x2]
+    # vcas diode tracks
     paint_rect metal2 0 [expr {$track_2 - 0.4}] [strip_x $clamp 0] [expr {$track_2 + 0.4}]
-    paint_rect metal2 0.3 [expr {$track_3 - 0.4}] $last_x [expr {$track_3 + 0.4}]
-    via1_at 0.5 $track_3
     paint_rect metal2 [dict get $mv1 x1] [expr {$track_1 - 0.4}] [dict get $mv1 x2] [expr {$track_1 + 0.4}]
     paint_rect metal2 [dict get $mv1 x1] [expr {$track_4 - 0.4}] [dict get $mv2 x2] [expr {$track_4 + 0.4}]
-    set c_units {}
-    set b_units {}
-    foreach item $nmos_units {
-        lassign $item role unit
-        if {$role eq "C"} {lappend c_units $unit}
-        if {$role eq "B"} {lappend b_units $unit}
-    }
-    paint_rect metal2 [dict get [lindex $c_units 0] x1] [expr {$track_1 - 0.4}] \
-        [dict get [lindex $c_units end] x2] [expr {$track_1 + 0.4}]
-    paint_rect metal2 [dict get [lindex $b_units 0] x1] [expr {$track_4 - 0.4}] \
-        [dict get [lindex $b_units end] x2] [expr {$track_4 + 0.4}]
 
-    # vcas diodes
     foreach index {1 3} {
         via1_at [strip_x $mv1 $index] $track_1
         via1_at [strip_x $mv2 $index] $track_4
@@ -284,26 +329,83 @@ proc lna_mirror::draw {} {
     paint_rect metal1 [expr {$res_left_head - 0.5}] [expr {$res_y}] \
         [expr {$res_left_head + 0.5}] $high
 
-    # Mirror units: source on the left strip, drain on the right
-    set active [lrange $nmos_units 1 end-1]
-    foreach item $nmos_units {
-        lassign $item role unit
-        via1_at [strip_x $unit 0] $track_3
-        switch $role {
-            A {
-                via1_at [strip_x $unit 1] $track_2
-                strip_to_gate $unit 1 1
+    # Mirror rows: source on the left strip, drain on the right. Each row has
+    # tracks for vb2, vp, its own reference drain (iref above, pc below) and
+    # vss, and a wide bus for the Widlar sources.
+    foreach units $rows centre [list $nmos_y $low_y] {
+        set vb2_track [expr {$centre + 3.5}]
+        set vp_track [expr {$centre + 2.35}]
+        set ref_track [expr {$centre + 1.2}]
+        set vss_track [expr {$centre - 1.2}]
+        paint_rect metal2 $array_x [expr {$vb2_track - 0.4}] $last_x [expr {$vb2_track + 0.4}]
+        paint_rect metal2 $array_x [expr {$vp_track - 0.4}] $last_x [expr {$vp_track + 0.4}]
+        paint_rect metal2 0.3 [expr {$vss_track - 0.4}] $last_x [expr {$vss_track + 0.4}]
+        via1_at 0.5 $vss_track
+        paint_rect metal2 $array_x [expr {$centre - 4.75}] $wx2 [expr {$centre - 2.25}]
+
+        foreach item $units {
+            lassign $item role unit
+            set source [strip_x $unit 0]
+            set drain [strip_x $unit 1]
+            if {$role eq "W"} {
+                via1_at $source [expr {$centre - 2.9}]
+                via1_at $source [expr {$centre - 4.1}]
+                via1_at $drain $vp_track
+                continue
             }
-            B {via1_at [strip_x $unit 1] $track_4}
-            C {via1_at [strip_x $unit 1] $track_1}
-            D {
-                via1_at [strip_x $unit 1] $track_3
-                short_dummy $unit
+            via1_at $source $vss_track
+            switch $role {
+                A {
+                    via1_at $drain $ref_track
+                    strip_to_gate $unit 1 1
+                }
+                N {via1_at $drain $ref_track}
+                C {via1_at $drain $vb2_track}
+                D {
+                    via1_at $drain $vss_track
+                    short_dummy $unit
+                }
             }
         }
+        set first [lindex $units 1 1]
+        lassign [gate_band $first 1] low high
+        paint_rect metal1 [gate_left $first] $low [gate_right [lindex $units end-1 1]] $high
     }
-    lassign [gate_band [lindex $active 0 1] 1] low high
-    paint_rect metal1 [gate_left [lindex $active 0 1]] $low [gate_right [lindex $active end 1]] $high
+
+    # Gaps between units of the upper row, where the joins between rows run
+    set upper_row [lindex $rows 0]
+    set lower_row [lindex $rows 1]
+    foreach index {4 6 7 10} {
+        set gap($index) [expr {[dict get [lindex $upper_row $index 1] x2] + $unit_gap / 2.0}]
+    }
+
+    # Widlar sources: the lower bus up over the resistor to the upper bus,
+    # which lands on the resistor's upper head. Every ohm here adds about
+    # 0.13% to the law's resistance, so the buses are wide and the head
+    # carries as many vias as it holds.
+    paint_rect metal2 [expr {$last_x + 0.3}] [expr {$low_y - 4.75}] $wx2 [expr {$nmos_y - 2.25}]
+    foreach dx {-1.5 -1.0 -0.5 0 0.5 1.0 1.5} {
+        foreach dy {-0.75 -0.25 0.25 0.75} {
+            via1_at [expr {$law_x + $dx}] [expr {$track_4 + $dy}]
+        }
+    }
+    paint_rect metal1 [expr {$law_x - 1.98}] [expr {$law_foot - 1.0}] \
+        [expr {$pring_right - 0.3}] [expr {$law_foot + 1.0}]
+
+    # iref to the lower row's gates
+    set x $gap(6)
+    via2_at $x $track_2
+    lassign [gate_band [lindex $lower_row 1 1] 1] low high
+    set y [expr {($low + $high) / 2.0}]
+    via1_at $x $y
+    via2_at $x $y
+    paint_rect metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $track_2
+
+    # vb2 between the rows
+    set x $gap(10)
+    via2_at $x $track_1
+    via2_at $x [expr {$low_y + 3.5}]
+    paint_rect metal3 [expr {$x - 0.25}] [expr {$low_y + 3.5}] [expr {$x + 0.25}] $track_1
 
     # iref clamp: drain on iref, source to the ring, gate to off
     via1_at [strip_x $clamp 0] $track_2
@@ -316,26 +418,9 @@ proc lna_mirror::draw {} {
     via1_at $clamp_x $off_y
 
     # PMOS well, ring and vdd strap
-    set nwell_right [expr {$cell_right - 1.71}]
     paint_rect nwell 0 [expr {$pmos_y2 - 7.0}] $nwell_right [expr {$nring_top + 0.2}]
     tap_ring nsd nsc 0.2 [expr {$pmos_y2 - 6.8}] [expr {$nwell_right - 0.2}] $nring_top $ring_width
     paint_rect metal1 0 0 $cell_right [expr {$pmos_y2 - 6.2}]
-
-    # PMOS rows, unit order D B B B A B B B D (A xmp0, B xmp1, D dummy)
-    set pmos_order {D B B B A B B B D}
-    set pmos_rows {}
-    foreach row {1 2} center [list $pmos_y1 $pmos_y2] {
-        set x 1.4
-        set units {}
-        set index 0
-        foreach role $pmos_order {
-            set unit [place_device xmp_r${row}_u$index pfet 10 1 4 $x [expr {$center - 5.5}]]
-            lappend units [list $role $unit]
-            set x [expr {[dict get $unit x2] + $pmos_gap}]
-            incr index
-        }
-        lappend pmos_rows $units
-    }
 
     set vb1_x [expr {$cell_right - 0.7}]
     foreach units $pmos_rows center [list $pmos_y1 $pmos_y2] {
@@ -370,22 +455,75 @@ proc lna_mirror::draw {} {
     lassign [gate_band [lindex $lower 1 1] 1] low2 high2
     paint_rect metal1 [gate_left [lindex $upper 1 1]] $low2 [gate_right [lindex $upper end-1 1]] $high
 
-    # vp from the NMOS mirror down to the upper PMOS gate line
+    # Subtraction mirror: sources on vdd, xmpc's drains on vp, xmpd's drains
+    # on its gate line, pc. Its tracks keep clear of the vb1 tracks, which
+    # cross the row.
+    set vdd_track [expr {$law_y - 4.8}]
+    set vp_track [expr {$law_y + 6.6}]
+    set ring_x [expr {$nwell_right - 0.5}]
+    paint_rect metal2 [dict get [lindex $law_units 0 1] x1] [expr {$vdd_track - 0.4}] \
+        [expr {$ring_x + 0.2}] [expr {$vdd_track + 0.4}]
+    via1_at $ring_x $vdd_track
+    paint_rect metal2 [dict get [lindex $law_units 1 1] x1] [expr {$vp_track - 0.4}] \
+        [dict get [lindex $law_units end-1 1] x2] [expr {$vp_track + 0.4}]
+    foreach item $law_units {
+        lassign $item role unit
+        via1_at [strip_x $unit 0] $vdd_track
+        switch $role {
+            C {via1_at [strip_x $unit 1] $vp_track}
+            P {strip_to_gate $unit 1 1}
+            D {
+                via1_at [strip_x $unit 1] $vdd_track
+                short_dummy $unit
+            }
+        }
+    }
+    set first [lindex $law_units 1 1]
+    lassign [gate_band $first 1] pc_low pc_high
+    paint_rect metal1 [gate_left $first] $pc_low [gate_right [lindex $law_units end-1 1]] $pc_high
+
+    # vp from both mirror rows down to the upper PMOS gate line
     lassign [gate_band [lindex $upper 1 1] 1] vp_low vp_high
-    set vp_x [expr {([dict get [lindex $b_units 0] x2] + [dict get [lindex $active 4 1] x1]) / 2.0}]
-    paint_rect metal2 [expr {$vp_x - 0.2}] [expr {$vp_low}] [expr {$vp_x + 0.2}] [expr {$track_4 + 0.4}]
+    set vp_x $gap(4)
+    set vp_y [expr {$vp_low + 0.195}]
+    foreach centre [list $nmos_y $low_y] {
+        via2_at $vp_x [expr {$centre + 2.35}]
+    }
+    paint_rect metal3 [expr {$vp_x - 0.25}] $vp_y [expr {$vp_x + 0.25}] [expr {$nmos_y + 2.35}]
     paint_rect metal1 [expr {$vp_x - 0.25}] $vp_low [expr {$vp_x + 0.25}] [expr {$vp_low + 0.4}]
-    via1_at $vp_x [expr {$vp_low + 0.195}]
+    via1_at $vp_x $vp_y
+    via2_at $vp_x $vp_y
 
-    # Switches beside the NMOS ring, in their own part of the well
-    set switch_well_x [expr {$pring_right + 1.8}]
-    paint_rect nwell $switch_well_x [expr {$nring_top}] [expr {$switch_well_x + 5.3}] [expr {$nmos_y + 3.0}]
-    set switch [place_device xmsw pfet 4 0.15 1 [expr {$switch_well_x + 0.75}] $nmos_y botc 0]
-    set switch [centre_device xmsw $switch $nmos_y]
-    set vp_clamp [place_device xmcvp pfet 2 0.15 1 [expr {$switch_well_x + 3.75}] $nmos_y botc 0]
-    set vp_clamp [centre_device xmcvp $vp_clamp $nmos_y]
+    # pc from xmnc's drain down to the subtraction mirror's gate line
+    set pc_unit [lindex $lower_row 8 1]
+    set pc_x [expr {[dict get $pc_unit x2] + $unit_gap / 2.0}]
+    set pc_track [expr {$low_y + 1.2}]
+    paint_rect metal2 [expr {[strip_x $pc_unit 1] - 0.3}] [expr {$pc_track - 0.4}] \
+        [expr {$pc_x + 0.3}] [expr {$pc_track + 0.4}]
+    via2_at $pc_x $pc_track
+    set landing [expr {[dict get $first x2] + $pmos_gap / 2.0}]
+    set pc_y [expr {($pc_low + $pc_high) / 2.0}]
+    paint_rect metal3 [expr {$pc_x - 0.25}] [expr {$pc_y - 0.25}] [expr {$pc_x + 0.25}] $pc_track
+    paint_rect metal3 [expr {$pc_x - 0.25}] [expr {$pc_y - 0.25}] [expr {$landing + 0.25}] [expr {$pc_y + 0.25}]
+    via1_at $landing $pc_y
+    via2_at $landing $pc_y
 
-    foreach device [list $switch $vp_clamp] {
+    # Switches beside the NMOS ring, in their own part of the well, level
+    # with the lower row so that they stay within 15 um of the well's taps.
+    # off, on and vb1 step left above the upper row, so that their pins keep
+    # clear of the bias spine beside the cell in lna_core.
+    set switch_y $low_y
+    foreach net {off on vb1} step {3.4 2.4 1.4} shift {10.9 9.9 8.9} {
+        set jog_y($net) [expr {$cell_top - $step}]
+        set pin_x($net) [expr {$cell_right - $shift}]
+    }
+    paint_rect nwell $switch_well_x [expr {$nring_top}] [expr {$switch_well_x + 5.3}] [expr {$switch_y + 3.0}]
+    set switch [place_device xmsw pfet 4 0.15 1 [expr {$switch_well_x + 0.75}] $switch_y botc 0]
+    set switch [centre_device xmsw $switch $switch_y]
+    set vp_clamp [place_device xmcvp pfet 2 0.15 1 [expr {$switch_well_x + 3.75}] $switch_y botc 0]
+    set vp_clamp [centre_device xmcvp $vp_clamp $switch_y]
+
+    foreach device [list $switch $vp_clamp] net {off on} {
         set x [strip_x $device 1]
         paint_rect metal1 [expr {$x - 0.115}] [expr {$nring_top - 0.3}] [expr {$x + 0.115}] \
             [expr {[dict get $device cy] - [dict get $device w] / 2.0 + 0.3}]
@@ -393,7 +531,15 @@ proc lna_mirror::draw {} {
         set x [dict get $device cx]
         paint_rect metal1 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$low + 0.54}]
         via1_at $x [expr {$low + 0.29}]
-        paint_rect metal2 [expr {$x - 0.2}] [expr {$low + 0.1}] [expr {$x + 0.2}] $cell_top
+        paint_rect metal2 [expr {$x - 0.2}] [expr {$low + 0.1}] [expr {$x + 0.2}] [expr {$jog_y($net) + 0.2}]
+    }
+    set jog_x(off) [dict get $switch cx]
+    set jog_x(on) [dict get $vp_clamp cx]
+    set jog_x(vb1) [expr {$cell_right - 0.7}]
+    foreach net {off on vb1} {
+        set y $jog_y($net)
+        paint_rect metal2 [expr {$pin_x($net) - 0.2}] [expr {$y - 0.2}] [expr {$jog_x($net) + 0.2}] [expr {$y + 0.2}]
+        paint_rect metal2 [expr {$pin_x($net) - 0.2}] $y [expr {$pin_x($net) + 0.2}] $cell_top
     }
 
     # off from the iref clamp to the vsw switch
@@ -406,35 +552,37 @@ proc lna_mirror::draw {} {
         [expr {$res_right_head + 0.5}] [expr {$res_y + 0.45}]
     via1_at $res_right_head $res_y
     paint_rect metal2 [expr {$res_right_head - 0.2}] [expr {$res_y - 0.2}] [expr {$vsw_x + 0.2}] [expr {$res_y + 0.2}]
-    paint_rect metal2 [expr {$vsw_x - 0.2}] [expr {$res_y - 0.2}] [expr {$vsw_x + 0.2}] [expr {$nmos_y - 0.8}]
-    via1_at $vsw_x [expr {$nmos_y - 1.0}]
+    paint_rect metal2 [expr {$vsw_x - 0.2}] [expr {$res_y - 0.2}] [expr {$vsw_x + 0.2}] [expr {$switch_y - 0.8}]
+    via1_at $vsw_x [expr {$switch_y - 1.0}]
 
-    # vp from the clamp's drain to the upper PMOS gate line
+    # vp from the clamp's drain to the upper PMOS gate line, and down to
+    # xmpc's drain track
     set clamp_drain [strip_x $vp_clamp 0]
     set landing [expr {[gate_right [lindex $upper end-1 1]] - 0.3}]
-    via1_at $clamp_drain $nmos_y
-    paint_rect metal2 [expr {$clamp_drain - 0.2}] [expr {$vp_low}] [expr {$clamp_drain + 0.2}] [expr {$nmos_y + 0.2}]
+    via1_at $clamp_drain $switch_y
+    paint_rect metal2 [expr {$clamp_drain - 0.2}] [expr {$vp_low}] [expr {$clamp_drain + 0.2}] [expr {$switch_y + 0.2}]
     paint_rect metal2 $landing $vp_low [expr {$clamp_drain + 0.2}] [expr {$vp_low + 0.4}]
     paint_rect metal1 [expr {$landing - 0.25}] $vp_low [expr {$landing + 0.25}] [expr {$vp_low + 0.4}]
     via1_at $landing [expr {$vp_low + 0.195}]
+    set x [strip_x [lindex $law_units end-1 1] 1]
+    paint_rect metal2 [expr {$x - 0.2}] $vp_track [expr {$x + 0.2}] [expr {$vp_low + 0.4}]
 
     # vb1 riser at the right edge
-    paint_rect metal2 [expr {$vb1_x - 0.3}] [expr {$pmos_y2 - 2.4}] [expr {$vb1_x + 0.3}] $cell_top
+    paint_rect metal2 [expr {$vb1_x - 0.3}] [expr {$pmos_y2 - 2.4}] [expr {$vb1_x + 0.3}] [expr {$jog_y(vb1) + 0.2}]
 
     # Outputs up to the top edge
     set vcas_x [dict get $mv1 cx]
     paint_rect metal2 [expr {$vcas_x - 0.3}] [expr {$track_1}] [expr {$vcas_x + 0.3}] $cell_top
-    set vb2_x [expr {([dict get [lindex $active 4 1] x2] + [dict get [lindex $active 5 1] x1]) / 2.0}]
+    set vb2_x $gap(7)
     paint_rect metal2 [expr {$vb2_x - 0.3}] [expr {$track_1}] [expr {$vb2_x + 0.3}] $cell_top
 
     # Ports
     set top_pin [expr {$cell_top - 0.5}]
     pin vcas metal2 [expr {$vcas_x - 0.3}] $top_pin [expr {$vcas_x + 0.3}] $cell_top
     pin vb2 metal2 [expr {$vb2_x - 0.3}] $top_pin [expr {$vb2_x + 0.3}] $cell_top
-    pin off metal2 [expr {$switch_x - 0.2}] $top_pin [expr {$switch_x + 0.2}] $cell_top
-    set on_x [dict get $vp_clamp cx]
-    pin on metal2 [expr {$on_x - 0.2}] $top_pin [expr {$on_x + 0.2}] $cell_top
-    pin vb1 metal2 [expr {$vb1_x - 0.3}] $top_pin [expr {$vb1_x + 0.3}] $cell_top
+    foreach net {off on vb1} {
+        pin $net metal2 [expr {$pin_x($net) - 0.2}] $top_pin [expr {$pin_x($net) + 0.2}] $cell_top
+    }
     pin iref_int metal2 0 [expr {$track_2 - 0.4}] 0.5 [expr {$track_2 + 0.4}]
     pin vss metal1 0 [expr {$pring_top - $ring_width}] $cell_right $cell_top
     pin vdd metal1 0 0 $cell_right [expr {$pmos_y2 - 6.2}]
