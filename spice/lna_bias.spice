@@ -9,12 +9,14 @@ xmn2 vb2 iref vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61
 
 * PMOS mirror, 40 um^2 units at 50 uA each
 xmp0 ap0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.2
-* 40.67 um fingers, 1.7% above six, centre M1's error over the corners, since M1r moves only by whole fingers
-xmp1 ap1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=488 l=1 nf=12 ad=70.76 as=82.55 pd=491.5 ps=573.4
+* 40.84 um fingers (10.21 um on the 5 nm grid), 2.1% above six, centre M1's error over the corners, since M1r moves only by whole fingers
+xmp1 ap1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=490.08 l=1 nf=12 ad=71.05 as=82.89 pd=493.5 ps=575.7
 * Cascodes with their gates on vp, so xmp1 sees xmp0's drain voltage whatever vdr does. Both
 * upper devices sit 70 to 100 mV into triode, which costs nothing while their drains match.
-xmp0c vp vp ap0 vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9
-xmp1c vdr vp ap1 vdd sky130_fd_pr__pfet_01v8 w=1952 l=1 nf=48 ad=283 as=294.8 pd=1965.9 ps=2047.8
+* At 0.7 um their gates load vp half as much as at 1 um, because the law's 75 uA at ss_cold
+* must slew vp from vdd within the precharge.
+xmp0c vp vp ap0 vdd sky130_fd_pr__pfet_01v8 w=224 l=0.7 nf=8 ad=32.48 as=40.6 pd=225.6 ps=282
+xmp1c vdr vp ap1 vdd sky130_fd_pr__pfet_01v8 w=1372.08 l=0.7 nf=48 ad=198.9 as=207.2 pd=1381.8 ps=1439.4
 
 * M1 replica with its own cascode, so its Vds follows M1
 * Drawn at 1:3.84 with M1's 5 um fingers. 5 um is the edge of a model bin, and a finger a
