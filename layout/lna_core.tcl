@@ -265,14 +265,13 @@ tap_ring p {*}$ring1
 rect m1 [expr {[lindex $m2rl 1] + 1.0}] [expr {$y2 - 1.0}] [expr {[lindex $m2row 0] - 1.0}] [expr {$y2 + 1.0}]
 rect m1 [expr {[lindex $m2row 1] + 1.0}] [expr {$y2 - 1.0}] [expr {[lindex $m2rr 0] - 1.0}] [expr {$y2 + 1.0}]
 
-# vb1: each M2r drain plate down the outer side onto its M1r gate ring
+# vb1: a met2 strap up the outer side of each M1r gate ring, clear of the
+# M2r drain plate (vdr) beside it
 set xa [expr {[lindex $m1rl 0] - 1.115}]
 rect m2 $xa [expr {$y1 - 1.0}] [expr {$xa + 0.5}] [expr {$y2 + 2.4}]
-rect m2 $xa [expr {$y2 + 0.2}] [expr {[lindex $m2rl 1] + 0.2}] [expr {$y2 + 2.4}]
 via1 [expr {$xa + 0.11}] [expr {$y1 - 0.9}] [expr {$xa + 0.39}] [expr {$y1 + 0.9}]
 set xb [expr {[lindex $m1rr 1] + 1.115}]
 rect m2 [expr {$xb - 0.5}] [expr {$y1 - 1.0}] $xb [expr {$y2 + 2.4}]
-rect m2 [expr {[lindex $m2rr 0] - 0.2}] [expr {$y2 + 0.2}] $xb [expr {$y2 + 2.4}]
 via1 [expr {$xb - 0.39}] [expr {$y1 - 0.9}] [expr {$xb - 0.11}] [expr {$y1 + 0.9}]
 
 # ---------------------------------------------------------------------------
@@ -405,8 +404,8 @@ foreach yc $rsr_legs next [lrange $rsr_legs 1 end] side {left right left right} 
 
 # Enable switches beside the nodes they clamp, and the enable drivers
 set group1 [switch_row nfet 18.0 -12.5 {
-    {xmcg1 1 g1 off vss} {xmcvb1 2 vb1 off vss} {xmpre1 4 vb1 pre_on g1}
-} {off pre_on} {g1 vb1}]
+    {xmcg1 1 g1 off vss} {xmcvb1 2 vb1 off vss} {xmcvdr 1 vdr off vss} {xmpre1 4 vb1 pre_on g1}
+} {off pre_on} {g1 vb1 vdr}]
 set group2p [switch_row pfet -27.0 25.0 {
     {xmcg2 1 g2 on vdd} {xmcvb2 2 vb2 on vdd} {xmpre2p 4 vb2 pre_b g2}
 } {on pre_b pre_on} {g2 vb2}]
@@ -427,7 +426,7 @@ proc track {group side net} { return [dict get [lindex $group 0] $side,$net] }
 # Bias spine: one met3 column a net between the drivers and the core. Taps
 # reach it on met4, so that they cross the other columns.
 
-array set spine {off -47.0 on -46.2 pre_b -45.4 pre_on -44.6 vb1 -43.8 vcas -43.0 vb2 -42.2}
+array set spine {off -47.0 on -46.2 pre_b -45.4 pre_on -44.6 vb1 -43.8 vcas -43.0 vb2 -42.2 vdr -41.4}
 array set spine_y {}
 
 proc tap {net y x} {
@@ -541,6 +540,16 @@ set t [track $group1 down vb1]
 rect m3 [lindex $t 1] [expr {[lindex $t 0] - 0.2}] [expr {$vbr + 0.2}] [expr {[lindex $t 0] + 0.2}]
 up2 $vbr [lindex $t 0]
 
+# vdr: both M2r drain plates joined over the block on met4, above vb1's bar,
+# to the spine and the clamp in group 1
+foreach x [list [expr {$rl + 1.5}] [expr {$rr - 1.74}]] { up2 $x 9.9 4 }
+rect m4 $spine(vdr) 9.7 [expr {$rr - 1.54}] 10.1
+via3 [expr {$spine(vdr) - 0.18}] 9.72 [expr {$spine(vdr) + 0.18}] 10.08
+lappend spine_y(vdr) 9.9
+set t [track $group1 down vdr]
+rect m3 $spine(vdr) [expr {[lindex $t 0] - 0.2}] [lindex $t 1] [expr {[lindex $t 0] + 0.2}]
+lappend spine_y(vdr) [lindex $t 0]
+
 # vcas: M2 gate rings to the spine and to Ccas
 stack -33.0 [expr {$y2 + 3.325}] 4
 tap vcas [expr {$y2 + 3.325}] -33.0
@@ -650,7 +659,7 @@ set mirror_pins {}
 load lna_mirror
 select top cell
 set mirror_box [box values]
-foreach net {iref_int vb1 vb2 vcas off on vdd vss} {
+foreach net {iref_int ap0 ap1 vp vb2 vcas off on vdd vss} {
     findlabel $net
     dict set mirror_pins $net [box values]
 }
@@ -672,7 +681,7 @@ proc pin {net} {
 
 # Signal pins up to their own level, then across to the spine
 set level -15.2
-foreach net {vcas vb2 off on vb1} {
+foreach net {vcas vb2 off on} {
     lassign [pin $net] xa ya xb yb
     set x [expr {($xa + $xb) / 2.0}]
     rect m2 [expr {$x - 0.2}] [expr {$yb - 0.3}] [expr {$x + 0.2}] $level
@@ -720,6 +729,258 @@ set yv [expr {($ya + $yb) / 2.0}]
 rect m1 -112.6 [expr {$yv - 0.4}] [expr {$xa + 1.0}] [expr {$yv + 0.4}]
 via1 -112.6 [expr {$yv - 0.3}] -112.0 [expr {$yv + 0.3}]
 rect m2 -113.0 [expr {$yv - 0.4}] -112.0 19.2
+
+# ---------------------------------------------------------------------------
+# PMOS mirror cascodes, left of the bias cell in a well of their own. Two rows
+# of four-finger units, D B B B A B B B D as in the cell's mirror rows
+# (A xmp0c, B xmp1c, D dummy). xmp1c's fingers are 40.67 um against xmp0c's
+# 40 um, the same 1.7% trim as in the mirror below them.
+
+set cascode_rows {}
+set row_y [expr {$my + 23.2}]
+foreach row {1 2} {
+    set x 0.0
+    set units {}
+    foreach role {D B B B A B B B D} index {0 1 2 3 4 5 6 7 8} {
+        set width [expr {$role eq "B" ? 40.67 : 40}]
+        set name xmpc_r${row}_u$index
+        set unit [lna_mirror::place_device $name pfet $width 1 4 $x [expr {$row_y - 21.0}]]
+        set unit [lna_mirror::centre_device $name $unit $row_y]
+        lappend units [list $role $unit $name]
+        set x [expr {[dict get $unit x2] + 1.0}]
+    }
+    lappend cascode_rows $units
+    set row_y [expr {$row_y + 42.3}]
+}
+
+# Rows moved as one, to end 7.8 um left of the bias cell
+set well_right [expr {$mx - 7.8}]
+set shift [expr {$well_right - 1.4 - [dict get [lindex $cascode_rows 0 end 1] x2]}]
+set moved {}
+foreach units $cascode_rows {
+    set row {}
+    foreach item $units {
+        lassign $item role unit name
+        select cell $name
+        lna_mirror::shift_selection $shift 0
+        select clear
+        foreach key {cx x1 x2} { dict set unit $key [expr {[dict get $unit $key] + $shift}] }
+        lappend row [list $role $unit]
+    }
+    lappend moved $row
+}
+set cascode_rows $moved
+set lower [lindex $cascode_rows 0]
+set upper [lindex $cascode_rows 1]
+set well_left [expr {[dict get [lindex $lower 0 1] x1] - 1.4}]
+set well_top [expr {[dict get [lindex $upper 0 1] cy] + 22.2}]
+
+# Well, tap ring, and the bias cell's vdd strap run out under the ring
+rect nwell $well_left [expr {$my + 1.0}] $well_right $well_top
+lna_mirror::tap_ring nsd nsc [expr {$well_left + 0.2}] [expr {$my + 1.2}] [expr {$well_right - 0.2}] [expr {$well_top - 0.2}] 0.6
+rect m1 $well_left $my $mx [expr {$my + 1.8}]
+
+# Risers on met3 beside the well
+set riser_x [dict create vp [expr {$well_right + 0.8}] ap0 [expr {$well_right + 1.8}] \
+    ap1 [expr {$well_right + 2.8}] vdr [expr {$well_right + 3.8}]]
+proc riser_via {net y} {
+    global riser_x
+    up2 [dict get $riser_x $net] $y
+}
+
+foreach units $cascode_rows side {1 -1} {
+    set center [dict get [lindex $units 0 1] cy]
+    set tracks [dict create vdr [expr {$center + 12.0}] ap1 [expr {$center + 4.0}] ap0 [expr {$center - 4.0}]]
+    set first [dict get [lindex $units 1 1] x1]
+    dict for {net y} $tracks {
+        set start [expr {$net eq "ap0" ? [dict get [lindex $units 4 1] x1] : $first}]
+        rect m2 $start [expr {$y - 0.4}] [expr {[dict get $riser_x $net] + 0.3}] [expr {$y + 0.4}]
+        riser_via $net $y
+    }
+    foreach item $units {
+        lassign $item role unit
+        switch $role {
+            A {
+                foreach index {0 2 4} { lna_mirror::via1_at [lna_mirror::strip_x $unit $index] [dict get $tracks ap0] }
+                foreach index {1 3} { lna_mirror::strip_to_gate $unit $index $side }
+            }
+            B {
+                foreach index {0 2 4} { lna_mirror::via1_at [lna_mirror::strip_x $unit $index] [dict get $tracks ap1] }
+                foreach index {1 3} { lna_mirror::via1_at [lna_mirror::strip_x $unit $index] [dict get $tracks vdr] }
+            }
+            D { lna_mirror::short_dummy $unit }
+        }
+    }
+
+    # Dummies onto the ring
+    set left [lindex $units 0 1]
+    set right [lindex $units end 1]
+    rect m1 [expr {$well_left + 0.2}] [expr {$center - 0.2}] [expr {[lna_mirror::strip_x $left 0] + 0.115}] [expr {$center + 0.2}]
+    rect m1 [expr {[lna_mirror::strip_x $right 4] - 0.115}] [expr {$center - 0.2}] [expr {$well_right - 0.2}] [expr {$center + 0.2}]
+
+    # Gate bars at xmp1c's contacts. xmp0c's sit 0.335 um nearer the row
+    # centre, inside xmp1c's diffusion height, so each gets its own piece up
+    # to the bar rather than a bar wide enough for both.
+    foreach band {1 -1} {
+        lassign [lna_mirror::gate_band [lindex $units 1 1] $band] low high
+        rect m1 [lna_mirror::gate_left [lindex $units 1 1]] $low [lna_mirror::gate_right [lindex $units end-1 1]] $high
+        set unit [lindex $units 4 1]
+        lassign [lna_mirror::gate_band $unit $band] unit_low unit_high
+        rect m1 [lna_mirror::gate_left $unit] [expr {min($low, $unit_low)}] \
+            [lna_mirror::gate_right $unit] [expr {max($high, $unit_high)}]
+    }
+
+    # Well taps between the units, since the diffusion runs more than 15 um
+    # from the ring. Their li runs on to the ring's outer side, so that they
+    # hang on vdd's metal and not on the well alone.
+    if {$side > 0} {
+        set li_low [expr {$my + 1.5}]
+        set li_high [expr {$center + 19.6}]
+    } else {
+        set li_low [expr {$center - 19.6}]
+        set li_high [expr {$well_top - 0.5}]
+    }
+    foreach item [lrange $units 0 end-1] next [lrange $units 1 end] {
+        set x [expr {([dict get [lindex $item 1] x2] + [dict get [lindex $next 1] x1]) / 2.0}]
+        rect nsd [expr {$x - 0.21}] [expr {$center - 19.8}] [expr {$x + 0.21}] [expr {$center + 19.8}]
+        rect nsc [expr {$x - 0.085}] [expr {$center - 19.5}] [expr {$x + 0.085}] [expr {$center + 19.5}]
+        rect locali [expr {$x - 0.085}] $li_low [expr {$x + 0.085}] $li_high
+    }
+}
+
+# vp: the two rows' facing gate bars joined, out over the ring to its riser
+set vp_low [lindex [lna_mirror::gate_band [lindex $lower 1 1] 1] 0]
+set vp_high [lindex [lna_mirror::gate_band [lindex $upper 1 1] -1] 1]
+rect m1 [lna_mirror::gate_left [lindex $lower 1 1]] $vp_low [lna_mirror::gate_right [lindex $lower end-1 1]] $vp_high
+set vp_y [expr {($vp_low + $vp_high) / 2.0}]
+set vp_x [expr {[lna_mirror::gate_right [lindex $lower end-1 1]] - 0.3}]
+lna_mirror::via1_at $vp_x $vp_y
+rect m2 $vp_x [expr {$vp_y - 0.3}] [expr {[dict get $riser_x vp] + 0.3}] [expr {$vp_y + 0.3}]
+riser_via vp $vp_y
+
+# Risers down to the bias cell's pins, each pin on met3 across the vdd riser
+set riser_top [dict create vp $vp_y]
+foreach net {ap0 ap1} {
+    dict set riser_top $net [expr {[dict get [lindex $upper 0 1] cy] + ($net eq "ap0" ? -4.0 : 4.0)}]
+}
+foreach net {vp ap0 ap1} {
+    lassign [pin $net] xa ya xb yb
+    set y [expr {($ya + $yb) / 2.0}]
+    set x [dict get $riser_x $net]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {[dict get $riser_top $net] + 0.3}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$xa + 0.45}] [expr {$y + 0.3}]
+    up2 [expr {$xa + 0.25}] $y
+}
+
+# ---------------------------------------------------------------------------
+# Follower group left of the spine: xmf and xmn3 in one tap ring, xcbyp above
+
+# Row of short fingers whose gate contacts alternate bottom (even gates) and
+# top (odd), joined by a met1 frame. Even stripes go to the upper met2 plate,
+# odd ones to the lower plate.
+proc short_row {model name cx cy w nf} {
+    place $model $name $cx $cy w $w l 0.15 nf $nf guard 0
+    set pitch 0.48
+    set x0 [expr {$cx - $nf * $pitch / 2.0}]
+    set xn [expr {$cx + $nf * $pitch / 2.0}]
+    set padlo [expr {$w / 2.0 + 0.16}]
+    set bandlo [expr {$w / 2.0 + 0.55}]
+    set bandhi [expr {$bandlo + 0.55}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set xg [expr {$x0 + ($j + 0.5) * $pitch}]
+        set side [expr {$j % 2 ? 1 : -1}]
+        rect m1 [expr {$xg - 0.145}] [expr {$cy + $side * $padlo}] [expr {$xg + 0.145}] [expr {$cy + $side * $bandhi}]
+    }
+    set rx0 [expr {$x0 - 1.115}]
+    set rx1 [expr {$xn + 1.115}]
+    rect m1 $rx0 [expr {$cy + $bandlo}] $rx1 [expr {$cy + $bandhi}]
+    rect m1 $rx0 [expr {$cy - $bandhi}] $rx1 [expr {$cy - $bandlo}]
+    rect m1 $rx0 [expr {$cy - $bandhi}] [expr {$rx0 + 0.5}] [expr {$cy + $bandhi}]
+    rect m1 [expr {$rx1 - 0.5}] [expr {$cy - $bandhi}] $rx1 [expr {$cy + $bandhi}]
+    set top [expr {$w / 2.0 - 0.2}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2} {
+            via1 [expr {$x - 0.13}] [expr {$cy - $top}] [expr {$x + 0.13}] [expr {$cy - 0.3}]
+        } else {
+            via1 [expr {$x - 0.13}] [expr {$cy + 0.3}] [expr {$x + 0.13}] [expr {$cy + $top}]
+        }
+    }
+    rect m2 [expr {$x0 - 0.2}] [expr {$cy + 0.2}] [expr {$xn + 0.2}] [expr {$cy + $w / 2.0}]
+    rect m2 [expr {$x0 - 0.2}] [expr {$cy - $w / 2.0}] [expr {$xn + 0.2}] [expr {$cy - 0.2}]
+    return [list $x0 $xn $bandhi]
+}
+
+set follower_y 26.0
+set follower_x -56.0
+lassign [short_row sky130_fd_pr__nfet_01v8_lvt xmf $follower_x $follower_y 4 20] fx0 fxn fband
+set frame_left [expr {$fx0 - 1.115}]
+
+# xmn3 left of the follower, gate contact on top only
+set bias [lna_mirror::place_device xmn3 nfet 2 2 1 [expr {$frame_left - 4.5}] $follower_y botc 0]
+set bias [lna_mirror::centre_device xmn3 $bias $follower_y]
+set ring_left [expr {[dict get $bias x1] - 1.3}]
+set ring_right [expr {$fxn + 2.715}]
+set ring_bottom [expr {$follower_y - $fband - 1.6}]
+set ring_top [expr {$follower_y + $fband + 1.6}]
+tap_ring p $ring_left $ring_bottom $ring_right $ring_top
+
+# Bypass across the follower: top plate vdr, bottom plate vb1 (its met4
+# strip on the right)
+set cap_bottom [expr {$ring_top + 1.5}]
+lassign [place sky130_fd_pr__cap_mim_m3_1 xcbyp 0 0 w 25 l 25] cap_w cap_h
+set cap_right -49.0
+select cell xcbyp
+move to [um [expr {$cap_right - $cap_w}]] [um $cap_bottom]
+select clear
+set cap_y [expr {$cap_bottom + $cap_h / 2.0}]
+
+# vss: ring across to group 2's ring
+rect m1 $ring_right [expr {$follower_y - 0.2}] [expr {[lindex $group2n 1] + 0.2}] [expr {$follower_y + 0.2}]
+
+# vdd: drain plate down to the vdd line below
+rect m2 [expr {$follower_x + 2.0}] 18.8 [expr {$follower_x + 3.0}] [expr {$follower_y - 0.2}]
+
+# xmn3: source onto the ring, drain onto the follower's source plate (vb1)
+set source_x [lna_mirror::strip_x $bias 0]
+set drain_x [lna_mirror::strip_x $bias 1]
+rect m1 $ring_left [expr {$follower_y - 0.2}] [expr {$source_x + 0.115}] [expr {$follower_y + 0.2}]
+rect m1 [expr {$drain_x - 0.13}] [expr {$follower_y + 0.2}] [expr {$drain_x + 0.13}] [expr {$follower_y + 0.9}]
+cut1 [expr {$drain_x - 0.13}] [expr {$follower_y + 0.25}] [expr {$drain_x + 0.13}] [expr {$follower_y + 0.85}]
+rect m2 [expr {$drain_x - 0.13}] [expr {$follower_y + 0.2}] [expr {$fx0 + 0.2}] [expr {$follower_y + 0.9}]
+
+# vb1: source plate up into the bypass's bottom plate, which the spine
+# reaches on the met4 strip
+up2 $follower_x [expr {$follower_y + 1.1}]
+rect m3 [expr {$follower_x - 0.3}] [expr {$follower_y + 0.8}] [expr {$follower_x + 0.3}] [expr {$cap_bottom + 1.0}]
+tap vb1 $cap_y [expr {$cap_right - 0.6}]
+
+# vdr: follower gate frame up into the top plate and across to the spine
+set vdr_y [expr {$follower_y - 1.5}]
+stack [expr {$frame_left + 0.25}] $vdr_y 4
+rect m4 [expr {$frame_left - 0.15}] $vdr_y [expr {$frame_left + 0.65}] [expr {$cap_bottom + 1.5}]
+tap vdr $vdr_y [expr {$frame_left + 0.25}]
+
+# vdr: xmp1c's riser up to the top plate's left edge
+set x [dict get $riser_x vdr]
+set y [expr {[dict get [lindex $lower 0 1] cy] + 12.0}]
+rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$cap_y + 0.3}]
+lift $x $cap_y
+rect m4 [expr {$x - 0.3}] [expr {$cap_y - 0.4}] [expr {$cap_right - $cap_w + 1.5}] [expr {$cap_y + 0.4}]
+
+# iref_int: the bias cell's pin up the left side on met3 to xmn3's gate
+lassign [lna_mirror::gate_band $bias 1] gate_low gate_high
+set gate_x [dict get $bias cx]
+rect m1 [expr {$gate_x - 0.2}] $gate_low [expr {$gate_x + 0.2}] [expr {$gate_low + 0.54}]
+lna_mirror::via1_at $gate_x [expr {$gate_low + 0.29}]
+set iref_y [expr {$ring_top - 1.2}]
+rect m2 [expr {$gate_x - 0.2}] [expr {$gate_low + 0.1}] [expr {$gate_x + 0.2}] [expr {$iref_y + 0.3}]
+up2 $gate_x $iref_y
+lassign [pin iref_int] xa ya xb yb
+set iref_x [expr {$xa + 0.6}]
+up2 $iref_x [expr {$ya + 0.5}]
+rect m3 [expr {$iref_x - 0.3}] [expr {$ya + 0.2}] [expr {$iref_x + 0.3}] [expr {$iref_y + 0.3}]
+rect m3 [expr {$iref_x - 0.3}] [expr {$iref_y - 0.3}] [expr {$gate_x + 0.3}] [expr {$iref_y + 0.3}]
 
 # Spine columns
 foreach net [array names spine_y] {

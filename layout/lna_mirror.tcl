@@ -322,6 +322,9 @@ proc lna_mirror::draw {} {
     paint_rect metal1 0 0 $cell_right [expr {$pmos_y2 - 6.2}]
 
     # PMOS rows, unit order D B B B A B B B D (A xmp0, B xmp1, D dummy)
+    # xmp1's fingers are 10.17 um, 1.7% wider than xmp0's, which trims the
+    # mirror ratio. Every unit is centred on its row, and xmp0's gate contacts
+    # get their own piece of bar, because they sit 0.085 um nearer the centre.
     set pmos_order {D B B B A B B B D}
     set pmos_rows {}
     foreach row {1 2} center [list $pmos_y1 $pmos_y2] {
@@ -329,7 +332,10 @@ proc lna_mirror::draw {} {
         set units {}
         set index 0
         foreach role $pmos_order {
-            set unit [place_device xmp_r${row}_u$index pfet 10 1 4 $x [expr {$center - 5.5}]]
+            set width [expr {$role eq "B" ? 10.17 : 10}]
+            set name xmp_r${row}_u$index
+            set unit [place_device $name pfet $width 1 4 $x [expr {$center - 5.5}]]
+            set unit [centre_device $name $unit $center]
             lappend units [list $role $unit]
             set x [expr {[dict get $unit x2] + $pmos_gap}]
             incr index
@@ -337,14 +343,20 @@ proc lna_mirror::draw {} {
         lappend pmos_rows $units
     }
 
-    set vb1_x [expr {$cell_right - 0.7}]
-    foreach units $pmos_rows center [list $pmos_y1 $pmos_y2] {
-        set vdd_track [expr {$center + 2.0}]
-        set vb1_track [expr {$center - 2.0}]
+    # Tracks: ap1 on the row centre, ap0 on the side that faces the other
+    # row, so that one short riser joins the two ap0 tracks
+    set ap1_x [expr {$cell_right - 0.7}]
+    foreach units $pmos_rows center [list $pmos_y1 $pmos_y2] side {1 -1} {
+        set vdd_track [expr {$center + 2.0 * $side}]
+        set ap0_track [expr {$center - 2.0 * $side}]
+        set ap1_track $center
         paint_rect metal2 0.2 [expr {$vdd_track - 0.4}] [dict get [lindex $units end 1] x2] [expr {$vdd_track + 0.4}]
         via1_at 0.5 $vdd_track
-        paint_rect metal2 [dict get [lindex $units 1 1] x1] [expr {$vb1_track - 0.4}] \
-            [expr {$vb1_x + 0.3}] [expr {$vb1_track + 0.4}]
+        paint_rect metal2 [dict get [lindex $units 1 1] x1] [expr {$ap1_track - 0.4}] \
+            [expr {$ap1_x + 0.3}] [expr {$ap1_track + 0.4}]
+        set ap0_unit [lindex $units 4 1]
+        paint_rect metal2 [dict get $ap0_unit x1] [expr {$ap0_track - 0.4}] \
+            [dict get $ap0_unit x2] [expr {$ap0_track + 0.4}]
         foreach item $units {
             lassign $item role unit
             foreach index {0 2 4} {
@@ -352,23 +364,47 @@ proc lna_mirror::draw {} {
             }
             foreach index {1 3} {
                 switch $role {
-                    A {strip_to_gate $unit $index 1}
-                    B {via1_at [strip_x $unit $index] $vb1_track}
+                    A {via1_at [strip_x $unit $index] $ap0_track}
+                    B {via1_at [strip_x $unit $index] $ap1_track}
                     D {via1_at [strip_x $unit $index] $vdd_track}
                 }
             }
             if {$role eq "D"} {short_dummy $unit}
         }
-        lassign [gate_band [lindex $units 1 1] 1] low high
-        paint_rect metal1 [gate_left [lindex $units 1 1]] $low [gate_right [lindex $units end-1 1]] $high
+        foreach side {1 -1} {
+            lassign [gate_band [lindex $units 1 1] $side] low high
+            if {$side > 0} {
+                paint_rect metal1 [gate_left [lindex $units 1 1]] $low [gate_right [lindex $units end-1 1]] $high
+            }
+            set unit [lindex $units 4 1]
+            lassign [gate_band $unit $side] unit_low unit_high
+            paint_rect metal1 [gate_left $unit] [expr {min($low, $unit_low)}] \
+                [gate_right $unit] [expr {max($high, $unit_high)}]
+        }
     }
 
     # vp gate line: join the two rows between them
     set upper [lindex $pmos_rows 0]
     set lower [lindex $pmos_rows 1]
-    lassign [gate_band [lindex $upper 1 1] -1] low high
-    lassign [gate_band [lindex $lower 1 1] 1] low2 high2
-    paint_rect metal1 [gate_left [lindex $upper 1 1]] $low2 [gate_right [lindex $upper end-1 1]] $high
+    set vp_line_low [lindex [gate_band [lindex $lower 1 1] 1] 0]
+    set vp_line_high [lindex [gate_band [lindex $upper 1 1] -1] 1]
+    paint_rect metal1 [gate_left [lindex $upper 1 1]] $vp_line_low [gate_right [lindex $upper end-1 1]] $vp_line_high
+
+    # ap0 riser between the rows, at the xmp0 units
+    set ap0_x [strip_x [lindex $upper 4 1] 2]
+    paint_rect metal2 [expr {$ap0_x - 0.3}] [expr {$pmos_y2 + 1.6}] [expr {$ap0_x + 0.3}] [expr {$pmos_y1 - 1.6}]
+
+    # ap1 riser at the right edge
+    paint_rect metal2 [expr {$ap1_x - 0.3}] [expr {$pmos_y2 - 0.4}] [expr {$ap1_x + 0.3}] [expr {$pmos_y1 + 0.4}]
+
+    # ap0, ap1 and vp out to the left edge for the cascodes
+    set ap0_pin_y [expr {$pmos_y1 - 2.0}]
+    paint_rect metal2 0 [expr {$ap0_pin_y - 0.4}] [dict get [lindex $upper 4 1] x1] [expr {$ap0_pin_y + 0.4}]
+    paint_rect metal2 0 [expr {$pmos_y1 - 0.4}] [dict get [lindex $upper 1 1] x1] [expr {$pmos_y1 + 0.4}]
+    set vp_pin_y [expr {($vp_line_low + $vp_line_high) / 2.0}]
+    set vp_pin_x [expr {[gate_left [lindex $upper 1 1]] + 0.4}]
+    paint_rect metal2 0 [expr {$vp_pin_y - 0.3}] $vp_pin_x [expr {$vp_pin_y + 0.3}]
+    via1_at $vp_pin_x $vp_pin_y
 
     # vp from the NMOS mirror down to the upper PMOS gate line
     lassign [gate_band [lindex $upper 1 1] 1] vp_low vp_high
@@ -418,9 +454,6 @@ proc lna_mirror::draw {} {
     paint_rect metal1 [expr {$landing - 0.25}] $vp_low [expr {$landing + 0.25}] [expr {$vp_low + 0.4}]
     via1_at $landing [expr {$vp_low + 0.195}]
 
-    # vb1 riser at the right edge
-    paint_rect metal2 [expr {$vb1_x - 0.3}] [expr {$pmos_y2 - 2.4}] [expr {$vb1_x + 0.3}] $cell_top
-
     # Outputs up to the top edge
     set vcas_x [dict get $mv1 cx]
     paint_rect metal2 [expr {$vcas_x - 0.3}] [expr {$track_1}] [expr {$vcas_x + 0.3}] $cell_top
@@ -434,7 +467,9 @@ proc lna_mirror::draw {} {
     pin off metal2 [expr {$switch_x - 0.2}] $top_pin [expr {$switch_x + 0.2}] $cell_top
     set on_x [dict get $vp_clamp cx]
     pin on metal2 [expr {$on_x - 0.2}] $top_pin [expr {$on_x + 0.2}] $cell_top
-    pin vb1 metal2 [expr {$vb1_x - 0.3}] $top_pin [expr {$vb1_x + 0.3}] $cell_top
+    pin ap0 metal2 0 [expr {$ap0_pin_y - 0.4}] 0.5 [expr {$ap0_pin_y + 0.4}]
+    pin ap1 metal2 0 [expr {$pmos_y1 - 0.4}] 0.5 [expr {$pmos_y1 + 0.4}]
+    pin vp metal2 0 [expr {$vp_pin_y - 0.3}] 0.5 [expr {$vp_pin_y + 0.3}]
     pin iref_int metal2 0 [expr {$track_2 - 0.4}] 0.5 [expr {$track_2 + 0.4}]
     pin vss metal1 0 [expr {$pring_top - $ring_width}] $cell_right $cell_top
     pin vdd metal1 0 0 $cell_right [expr {$pmos_y2 - 6.2}]

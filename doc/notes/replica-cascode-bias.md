@@ -95,6 +95,10 @@ Attempts 7 on are against 24 times xmn1's current, from the replica bench on a s
 
 ## Layout
 
-The extracted core does not contain the new devices, so the figures above are schematic only. In the drawn core, M2r's drain plates are tied to the M1r gate rings beside M1 (the met2 straps down the outer side of each replica half, in the stage 1 wiring). Those straps must be split: the M2r drain plates of both halves join on a new net vdr, and the M1r gate rings stay on vb1. vdr runs to the bias cell, to xmp1c's drain, xmf's gate, xcbyp's top plate and the clamp xmcvdr. xmf's source, xmn3's drain and xcbyp's bottom plate go on vb1.
+The core now carries the whole chain. The met2 strap up the outer side of each M1r gate ring stays on vb1, and the M2r drain plates of both halves are joined on vdr by a met4 bar over the block, just above vb1's bar. vdr has a spine column of its own, which takes it down to the clamp xmcvdr (in group 1, beside xmcvb1) and up to the follower group.
 
-The mirror cell needs xmp0c and xmp1c (8 and 48 fingers of 1 um length), xmp1 redrawn at 40.67 um fingers, xmf, xmn3 and xcbyp. xmp0 and xmp1 now have their drains on ap0 and ap1, which join only their own cascodes. xmp0c must match xmp1c (same finger width, length and orientation, interleaved or common-centroid), as xmp0 must match xmp1. xmf is a low-threshold device and needs the lvtn implant, which the finger merge of the extraction does not yet know. xmcvdr goes in the enable cell beside xmcvb1, on the off line.
+The cascodes sit left of the bias cell in a well of their own, in two rows of four-finger units ordered D B B B A B B B D like the mirror rows in the bias cell (A is xmp0c, B is xmp1c). Both have 1 um gates, and their fingers are 40 um (xmp0c) and 40.67 um (xmp1c), the same 1.7% step as between xmp0 and xmp1, so the two cascodes run at one current density. The bias cell brings ap0, ap1 and vp out at its left edge, and met3 risers beside the cascode well carry them across. The follower xmf and its bias xmn3 share a tap ring between the bias cell and the spine, under the bypass xcbyp. xcbyp's met4 strip on the right (its bottom plate) takes vb1 to the spine, and xmn3's gate comes up from the bias cell's iref_int pin on met3.
+
+xmp1's fingers are drawn at 10.17 um, because 10.1667 um is off the 5 nm grid. It comes out at 488.16 um (+0.03%) and xmp1c at 1952.16 um, well inside LVS's 1%. The core's outline grows from 317.6 x 135.0 um to 385.0 x 135.0 um.
+
+The figures above are schematic only.
