@@ -241,7 +241,7 @@ proc lna_mirror::draw {} {
     # upper row's source bus
     set_box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 xrw \
-        w 4 l 8.36 wmax 4 guard 0
+        w 4 l 8.44 wmax 4 guard 0
     select cell xrw
     lassign [sky130::getbox] wx1 wy1 wx2 wy2
     shift_selection [expr {$last_x + 1.2 - $wx1}] [expr {$track_4 - 5.18 - ($wy1 + $wy2) / 2.0}]

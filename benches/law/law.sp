@@ -20,7 +20,7 @@ set num_threads=1
 save all @m.xlaw.xmw.msky130_fd_pr__nfet_01v8[id]
 op
 * Output current and Rd1 at tt, 27 C, from this bench
-let iout_tt_ua = 99.95
+let iout_tt_ua = 98.93
 let rd1_tt = 121.7
 let iout_ua = i(vout)*1e6
 let ratio = iout_ua/iout_tt_ua
