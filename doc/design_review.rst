@@ -277,8 +277,8 @@ These repairs came from a review of the drawn core, the model and the logic on a
    * - R-7
      - minor
      - The replica cascode does not hold M1r's drain at M1's, so M1 ran +6.3% at ff_hot and -2.8% at ss_cold without mismatch.
-     - Not met. Six attempts are recorded in the design note "Replica cascode bias", and the best narrows the spread over the five corners from 11.6% to 7.2% against the 6% that 3% each way allows. The case is listed in ``signoff/pending``.
-     - ``make bias-error``: -4.49% (ss_cold) to +7.12% (ff_hot) at the locked corners, -8.10% to +11.36% at the crossings (README).
+     - M2r's drain moved off vb1 onto its own node vdr, shifted down to vb1 by a low-threshold follower on its own 10 uA from vdd, and the PMOS mirror cascoded (0.7 um cascodes with their gates on vp) so that xmp1 sees xmp0's drain voltage. The ratio is re-centred in xmp1's finger width (design notes "Replica cascode bias" and "Cascode length and the wake at ss_cold"). The error is now judged against the law generator's own output times the designed 24.
+     - ``mismatch`` bench with no mismatch at the five corners in every sign-off run: the ``bias_systematic`` row, within 3%. ``make bias-error``: -2.51% (ff_cold) to +2.55% (ff_hot) at the locked corners, -6.59% (ss, low resistance, -20 C) to +7.33% (ff, high resistance, 70 C) at the crossings, which the 3% does not bind.
    * - R-8
      - serious
      - No decoupling across vdd and vss, and every bench had an ideal supply and ground.
@@ -364,4 +364,54 @@ These repairs come from the same review and its plan for standby and wake. The I
      - A 120 CPU-minute budget allowed 60 minutes on CI's 2 cores, twice the specification's 30-minute aim.
      - Budget 60 CPU minutes. The shorter wake record is the main saving.
      - The whole ``.ci/run`` timed on 8 cores and pinned to 2, in the README.
+
+Gain held over the range
+------------------------
+
+These repairs come from the review of the parasitics work and from the review of the plan for the bias law that followed it. M1's current now follows the bias law of ``lna_law``, a Widlar leg of twenty reference units over a ``res_high_po`` resistor less a constant 75 uA (design note "M1 bias law"), and M3's stays constant. The replica chain was repaired with it (R-7 above). The budgets are judged on the extracted core with every parasitic in, over the five corners and the six crossings, by ``make crossings`` (``doc/crossings.md``), and the rows that judge them at the five corners are in every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-17
+     - serious
+     - Magic extracts the met1 replica resistor's body as a node joined to the rest by capacitance only, so every operating point of the ac, compress and stability benches fell back to ngspice's transient one.
+     - The finger merge splits each metal resistor into two halves at its body node, which it reads from the top cell's ``.ext``, and fails on any node of the merged netlist without a DC path to a port.
+     - ``make test`` (a metal resistor split at its body, one without its body, and a plate with no DC path). No run of the sign-off or of ``make crossings`` carries the note of a transient operating point.
+   * - R-18
+     - serious
+     - The gain spanned 17.79 to 23.43 dB over the corners and crossings, so the noise figure was worst at one end and P1dB at the other.
+     - The bias law on M1, and the replica chain repaired (R-7, DR-29).
+     - ``make crossings`` on the extracted core: gain span 2.66 dB (19.28 to 21.94 dB), noise figure with M2's and M3's gate resistance at most 3.47 dB (ss_hot), P1dB at least -14.81 dBm (ff_cold), expansion at most 0.34 dB. Rows ``nf_with_gate_resistance`` and ``p1db_budget`` at the five corners in every sign-off run.
+   * - R-19
+     - minor
+     - S11 had lost 4 dB of margin when Ls went to 0.85 nH.
+     - Budget of -10.4 dB anywhere, -11 dB the aim. Not met at one crossing, -10.07 dB at ff, high resistance and capacitance, 1.9 V, 70 C, where the law runs M1 at 0.91 of its typical current. Three attempts in the design note "Input match at the fast, high-resistance crossing with the bias law". Listed in ``signoff/pending``.
+     - ``ac`` bench: the ``s11_budget`` row at the five corners in every sign-off run (worst -10.99 dB at ff_hot), and the ``s11_aim`` stretch row. ``make crossings``.
+   * - DR-27
+     - serious
+     - A Widlar leg fed from a fixed current follows only part of the T/R law.
+     - The law is judged by the RF budgets, not by T/R. The Widlar leg's relative change is multiplied by 1.74 by taking a constant 75 uA back at its output, which brings the output near T/R where temperature and resistance move together, and up to 9% off it where they oppose.
+     - ``law`` bench on the cell alone at the five corners and the crossings (design note "M1 bias law"). ``make crossings``.
+   * - DR-28
+     - serious
+     - The law on both stages took the supply current to 7.69 mA at ff_hot.
+     - The law on M1 only. The law's resistor is 1% longer than for 100 uA out at tt, which holds ff_hot inside its budget (design note "M1 bias law").
+     - ``supply`` bench: the ``idd_budget`` row at tt (5.90 mA against 6.0 mA) and ``idd_budget_hot`` at ss_hot and ff_hot (6.99 mA at ff_hot against 7.0 mA) in every sign-off run. ``make crossings``: at most 6.81 mA at the 70 C crossings.
+   * - DR-29
+     - serious
+     - With an ideal law and the replica chain as it was, M1 read -3.9 to +5.7% against the law at the five corners.
+     - As R-7.
+     - ``mismatch`` bench with no mismatch: the ``bias_systematic`` row at the five corners in every sign-off run, against a copy of the law cell on the core's own reference current. ``make bias-error`` at the crossings.
+   * - DR-30
+     - minor
+     - The -11 dB S11 budget was missed with the law and by the experiment that the plan quoted.
+     - As R-19.
+     - As R-19.
 

@@ -1,6 +1,6 @@
 # M1 bias law
 
-M1's mirror leg (`lna_law`) makes the 100 uA into xmp0 rise with absolute temperature and fall with the res_high_po sheet resistance, so that stage 1's gain holds better over the corners. It is fed from the constant 50 uA reference at iref_int and needs no start-up. M3's leg (xmn2) stays constant.
+M1's mirror leg (`lna_law`) makes the current into xmp0, about 100 uA at tt, rise with absolute temperature and fall with the res_high_po sheet resistance, so that stage 1's gain holds better over the corners. It is fed from the constant 50 uA reference at iref_int and needs no start-up. M3's leg (xmn2) stays constant.
 
 ## Cell
 
@@ -8,11 +8,11 @@ The reference diode xmn0 (10/2 um) drives a Widlar leg xmw of twenty such units 
 
     I_W = n (kT/q) ln(20 I_ref / I_W) / R
 
-which is 174 uA at tt, so the units run at 5.7 times less current density than the diode. A constant 75 uA (one reference unit xmnc into a PMOS diode xmpd of 2 x 20/1 um, copied 3:2 by xmpc) is taken back at the output, so xmp0 receives
+which is 173 uA at tt, so the units run at 5.7 times less current density than the diode. A constant 75 uA (one reference unit xmnc into a PMOS diode xmpd of 2 x 20/1 um, copied 3:2 by xmpc) is taken back at the output, so xmp0 receives
 
-    I_out = I_W - 1.5 I_ref = 100 uA at tt, 27 C
+    I_out = I_W - 1.5 I_ref = 98.9 uA at tt, 27 C
 
-The Widlar leg alone follows only part of T/R (its log share over the corners was 0.51 to 0.60 in the tenfold cell below). Subtracting a constant multiplies the leg's relative change by I_W / I_out = 1.74, which brings the output close to the whole of T/R at the extreme corners.
+The resistor is 1% longer than for exactly 100 uA, for the supply budget at 70 C (below). The Widlar leg alone follows only part of T/R (its log share over the corners was 0.51 to 0.60 in the tenfold cell below). Subtracting a constant multiplies the leg's relative change by I_W / I_out = 1.74, which brings the output close to the whole of T/R at the extreme corners.
 
 | Port | Net in lna_bias | Note |
 |---|---|---|
@@ -25,23 +25,41 @@ The resistor is res_high_po because Rd1 is, so that both move together over the 
 
 In power-down iref_int is clamped to vss, so xmn0, xmw and xmnc are off, and pc floats up to vdd with xmpc off. vp is clamped to vdd as before. No node of the cell needs a new clamp or precharge.
 
+## On the extracted core
+
+With the replica chain repaired and both drawn, `make crossings` gives the budgets over the five corners and the six crossings on the extracted core (table in `doc/crossings.md`): a gain span of 2.66 dB (19.28 dB at ss, low resistance, 70 C to 21.94 dB at ff, high resistance, -20 C), a noise figure with M2's and M3's gate resistance of at most 3.47 dB (ss_hot), P1dB of at least -14.81 dBm (ff_cold), expansion of at most 0.34 dB (ss, 1.9 V, -20 C) and S11 of at most -10.07 dB (ff, high resistance, 70 C, which misses its -10.4 dB budget; design note "Input match at the fast, high-resistance crossing with the bias law"). The supply draws 5.90 mA at tt and 6.99 mA at ff_hot, the worst at 70 C.
+
+### Supply at 70 C
+
+The supply budget at 70 C and the noise figure at ss_hot pull the law's strength in opposite directions, because more current at ff_hot is more gm at ss_hot. The attempts, each with the 70 C supply at ff_hot and the noise figure at ss_hot with M2's and M3's gate resistance:
+
+| Design | Supply, ff_hot (mA) | Noise figure, ss_hot (dB) | Source |
+|---|---|---|---|
+| Law cell with the replica chain unrepaired | 7.131 | 2.99, without gate resistance | schematic |
+| Law cell and repaired chain, cascodes at 1 um | 7.018 | 3.03 | schematic |
+| As above, cascodes at 0.7 um, xmp1 at 490 um, R at 8.36 um | 7.028 | 3.447 | extracted |
+| R at 8.52 um | 6.957 | 3.497 | extracted |
+| R at 8.44 um, kept | 6.992 | 3.472 | extracted |
+
+The schematic's noise figure at ss_hot is about 0.4 dB below the extracted one, so only the extracted rows compare. At 8.44 um the law delivers 98.5 uA at tt instead of 100 uA, and M1 draws 2.35 mA.
+
 ## Single-cell figures
 
-`signoff sim sweeps/crossings.toml law --corner <all 11>` (the `law` bench, cell alone from an ideal 50 uA into a PMOS diode like xmp0). The ideal ratio is T/300.15 K times Rd1 at tt over Rd1 at the corner, from a resistor of Rd1's geometry in the same bench.
+`signoff sim sweeps/crossings.toml law --schematic --corner <all 11>` (the `law` bench, cell alone from an ideal 50 uA into a PMOS diode like xmp0), with the resistor at its kept 8.44 um. The ideal ratio is T/300.15 K times Rd1 at tt over Rd1 at the corner, from a resistor of Rd1's geometry in the same bench.
 
 | Corner | I_out (uA) | Ratio | Ideal T/R | I_W (uA) |
 |---|---|---|---|---|
-| tt | 99.95 | 1.000 | 1.000 | 174.0 |
-| ss_cold | 75.68 | 0.757 | 0.756 | 148.6 |
-| ss_hot | 93.83 | 0.939 | 0.990 | 167.6 |
-| ff_hot | 128.23 | 1.283 | 1.308 | 203.2 |
-| ff_cold | 106.69 | 1.068 | 0.999 | 181.0 |
-| ss_cold_1v9 | 75.46 | 0.755 | 0.756 | 149.5 |
-| ff_hot_1v7 | 128.02 | 1.281 | 1.308 | 202.1 |
-| ss_rclow_cold | 109.42 | 1.095 | 1.001 | 182.4 |
-| ss_rclow_hot | 131.02 | 1.311 | 1.311 | 204.9 |
-| ff_rchigh_cold | 73.09 | 0.731 | 0.755 | 147.3 |
-| ff_rchigh_hot | 91.21 | 0.913 | 0.988 | 166.1 |
+| tt | 98.93 | 1.000 | 1.000 | 173.0 |
+| ss_cold | 74.78 | 0.756 | 0.756 | 147.7 |
+| ss_hot | 92.83 | 0.938 | 0.990 | 166.6 |
+| ff_hot | 127.08 | 1.284 | 1.308 | 202.0 |
+| ff_cold | 105.65 | 1.068 | 0.999 | 179.9 |
+| ss_cold_1v9 | 74.56 | 0.754 | 0.756 | 148.6 |
+| ff_hot_1v7 | 126.87 | 1.282 | 1.308 | 200.9 |
+| ss_rclow_cold | 108.36 | 1.095 | 1.001 | 181.3 |
+| ss_rclow_hot | 129.86 | 1.313 | 1.311 | 203.7 |
+| ff_rchigh_cold | 72.19 | 0.730 | 0.755 | 146.4 |
+| ff_rchigh_hot | 90.22 | 0.912 | 0.988 | 165.1 |
 
 The cell follows T/R at the corners where temperature and resistance move together and errs where they oppose each other (ss_hot, ff_rchigh_hot, ff_cold, ss_rclow_cold), by up to 9%.
 

@@ -9,9 +9,9 @@ We now take M2r's drain off vb1 onto its own node vdr, fed by a cascoded PMOS mi
 | Device | Size | Nets (d g s b) | Role |
 |---|---|---|---|
 | xmp0 | pfet_01v8 80/1, 2 fingers | ap0 vp vdd vdd | mirror diode, gate on vp |
-| xmp1 | pfet_01v8 488/1, 12 fingers of 40.67 um | ap1 vp vdd vdd | mirror output, 6.1 times xmp0 |
-| xmp0c | pfet_01v8 320/1, 8 fingers | vp vp ap0 vdd | cascode of the diode, diode-connected |
-| xmp1c | pfet_01v8 1952/1, 48 fingers of 40.67 um | vdr vp ap1 vdd | cascode of the output |
+| xmp1 | pfet_01v8 490.08/1, 12 units of four 10.21 um fingers | ap1 vp vdd vdd | mirror output, 6.13 times xmp0 |
+| xmp0c | pfet_01v8 224/0.7, 8 fingers of 28 um | vp vp ap0 vdd | cascode of the diode, diode-connected |
+| xmp1c | pfet_01v8 1372.08/0.7, 48 fingers of 28.585 um | vdr vp ap1 vdd | cascode of the output |
 | xm2r | nfet_01v8 120/0.15, 24 fingers | vdr vcas xr vss | replica cascode |
 | xm1r | nfet_01v8 125/0.15, 25 fingers | xr vb1 sr vss | replica of M1 |
 | xmf | nfet_01v8_lvt 80/0.15, 20 fingers of 4 um | vdd vdr vb1 vss | follower, vdr down to vb1 |
@@ -21,9 +21,13 @@ We now take M2r's drain off vb1 onto its own node vdr, fed by a cascoded PMOS mi
 
 Both PMOS cascodes have their gates on vp, so ap1 follows ap0 within 0.5 to 2.5 mV and xmp1 sees xmp0's drain voltage however high vdr goes. This puts xmp0 and xmp1 70 to 100 mV into triode, which does not matter while their drains match. The output's compliance is now xmp1c's. The follower sits between vdr and vb1, so vdr runs 0.37 V (ff_hot) to 0.62 V (ss_cold) above vb1 and M2r's drain is 0.24 to 0.81 V below d1 instead of about 1 V. A standard nfet_01v8 follower shifts about 0.8 V and runs xmp1c out of saturation at ss_cold, so xmf is a low-threshold device. Its 10 uA comes from vdd and goes to vss through xmn3, and never passes through the replica.
 
-M1r stays at 25 fingers of 5 um. xmp1's fingers are 40.67 um instead of 40 um, 1.7% above six, which centres the error over the corners. The replica ratio can move only in whole fingers (4% a finger), so the fine step is made in the PMOS mirror, whose 40 um fingers sit well inside their model bin.
+M1r stays at 25 fingers of 5 um. xmp1's fingers are 10.21 um instead of 10 um, 2.1% above six, which centres the error over the corners. The cascodes were first drawn at 1 um and shortened to 0.7 um for the wake (design note "Cascode length and the wake at ss_cold"), which cost 0.4% of PMOS mirror error and moved xmp1 from 40.67 to 40.84 um a unit. The replica ratio can move only in whole fingers (4% a finger), so the fine step is made in the PMOS mirror, whose 40 um fingers sit well inside their model bin.
 
 ## Error without mismatch
+
+With the bias law and the drawn chain, `make bias-error` gives M1 against 24 times the law generator's own output on the extracted core (the `mismatch` bench, whose copy of the law cell carries the core's reference current): -0.56% at tt, -2.30% at ss_cold, +1.86% at ss_hot, +2.55% at ff_hot and -2.51% at ff_cold. At the crossings it reads -1.31% (ss, 1.9 V, -20 C), +1.02% (ff, 1.7 V, 70 C), -6.59% and -2.80% (ss, low resistance, -20 and 70 C), and +2.02% and +7.33% (ff, high resistance, -20 and 70 C). The 3% holds at the five corners, where the `bias_systematic` row judges it in every sign-off run, and the crossings are outside it because the met1 replica resistor follows the metal corner and temperature while the lumped coil does not.
+
+The tables below are the schematic runs made while the chain was designed, with the old xmn1 in place of the law cell.
 
 The figure is M1's current over 24 times xmn1's drain current, less one, in percent, so the NMOS mirror (which the bias-law cell replaces) is left out. It comes from the replica bench, `signoff sim sweeps/crossings.toml replica --schematic --corner tt,ss_cold,ss_hot,ff_hot,ff_cold,ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot`. The previous column is the same figure for the previous circuit, from the first version of that bench.
 
