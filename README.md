@@ -26,7 +26,7 @@ The first stage is an inductively degenerated nfet_01v8 cascode biased near thre
 
 Every figure below comes from one whole sign-off run, `make signoff` (that is, `signoff run` on `signoff/selkie_lna.toml` and `signoff/lna_core.toml`), on the drawn core `lna_core` extracted with its capacitance and simulated with its coils and the mixer load. Each row holds at all five corners: tt (1.8 V, 27 C), ss at 1.7 V and -20 or 70 C, ff at 1.9 V and 70 or -20 C, with the kit's resistor and capacitor corners moved with the transistors.
 
-Every RF figure includes the parasitics that the kit's models and the extraction leave out. M1's gate resistance (1.98 ohm from the drawn gates) is a kit poly resistor in series with rf_in outside the core, where it is equivalent because Cin is in series. The supply reaches vdd through a 1 nH bond and vss reaches board ground through 0.3 nH, Ls returns through its own ground bond, and the mixer load returns to the on-chip vss. Every precision resistor's contact heads are in its simulated value: the replica's source resistor is met1, which has none, and the kit's res_high_po model holds its own. M2's and M3's gates sit on inner nodes, so their resistance (1.98 and 5.24 ohm) is drawn into a schematic run instead, which adds 0.030 dB to the noise figure at tt, 0.034 dB at ss_hot and 0.037 dB at ff_hot (`make noise-shares`). Wire resistance is in no figure.
+Every RF figure includes the parasitics that the kit's models and the extraction leave out. M1's gate resistance (1.98 ohm from the drawn gates) is a kit poly resistor in series with rf_in outside the core, where it is equivalent because Cin is in series. The supply reaches vdd through a 1 nH bond and vss reaches board ground through 0.3 nH, Ls returns through its own ground bond, and the mixer load returns to the on-chip vss. Every precision resistor's contact heads are in its simulated value: the replica's source resistor is met1, which has none, and the kit's res_high_po model holds its own. M2's and M3's gates sit on inner nodes, so the `gate_noise` bench draws their resistance (1.98 and 5.24 ohm) into a copy of the extracted core, beside the devices that it finds by their channels on d1 and d2, and its row holds the noise figure with them. Wire resistance is in no figure.
 
 | Figure | Specification | Worst (corner) | Range over corners | Source |
 |---|---|---|---|---|
@@ -60,20 +60,24 @@ Other figures, also from the extracted core:
 
 | Figure | Value | Run |
 |---|---|---|
-| M1 bias error, 300 fixed-seed samples at typical | mean -0.66%, sigma 1.89%, three sigma -6.31% and +5.01% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
+| M1 bias error, 300 fixed-seed samples at typical | mean -1.53%, sigma 1.99%, three sigma -7.50% and +4.43% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
 | M1 average current against input power, tt | 2.38 mA at -40 dBm, 4.77 mA at -12 dBm, 10.3 mA at -4 dBm | `compress` bench in the sign-off run |
 | Gain error at the `rdy` edge | -0.14 to +0.35 dB | `wake` bench in the sign-off run |
 | Standby of the sequencer's gate netlist alone, ff, 1.9 V, 70 C, `clk` running and stopped | 0.337 uA and 0.0012 uA | `make wake-standby` (schematic) |
 
 In power-down the IP opens the iref path with a series switch (nfet_01v8, 100/0.15 um) and clamps the mirror's own input to vss, so the reference's output falls into triode and only leakage flows into the pin. The sequencer gates its own clock with `en` through a latch, so a running `clk` costs only the latch's clock input. The benches' reference is the output of a PMOS mirror from its own supply at vdd, fed 50 uA into its diode, as a system's is. The datasheet gives the standby current at 70 C split into vdd and the pin.
 
-M1's bias error with no mismatch, from `make bias-error` (extracted), in percent:
+M1's bias follows a law. The cell `lna_law` feeds the PMOS mirror from a Widlar leg of twenty 10/2 um reference units over a 4 um `res_high_po` resistor, less a constant 75 uA taken back from its own reference unit and a 2:3 PMOS mirror, so M1's current rises with absolute temperature and falls with the sheet resistance of the layer that Rd1 is made of. At tt it delivers 98.9 uA and M1 draws 2.35 mA. The cell alone moves from 0.73 (ff, high resistance, -20 C) to 1.31 (ss, low resistance, 70 C) times its typical output, close to T/R where temperature and resistance move together and up to 9% off it where they oppose (design note "M1 bias law"). M3 stays at a constant current. The replica's cascode M2r has its drain on its own node vdr, which a low-threshold follower shifts down to vb1, and the PMOS mirror is cascoded, so M1 follows the law generator's output within 3% at the five corners (design notes "Replica cascode bias" and "Cascode length and the wake at ss_cold").
+
+Over the five corners and the six crossings, `make crossings` gives on the extracted core a gain span of 2.66 dB (19.28 to 21.94 dB, 5.6 dB before the law), a noise figure with M2's and M3's gate resistance of at most 3.47 dB (ss_hot), P1dB of at least -14.81 dBm (ff_cold) and expansion of at most 0.34 dB. S11 reaches -10.07 dB at ff with high resistance and capacitance, 1.9 V and 70 C, against the budget of -10.4 dB, and is listed in `signoff/pending` (design note "Input match at the fast, high-resistance crossing with the bias law").
+
+M1 against 24 times the law generator's own output with no mismatch, from `make bias-error` (extracted), in percent:
 
 | tt | ss_cold | ss_hot | ff_hot | ff_cold | ss_cold_1v9 | ff_hot_1v7 | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -0.60 | -4.49 | +0.19 | +7.12 | +2.11 | -2.06 | +4.11 | -8.10 | -4.08 | +5.96 | +11.36 |
+| -0.56 | -2.30 | +1.86 | +2.55 | -2.51 | -1.31 | +1.02 | -6.59 | -2.80 | +2.02 | +7.33 |
 
-The design review asks for this systematic error to stay within 3% at every locked corner, and ss_cold and ff_hot miss that, so the case is listed in `signoff/pending`. The replica's cascode drain sits about 1 V below M2's, and through DIBL in the 0.15 um cascodes x1 stands up to 94 mV above the replica's, while the two mirrors err with their own drain voltages and the replica's met1 source resistor moves with temperature against a coil model of fixed resistance. The design note "Replica cascode bias" gives six attempts, the best of which narrows the spread from 11.6% to 7.2% and needs new devices in the mirror cell. The crossings are not bound by the 3%, and the three-sigma row holds at typical.
+The design review bounds this at 3% at the five corners, where the `bias_systematic` row of the sign-off run judges it. The crossings where the resistor corner runs against the transistor corner fall outside, because the replica's met1 source resistor follows the metal corner and temperature while the coil model's resistance is fixed.
 
 The noise factor that Rd1, the loss of L1 and M3 add is 0.11, 0.03 and 0.18 at typical, 0.12, 0.04 and 0.20 at ss_hot, and 0.15, 0.04 and 0.30 at ff_hot. These shares name devices inside the core, so they come from the schematic alone (`make noise-shares`).
 
@@ -87,7 +91,7 @@ The `logic` bench runs `rtl/lna_wake.sv` around the model in Verilator (`benches
 
 ### Range crossings
 
-Each block's shortest bench (ac, stability, supply and compress) was run once on the extracted core at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The wake bench ran at the three slow crossings with `en` 2 ns before a clock edge, which gives the shortest precharge. The tables, with the commands that made them, are in `doc/crossings.md`. Every binding row and the standby and wake budgets hold there. The least margin is the noise figure at slow transistors with low resistance and capacitance, 1.7 V and 70 C, to which M2's and M3's gate resistance add about 0.04 dB in the schematic run. The design notes "Noise figure at the passives-against-transistors crossing" and "Noise margin with the parasitics in" give how it got there. The stretch P1dB is missed at fast transistors with high resistance and capacitance, 1.9 V and -20 C, where the gain is highest.
+Each block's shortest bench (ac, stability, supply, compress and the gate-noise run) was run on the extracted core at the five corners and at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The wake bench ran at the three slow crossings with `en` 2 ns before a clock edge, which gives the shortest precharge. The tables, with the commands that made them, are in `doc/crossings.md`. Every binding row and the standby and wake budgets hold there. S11 misses its budget of the gain held over the range at one crossing, as above, and the stretch noise figure of 3.0 dB is missed at the hot corners.
 
 ## Layout
 
@@ -95,9 +99,9 @@ Each block's shortest bench (ac, stability, supply and compress) was run once on
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-M1 and M2 sit in the middle, one row of 96 fingers of 5 um each with a dummy at both ends, M2 above M1 and x1 between them, inside a p+ ring. The M1 replica pair is split into a column on each side in the same rows and finger width (M1r 12 and 13 fingers, M2r 12 and 12), with dummies at every array end. Every gate of M1, M2 and their replicas is contacted at both ends, through a poly bar level with the generator's heads that carries two licons a gate and joins the gate ring on li and met1, which gives M1 and M2 1.98 ohm each. M1's source runs on a 10 um met2 strap straight down to the `src` port. The replica's source resistor is a met1 serpentine under the resistor marker below the rows (88.55 squares), fed from both replica halves over a 3 um met1 bus. M3 is one row of 36 gates above, with the four M3r fingers at its centre, inside an n-well ring, and its gates are contacted at both ends in the same way, with the bars split around M3r (5.24 ohm). The NMOS mirror (9 units of 10/2 um) and the PMOS mirror (14 units of 40/1 um) are common-centroid arrays with dummies at both ends, in the bias cell at the lower left. The coupling and bypass MIMs lie around the amplifier with their bottom plates on the driven side, and the enable switches sit beside the nodes they clamp. The supply decoupling at the right is a 3 by 4 array of met4 MIM units behind the damping resistor, stacked over met3 units straight across vdd and vss.
+M1 and M2 sit in the middle, one row of 96 fingers of 5 um each with a dummy at both ends, M2 above M1 and x1 between them, inside a p+ ring. The M1 replica pair is split into a column on each side in the same rows and finger width (M1r 12 and 13 fingers, M2r 12 and 12), with dummies at every array end. Every gate of M1, M2 and their replicas is contacted at both ends, through a poly bar level with the generator's heads that carries two licons a gate and joins the gate ring on li and met1, which gives M1 and M2 1.98 ohm each. M1's source runs on a 10 um met2 strap straight down to the `src` port. The replica's source resistor is a met1 serpentine under the resistor marker below the rows (88.55 squares), fed from both replica halves over a 3 um met1 bus. M3 is one row of 36 gates above, with the four M3r fingers at its centre, inside an n-well ring, and its gates are contacted at both ends in the same way, with the bars split around M3r (5.24 ohm). In the bias cell at the lower left, the law cell's NMOS units (32 of 10/2 um in two rows, the lower row the upper turned about the array's centre, so that the Widlar leg and M3's leg have their centroid at the centre with the diode and the subtraction unit beside it) and the PMOS mirror (14 units of four fingers at 1 um) are common-centroid arrays with dummies at both ends, and the 2:3 subtraction pair and the law's 4 um resistor sit beside them. The PMOS cascodes (0.7 um, in the same D B B B A B B B D order as the mirror) have a well of their own to its left, and the follower, its bias device and the bypass MIM across it sit between the bias cell and the signal spine. M2r's drain plates join on vdr over the stage 1 block, apart from the M1r gate rings on vb1. The coupling and bypass MIMs lie around the amplifier with their bottom plates on the driven side, and the enable switches sit beside the nodes they clamp. The supply decoupling at the right is a 3 by 4 array of met4 MIM units behind the damping resistor, stacked over met3 units straight across vdd and vss.
 
-The benches simulate the project's own extraction (`make extract`): Magic's flat netlist of the GDS with every capacitor it finds, with the parallel fingers of each device merged back into one device by `layout/merge_fingers.py`. The sign-off command checks that it matches the schematic and holds at least half of its own extraction's capacitance. The merge is needed for the run time, because the per-finger extraction has 410 devices against 50 and a compress run at typical took 141 s on it against 15 s on the merged netlist. Merging also gives each device the mismatch draw of its whole area, as in the schematic.
+The benches simulate the project's own extraction (`make extract`): Magic's flat netlist of the GDS with every capacitor it finds, with the parallel fingers of each device merged back into one device by `layout/merge_fingers.py`. The sign-off command checks that it matches the schematic and holds at least half of its own extraction's capacitance. The merge is needed for the run time, because the per-finger extraction has 542 devices against 50 (410 before the bias law), and a compress run at typical took 141 s on it against 15 s on the merged netlist. Merging also gives each device the mismatch draw of its whole area, as in the schematic.
 
 ## Running it
 
@@ -117,7 +121,7 @@ The datasheet and its plots, from the last `make signoff` run:
 
     make datasheet
 
-Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`), `make model-sweeps` (`doc/model-sweeps.md`), `make ground-bond` (`doc/ground-bond.md`), `make bias-error` and `make noise-shares` (their figures are in this README), and `make flow` (the OpenROAD flow alone, into build/flow).
+Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`), `make model-sweeps` (`doc/model-sweeps.md`), `make ground-bond` (`doc/ground-bond.md`), `make bias-error` and `make noise-shares` (their figures are in this README and the design notes), and `make flow` (the OpenROAD flow alone, into build/flow).
 
 ## CI
 
@@ -131,7 +135,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_enable`, `lna_decap`, `lna_core`, `lna_coil`, `lna_rf`, `lna_logic_supply`, `selkie_lna` |
+| `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_law`, `lna_bias`, `lna_enable`, `lna_decap`, `lna_core`, `lna_coil`, `lna_rf`, `lna_logic_supply`, `selkie_lna` |
 | `layout/` | The Magic scripts of the core and its bias mirror cell, the extraction and its finger merge, the LEF writer and the layout picture |
 | `rtl/` | `lna_wake.sv`, the wake-up sequencer |
 | `synth/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist |
@@ -154,14 +158,16 @@ The benches' own folders:
 | `benches/compress/` | Input P1dB from six power steps at 1.95 GHz |
 | `benches/stability/` | Rollett K and B1 from 0.1 to 10 GHz |
 | `benches/supply/` | Enabled supply current and standby current of the whole IP, clock running |
-| `benches/mismatch/` | M1's bias current against the reference |
+| `benches/mismatch/` | M1's bias current against the reference, and against a copy of the law generator on the core's own reference current |
 | `benches/wake/` | The whole circuit woken by its sequencer |
 | `benches/model/` | The model's transistor runs (AC and noise, ramp, wake-up), its drive bench and the driver that compares the model with the steps |
 | `benches/logic/` | The sequencer's bench around the model, the Icarus reset test and its script, and the driver that runs both |
 | `benches/flow/` | The OpenROAD flow configuration and constraints of `lna_wake`, its per-corner slack report, the flow script and its report reader |
 | `benches/blocker/` | The transistor run of the blocker case |
 | `benches/noise_shares/` | The schematic-only noise shares of Rd1, L1's loss and M3 |
-| `benches/gate_noise/` | The driver that adds M2's and M3's gate resistance to a schematic noise run of the ac deck |
+| `benches/gate_noise/` | The driver that adds M2's and M3's gate resistance to a noise run of the ac deck, on the extracted core or the schematic |
+| `benches/law/` | The bias-law cell alone, against the ideal T/R law, run by `sweeps/crossings.toml` |
+| `benches/replica/` | The replica chain on the schematic, stage by stage, with its loop step, run by `sweeps/crossings.toml` |
 | `benches/sequencer/` | The sequencer's Icarus smoke bench (`make test-rtl`) |
 
 ## Ports
@@ -178,7 +184,7 @@ The benches' own folders:
 
 ## Tests
 
-`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, synthetic wake-ups of known wake time and `rdy` edge at two time constants, a gain step that tells the 100 ns settled window from a longer one, one whose `rdy` never rises, a record too short for it, and the model's wake tables read by the same rule), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, the sequencer's Icarus smoke bench, its gate netlist in ngspice, its standby current with `en` low and the clock running (`make wake-standby`), and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet copies each row's worst value, its corner and its status from signoff's own table, and keeps a worst-corner pick of its own only for figures that signoff does not judge (the power-down current at 70 C and the model's differences). Its tests give that pick unequal values in both orders, and missing or garbled figures, and check that a row of signoff's table is copied as printed and that one without its corner fails. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run. The flow's report reading picks the worst slack over the slow and fast corners with either corner worse, and fails on a missing corner, a garbled slack, a slack that disagrees with the flow's own worst, and a violation count that the route's DRC report does not list. The blocker reading is tested on synthetic two-tone records through a memoryless cubic, whose wanted gain it must give within 0.002 dB, and fails on a record with no blocker. The model sweeps' intercept fit must give the closed-form IIP3 of a cubic within 0.01 dB, and the AM-AM ripple that their record quotes is tested on a table of known ripple.
+`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, synthetic wake-ups of known wake time and `rdy` edge at two time constants, a gain step that tells the 100 ns settled window from a longer one, one whose `rdy` never rises, a record too short for it, and the model's wake tables read by the same rule), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, a metal resistor split at its body node and one whose body the `.ext` does not name, a plate with no DC path to a port, the gate-resistance insertion on an extraction with a dummy across its port and with two or no devices there, the gain span of the crossings table, the sequencer's Icarus smoke bench, its gate netlist in ngspice, its standby current with `en` low and the clock running (`make wake-standby`), and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet copies each row's worst value, its corner and its status from signoff's own table, and keeps a worst-corner pick of its own only for figures that signoff does not judge (the power-down current at 70 C and the model's differences). Its tests give that pick unequal values in both orders, and missing or garbled figures, and check that a row of signoff's table is copied as printed and that one without its corner fails. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run. The flow's report reading picks the worst slack over the slow and fast corners with either corner worse, and fails on a missing corner, a garbled slack, a slack that disagrees with the flow's own worst, and a violation count that the route's DRC report does not list. The blocker reading is tested on synthetic two-tone records through a memoryless cubic, whose wanted gain it must give within 0.002 dB, and fails on a record with no blocker. The model sweeps' intercept fit must give the closed-form IIP3 of a cubic within 0.01 dB, and the AM-AM ripple that their record quotes is tested on a table of known ripple.
 
 The compression reading is tested on tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB, and on a record of only two steps, where a line in mW stands in for the parabola. No case is a listed miss.
 
@@ -189,4 +195,4 @@ Four faults are planted, each a patch that the sign-off run applies to a copy (r
 | `tests/faults/mirror_length.patch` | The M3-replica leg of the NMOS mirror drawn at 0.5 um in the schematic and the layout | The supply-current row (9.04 mA at typical) |
 | `tests/faults/l1_decade.patch` | L1 entered as 0.8 nH in `lna_rf`, which moves the gain that the model takes from the AC run | The gain row (0.34 to 4.05 dB) |
 | `tests/faults/logic_sync_stage.patch` | The sequencer's counter started from the first synchronizer flop | The logic bench (28 failed checks) |
-| `tests/faults/layout_replica_via.patch` | The via from vb1 to the gate ring of the left M1r half left off, so 12 replica fingers float | LVS of `lna_core` |
+| `tests/faults/layout_replica_via.patch` | The via that drops the vb1 strap onto the gate ring of the left M1r half left off, so 12 replica fingers float | LVS of `lna_core`, on the faulted layout (the extraction's own DC-path check would stop at the floating gates first) |
