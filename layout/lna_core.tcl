@@ -107,14 +107,20 @@ proc finger_row {kind name cx cy nf l {gates {}}} {
             rect m1 [expr {$xg - 0.145}] [expr {$cy + $padlo}] [expr {$xg + 0.145}] [expr {$cy + $bandhi}]
         }
     }
+    gate_ring $x0 $xn $cy $bandlo $bandhi
+    gate_bars $x0 $cy $nf $pitch [expr {$l / 2.0}] [expr {$padlo - $fet(nfet,padlo)}] $gates
+    return [list $x0 $xn $pitch $bandhi]
+}
+
+# Gate ring: met1 frame around a row's gate contacts, between bandlo and
+# bandhi above and below its centre
+proc gate_ring {x0 xn cy bandlo bandhi} {
     set rx0 [expr {$x0 - 1.115}]
     set rx1 [expr {$xn + 1.115}]
     rect m1 $rx0 [expr {$cy + $bandlo}] $rx1 [expr {$cy + $bandhi}]
     rect m1 $rx0 [expr {$cy - $bandhi}] $rx1 [expr {$cy - $bandlo}]
     rect m1 $rx0 [expr {$cy - $bandhi}] [expr {$rx0 + 0.5}] [expr {$cy + $bandhi}]
     rect m1 [expr {$rx1 - 0.5}] [expr {$cy - $bandhi}] $rx1 [expr {$cy + $bandhi}]
-    gate_bars $x0 $cy $nf $pitch [expr {$l / 2.0}] [expr {$padlo - $fet(nfet,padlo)}] $gates
-    return [list $x0 $xn $pitch $bandhi]
 }
 
 # Gate bars: every real gate contacted at both ends
@@ -894,12 +900,7 @@ proc short_row {model name cx cy w nf} {
         set side [expr {$j % 2 ? 1 : -1}]
         rect m1 [expr {$xg - 0.145}] [expr {$cy + $side * $padlo}] [expr {$xg + 0.145}] [expr {$cy + $side * $bandhi}]
     }
-    set rx0 [expr {$x0 - 1.115}]
-    set rx1 [expr {$xn + 1.115}]
-    rect m1 $rx0 [expr {$cy + $bandlo}] $rx1 [expr {$cy + $bandhi}]
-    rect m1 $rx0 [expr {$cy - $bandhi}] $rx1 [expr {$cy - $bandlo}]
-    rect m1 $rx0 [expr {$cy - $bandhi}] [expr {$rx0 + 0.5}] [expr {$cy + $bandhi}]
-    rect m1 [expr {$rx1 - 0.5}] [expr {$cy - $bandhi}] $rx1 [expr {$cy + $bandhi}]
+    gate_ring $x0 $xn $cy $bandlo $bandhi
     set top [expr {$w / 2.0 - 0.2}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k * $pitch}]

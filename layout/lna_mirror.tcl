@@ -218,16 +218,30 @@ proc lna_mirror::draw {} {
     set orders [list \
         {D W W W C W W A C W W C W W W D} \
         {D W W W C W W C N W W C W W W D}]
+    # Every unit is centred in a slot as wide as a unit of the mirror length,
+    # so both rows keep their gaps in line whatever length xmn2 is drawn at
     set rows {}
+    set slot 0
     foreach order $orders centre [list $nmos_y $low_y] row {1 2} {
         set x $array_x
         set units {}
         set index 0
         foreach role $order {
             set length [expr {$role eq "C" ? $xmn2_length : $mirror_length}]
-            set unit [place_device xmn_r${row}_u$index nfet 10 $length 1 $x [expr {$centre - 5.44}]]
+            set name xmn_r${row}_u$index
+            set unit [place_device $name nfet 10 $length 1 $x [expr {$centre - 5.44}]]
+            if {$slot == 0} {
+                set slot [expr {[dict get $unit x2] - [dict get $unit x1]}]
+            }
+            set dx [expr {($slot - ([dict get $unit x2] - [dict get $unit x1])) / 2.0}]
+            if {$dx != 0} {
+                select cell $name
+                shift_selection $dx 0
+                select clear
+                foreach key {cx x1 x2} { dict set unit $key [expr {[dict get $unit $key] + $dx}] }
+            }
             lappend units [list $role $unit]
-            set x [expr {[dict get $unit x2] + $unit_gap}]
+            set x [expr {$x + $slot + $unit_gap}]
             incr index
         }
         lappend rows $units
@@ -382,7 +396,7 @@ proc lna_mirror::draw {} {
     set upper_row [lindex $rows 0]
     set lower_row [lindex $rows 1]
     foreach index {4 6 7 10} {
-        set gap($index) [expr {[dict get [lindex $upper_row $index 1] x2] + $unit_gap / 2.0}]
+        set gap($index) [expr {$array_x + ($index + 1) * ($slot + $unit_gap) - $unit_gap / 2.0}]
     }
 
     # Widlar sources: the lower bus up over the resistor to the upper bus,

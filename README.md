@@ -192,7 +192,7 @@ Four faults are planted, each a patch that the sign-off run applies to a copy (r
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/mirror_length.patch` | The M3-replica leg of the NMOS mirror drawn at 0.5 um in the schematic and the layout | The supply-current row (9.04 mA at typical) |
+| `tests/faults/mirror_length.patch` | The M3-replica leg of the NMOS mirror drawn at 0.5 um in the schematic and the layout | The supply-current row (9.28 mA at typical) |
 | `tests/faults/l1_decade.patch` | L1 entered as 0.8 nH in `lna_rf`, which moves the gain that the model takes from the AC run | The gain row (0.34 to 4.05 dB) |
 | `tests/faults/logic_sync_stage.patch` | The sequencer's counter started from the first synchronizer flop | The logic bench (28 failed checks) |
 | `tests/faults/layout_replica_via.patch` | The via that drops the vb1 strap onto the gate ring of the left M1r half left off, so 12 replica fingers float | LVS of `lna_core`, on the faulted layout (the extraction's own DC-path check would stop at the floating gates first) |
