@@ -30,29 +30,34 @@ Every RF figure includes the parasitics that the kit's models and the extraction
 
 | Figure | Specification | Worst (corner) | Range over corners | Source |
 |---|---|---|---|---|
-| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 19.01 dB (ff_hot) | 19.01 to 22.06 dB | extracted |
-| Noise figure at 2.14 GHz | at most 4.0 dB | 3.33 dB (ff_hot) | 2.01 to 3.33 dB | extracted |
-| S11 at 2.14 GHz | at most -8 dB | -10.60 dB (ff_hot) | -12.37 to -10.60 dB | extracted |
-| Input P1dB at 1.95 GHz | at least -20 dBm | -16.12 dBm (ss_cold) | -16.12 to -12.73 dBm | extracted |
-| Gain expansion below P1dB | at most 0.5 dB | 0.12 dB (ff_cold) | 0 to 0.12 dB | extracted |
+| Gain at 2.14 GHz, mixer gate over half the EMF | at least 12 dB | 19.81 dB (ff_hot) | 19.81 to 21.18 dB | extracted |
+| Noise figure at 2.14 GHz | at most 4.0 dB | 3.43 dB (ss_hot) | 2.01 to 3.43 dB | extracted |
+| S11 at 2.14 GHz | at most -8 dB | -10.99 dB (ff_hot) | -12.12 to -10.99 dB | extracted |
+| Input P1dB at 1.95 GHz | at least -20 dBm | -14.81 dBm (ff_cold) | -14.81 to -13.75 dBm | extracted |
+| Gain expansion below P1dB | at most 0.5 dB | 0.22 dB (ss_cold) | 0 to 0.22 dB | extracted |
 | Wake-up, enable edge to gain within 0.5 dB | at most 1 us | 193.0 ns (ss_cold) | 192.5 to 193.0 ns | extracted core, sequencer from the kit's cell netlists |
-| M1 bias current error, three sigma of 30 samples | within 10% | -6.99% (tt) | -6.99 to +4.84% | extracted |
-| Enabled supply current at 1.8 V, sequencer included | at most 7.5 mA | 5.78 mA (tt) | | extracted core, sequencer from the kit's cell netlists |
-| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 62.8 (ff_cold) | 62.8 to 86.4 | extracted |
+| M1 bias current error, three sigma of 30 samples | within 10% | -6.96% (tt) | -6.96 to +2.82% | extracted |
+| Enabled supply current at 1.8 V, sequencer included | at most 7.5 mA | 5.90 mA (tt) | | extracted core, sequencer from the kit's cell netlists |
+| Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 63.5 (ff_cold) | 63.5 to 91.6 | extracted |
 | Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
-| Whole-circuit settled transient gain | at least 12 dB | 19.10 dB (ff_hot) | 19.10 to 22.13 dB | extracted core, sequencer from the kit's cell netlists |
-| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.524 uA (ff_hot) | 0.179 to 0.524 uA | extracted core, sequencer from the kit's cell netlists |
+| Whole-circuit settled transient gain | at least 12 dB | 19.89 dB (ff_hot) | 19.89 to 21.27 dB | extracted core, sequencer from the kit's cell netlists |
+| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.566 uA (ff_hot) | 0.169 to 0.566 uA | extracted core, sequencer from the kit's cell netlists |
 | Wake-up, `en` 1 ns after a clock edge (design review budget) | at most 200 ns | 193.0 ns (ss_cold) | 192.5 to 193.0 ns | extracted core, sequencer from the kit's cell netlists |
 | Wake-up, `en` 2 ns before a clock edge, ss_cold (design review budget) | at most 200 ns | 157.5 ns | | extracted core, sequencer from the kit's cell netlists |
 | `rdy` after the gain has settled, either phase (design review budget) | 0 to 100 ns | 76.2 ns (ss_cold) | 75.7 to 76.2 ns | extracted core, sequencer from the kit's cell netlists |
-| Core area | | 42,867 um^2 (317.6 x 135.0 um) | | layout |
-| Model P1dB less the transistors' steps | within 1.0 dB | +0.20 dB (ff_hot) | +0.12 to +0.20 dB | model against extracted |
+| Noise figure with M2's and M3's gate resistance (design review budget) | at most 3.5 dB | 3.47 dB (ss_hot) | 2.03 to 3.47 dB | extracted |
+| Input P1dB at 1.95 GHz (design review budget) | at least -15 dBm | -14.81 dBm (ff_cold) | | extracted |
+| S11 at 2.14 GHz (design review budget, and its -11 dB aim) | at most -10.4 dB | -10.99 dB (ff_hot) | | extracted |
+| Enabled supply current, the law's legs included (design review budget) | at most 6.0 mA at tt, 7.0 mA at 70 C | 5.90 mA (tt), 6.99 mA (ff_hot) | 5.71 to 6.99 mA at 70 C | extracted core, sequencer from the kit's cell netlists |
+| M1 against 24 times the law generator's output, no mismatch (design review budget) | within 3% | +2.54% (ff_hot) | -2.51 to +2.54% | extracted |
+| Core area | | 55,454 um^2 | | layout |
+| Model P1dB less the transistors' steps | within 1.0 dB | +0.36 dB (ff_hot) | +0.03 to +0.36 dB | model against extracted |
 | Failed checks of the sequencer's bench around the model | none | 0 of 103 (tt) | | model and RTL |
 | Outputs unknown after reset (Icarus) | none | 0 | | RTL |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.94 and 0.152 ns | | routed `lna_wake` |
 | Routing violations | none | 0 | | routed `lna_wake` |
 
-The sequencer `lna_wake` is not laid out yet, so the rows of the supply and wake benches simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. The noise figure at the typical corner is 2.79 dB against 3.0 dB. Input P1dB misses the stretch level at ss_cold, -16.12 dBm against -16 dBm, and meets it at the other four corners. It read -15.88 dBm there before the reference switch went into the core and the bench's reference became a PMOS mirror (design note "Stretch P1dB at ss_cold after the reference switch"). The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`). It also states the ground inductance allowed and the DC resistance of Ls that the bias assumes.
+The sequencer `lna_wake` is not laid out yet, so the rows of the supply and wake benches simulate its Yosys gate netlist through the kit's standard-cell SPICE, and the sign-off report calls those rows schematic. The stretch rows are printed by the same run and gate nothing. The noise figure at the typical corner is 2.81 dB against the stretch 3.0 dB, and input P1dB meets the stretch -16 dBm at every corner. The S11 aim of -11 dB is missed at ff_hot by 0.01 dB. The datasheet, `doc/datasheet.md`, gives every figure with the run that made it, with plots of the frequency response, compression, wake-up and stability (`make datasheet`). It also states the ground inductance allowed and the DC resistance of Ls that the bias assumes.
 
 The compression steps are -40, -20, -16, -12, -8 and -4 dBm. Weak compression grows with the square of the amplitude, so P1dB is read from the compression against input power in mW, by a parabola through the first step that is short by 1 dB or more and its two neighbours. Read linearly in dB against dBm, the same steps put a tanh-shaped curve up to 0.37 dB low halfway between two steps.
 
@@ -61,8 +66,8 @@ Other figures, also from the extracted core:
 | Figure | Value | Run |
 |---|---|---|
 | M1 bias error, 300 fixed-seed samples at typical | mean -1.53%, sigma 1.99%, three sigma -7.50% and +4.43% | `make mismatch-300` (table in `doc/mismatch-300.md`) |
-| M1 average current against input power, tt | 2.38 mA at -40 dBm, 4.77 mA at -12 dBm, 10.3 mA at -4 dBm | `compress` bench in the sign-off run |
-| Gain error at the `rdy` edge | -0.14 to +0.35 dB | `wake` bench in the sign-off run |
+| M1 average current against input power, tt | 2.36 mA at -40 dBm, 4.75 mA at -12 dBm, 10.3 mA at -4 dBm | `compress` bench in the sign-off run |
+| Gain error at the `rdy` edge | -0.14 to +0.36 dB | `wake` bench in the sign-off run |
 | Standby of the sequencer's gate netlist alone, ff, 1.9 V, 70 C, `clk` running and stopped | 0.337 uA and 0.0012 uA | `make wake-standby` (schematic) |
 
 In power-down the IP opens the iref path with a series switch (nfet_01v8, 100/0.15 um) and clamps the mirror's own input to vss, so the reference's output falls into triode and only leakage flows into the pin. The sequencer gates its own clock with `en` through a latch, so a running `clk` costs only the latch's clock input. The benches' reference is the output of a PMOS mirror from its own supply at vdd, fed 50 uA into its diode, as a system's is. The datasheet gives the standby current at 70 C split into vdd and the pin.
