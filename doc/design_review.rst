@@ -16,12 +16,12 @@ The architecture was reviewed once before design work, by reviewers who had no p
      - serious
      - The mismatch budget used the bare nfet_01v8 threshold coefficient, without the kit's factor of 1.42 at L = 0.15 um and without the PMOS mirror stage. A 1:8 replica of 9 um^2 gives 10.9 to 12% at three sigma against the 10% limit.
      - Replica at 1:4 and at least 18 um^2 (drawn 125/0.15 um, 18.75 um^2). NMOS mirror units of 20 um^2, PMOS units of 40 um^2.
-     - ``mismatch`` bench, 30 fixed-seed samples at typical in every sign-off run. ``make mismatch-300`` on the extracted core: three sigma -5.97% and +4.52%.
+     - ``mismatch`` bench, 30 fixed-seed samples at typical in every sign-off run. ``make mismatch-300`` on the extracted core: three sigma -7.50% and +4.43% with the bias law.
    * - DR-2
      - serious
      - The DC drop on the series resistance of Ls (2.7 ohm under 2.4 mA) lowers M1's current by 10%, and the reference source's 1 Mohm shunt loses 2.5 to 7% of iref.
      - A replica source resistor of four times the Ls resistance. Nominal is 48 times the current measured into the iref pin.
-     - ``make bias-error`` at typical: -0.60% on the extracted core (README). Ls later went to 1.1 nH and then 0.85 nH, and the replica source resistor, now met1 (R-6), followed it.
+     - ``make bias-error`` at typical: -1.53% on the extracted core against 48 times the reference, since the bias law delivers 98.9 uA there (README). Ls later went to 1.1 nH and then 0.85 nH, and the replica source resistor, now met1 (R-6), followed it.
    * - DR-3
      - serious
      - With +8 dB in stage 1, the stage-1 load and M3 add 0.35 to 0.43 and about 0.3 to F, giving 4.1 to 4.6 dB at ss_hot.
@@ -267,13 +267,13 @@ These repairs came from a review of the drawn core, the model and the logic on a
    * - R-5
      - serious
      - M1's gate resistance was in no figure, because the kit's FET models have ``rgatemod = 0`` and the extraction is capacitance only. Its 96 gates were contacted at one end, about 7.2 ohm in series with g1, which took the noise figure at ff_hot from 3.61 to about 4.09 dB.
-     - Every gate of M1, M2, their replicas and M3 contacted at both ends through poly bars with two licons a gate. M1's 1.98 ohm is a kit poly resistor in series with ``rf_in`` in ``lna_rf``, in every RF bench. M2's (1.98 ohm) and M3's (5.24 ohm) are drawn into a schematic run.
+     - Every gate of M1, M2, their replicas and M3 contacted at both ends through poly bars with two licons a gate. M1's 1.98 ohm is a kit poly resistor in series with ``rf_in`` in ``lna_rf``, in every RF bench. M2's (1.98 ohm) and M3's (5.24 ohm) are drawn into a copy of the run's own netlist by the ``gate_noise`` bench, on the extracted core since the bias law.
      - ``ac`` bench at every corner: 3.36 dB worst (ff_hot). ``make crossings``: 3.92 dB worst (ss_rclow_hot). ``make noise-shares``: M2's and M3's gate resistance add 0.030 to 0.037 dB.
    * - R-6
      - serious
      - ``res_generic_po``'s model has no contact heads, and the replica source resistor's 21 licons an end would have run M1 about 12% hot in silicon.
      - The replica source resistor is met1 (``res_generic_m1``, 88.55 squares), which has no heads. The kit's ``res_high_po`` model holds its own. The decoupling's damping resistor keeps its heads outside the model, and K stays above 70 from 4 to 16 ohm of damping. The datasheet states the 2.86 ohm of Ls DC resistance that the bias assumes.
-     - ``mismatch`` bench with no mismatch at tt: -0.55% with the poly resistor and -0.55% with the metal one at Ls 1.1 nH (design note "Stage 1 gate resistance, replica resistor and the stacked cascode"), -0.60% now. ``make bias-error``: +5.5% and -10.4% with half and twice the Ls resistance.
+     - ``mismatch`` bench with no mismatch at tt: -0.55% with the poly resistor and -0.55% with the metal one at Ls 1.1 nH (design note "Stage 1 gate resistance, replica resistor and the stacked cascode"), -0.60% now. ``make bias-error``: +5.6% and -10.4% against the law generator's output with half and twice the Ls resistance.
    * - R-7
      - minor
      - The replica cascode does not hold M1r's drain at M1's, so M1 ran +6.3% at ff_hot and -2.8% at ss_cold without mismatch.
@@ -302,8 +302,8 @@ These repairs came from a review of the drawn core, the model and the logic on a
    * - DR-25
      - minor
      - Gates contacted at both ends with one licon a head give 2.19 ohm for M1, over a 2 ohm budget.
-     - Budget 2.5 ohm. Two licons a gate end give 1.98 ohm. M2's and M3's share comes from the schematic run.
-     - ``ac`` bench. ``make noise-shares`` (``gate_noise``): +0.030 dB at tt, +0.034 dB at ss_hot, +0.037 dB at ff_hot.
+     - Budget 2.5 ohm. Two licons a gate end give 1.98 ohm. M2's and M3's share comes from the ``gate_noise`` bench.
+     - ``ac`` bench. ``gate_noise`` bench on the extracted core in every sign-off run: +0.027 to +0.040 dB, 3.47 dB worst with them (ss_hot).
    * - R-13
      - minor
      - ``measure/wake.py`` printed only a note when ``rdy`` never rose and exited 0, while the README publishes the gain error at ``rdy``.
