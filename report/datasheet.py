@@ -24,7 +24,7 @@ from signoff_run import (PRE_COLUMN, SUPPLY_COLUMN, DatasheetError, Run, Spec, c
 TEMPLATE = ROOT / "report" / "datasheet.md.in"
 
 # Command benches print figures that no deck simulates, so each one is named by what it runs
-COMMAND_SOURCES = {"model": "model", "logic": "model", "flow": "routed gate layout"}
+COMMAND_SOURCES = {"model": "model", "logic": "model", "flow": "routed gate layout", "gate_noise": "extracted"}
 # The reset row is the Icarus run of the RTL inside the logic bench
 ROW_SOURCES = {"logic_reset": "RTL"}
 # The flow bench runs once: its slacks are the worse of the slow and fast Liberty, and
