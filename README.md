@@ -110,7 +110,7 @@ The benches simulate the project's own extraction (`make extract`): Magic's flat
 
 ## Running it
 
-The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 2 min 28 s on this 8-core machine once the build was made (6.8 CPU minutes):
+The main job at the typical corner, which prints every figure of every bench (not a sign-off). It took 3 min 29 s on six cores of this machine, with another run on the other two, once the build was made (9.7 CPU minutes):
 
     make tt
 
