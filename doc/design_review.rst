@@ -278,7 +278,7 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - minor
      - The replica cascode does not hold M1r's drain at M1's, so M1 ran +6.3% at ff_hot and -2.8% at ss_cold without mismatch.
      - M2r's drain moved off vb1 onto its own node vdr, shifted down to vb1 by a low-threshold follower on its own 10 uA from vdd, and the PMOS mirror cascoded (0.7 um cascodes with their gates on vp) so that xmp1 sees xmp0's drain voltage. The ratio is re-centred in xmp1's finger width (design notes "Replica cascode bias" and "Cascode length and the wake at ss_cold"). The error is now judged against the law generator's own output times the designed 24.
-     - ``mismatch`` bench with no mismatch at the five corners in every sign-off run: the ``bias_systematic`` row, within 3%. ``make bias-error``: -2.51% (ff_cold) to +2.55% (ff_hot) at the locked corners, -6.59% (ss, low resistance, -20 C) to +7.33% (ff, high resistance, 70 C) at the crossings, which the 3% does not bind.
+     - ``mismatch`` bench with no mismatch at the five corners in every sign-off run: the ``bias_systematic`` row, within 3%. ``make bias-error``: -2.55% (ff_cold) to +2.50% (ff_hot) at the locked corners, -6.63% (ss, low resistance, -20 C) to +7.28% (ff, high resistance, 70 C) at the crossings, which the 3% does not bind.
    * - R-8
      - serious
      - No decoupling across vdd and vss, and every bench had an ideal supply and ground.

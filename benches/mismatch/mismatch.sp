@@ -19,10 +19,11 @@ xmix out vdd_mix vss mixer_load
 * feeds, on the core's vdd and exactly the core's reference current. The core's cell has no
 * branch to probe on the extracted netlist, and without mismatch the copy carries its current.
 * Under mismatch the copy draws its own, so law_error_pct means nothing in a sample run.
+* The two PMOS devices must stay the same as xmp0c and xmp0 in lna_bias, which a test checks.
 fref_copy vss iref_copy viref 1
 xlaw_copy iref_copy law_out vdd vss lna_law
 vlaw vp_copy law_out 0
-xmp0c_copy vp_copy vp_copy ap0_copy vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=8 ad=46.4 as=58 pd=322.3 ps=402.9
+xmp0c_copy vp_copy vp_copy ap0_copy vdd sky130_fd_pr__pfet_01v8 w=224 l=0.7 nf=8 ad=32.48 as=40.6 pd=225.6 ps=282
 xmp0_copy ap0_copy vp_copy vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.2
 
 .control

@@ -49,7 +49,7 @@ Every RF figure includes the parasitics that the kit's models and the extraction
 | Input P1dB at 1.95 GHz (design review budget) | at least -15 dBm | -14.81 dBm (ff_cold) | | extracted |
 | S11 at 2.14 GHz (design review budget, and its -11 dB aim) | at most -10.4 dB | -10.99 dB (ff_hot) | | extracted |
 | Enabled supply current, the law's legs included (design review budget) | at most 6.0 mA at tt, 7.0 mA at 70 C | 5.90 mA (tt), 6.99 mA (ff_hot) | 5.71 to 6.99 mA at 70 C | extracted core, sequencer from the kit's cell netlists |
-| M1 against 24 times the law generator's output, no mismatch (design review budget) | within 3% | +2.54% (ff_hot) | -2.51 to +2.54% | extracted |
+| M1 against 24 times the law generator's output, no mismatch (design review budget) | within 3% | -2.55% (ff_cold) | -2.55 to +2.50% | extracted |
 | Core area | | 55,454 um^2 | | layout |
 | Model P1dB less the transistors' steps | within 1.0 dB | +0.36 dB (ff_hot) | +0.03 to +0.36 dB | model against extracted |
 | Failed checks of the sequencer's bench around the model | none | 0 of 103 (tt) | | model and RTL |
@@ -80,7 +80,7 @@ M1 against 24 times the law generator's own output with no mismatch, from `make 
 
 | tt | ss_cold | ss_hot | ff_hot | ff_cold | ss_cold_1v9 | ff_hot_1v7 | ss_rclow_cold | ss_rclow_hot | ff_rchigh_cold | ff_rchigh_hot |
 |---|---|---|---|---|---|---|---|---|---|---|
-| -0.56 | -2.30 | +1.86 | +2.55 | -2.51 | -1.31 | +1.02 | -6.59 | -2.80 | +2.02 | +7.33 |
+| -0.60 | -2.34 | +1.81 | +2.50 | -2.55 | -1.34 | +0.96 | -6.63 | -2.85 | +1.98 | +7.28 |
 
 The design review bounds this at 3% at the five corners, where the `bias_systematic` row of the sign-off run judges it. The crossings where the resistor corner runs against the transistor corner fall outside, because the replica's met1 source resistor follows the metal corner and temperature while the coil model's resistance is fixed.
 

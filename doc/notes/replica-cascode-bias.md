@@ -25,7 +25,7 @@ M1r stays at 25 fingers of 5 um. xmp1's fingers are 10.21 um instead of 10 um, 2
 
 ## Error without mismatch
 
-With the bias law and the drawn chain, `make bias-error` gives M1 against 24 times the law generator's own output on the extracted core (the `mismatch` bench, whose copy of the law cell carries the core's reference current): -0.56% at tt, -2.30% at ss_cold, +1.86% at ss_hot, +2.55% at ff_hot and -2.51% at ff_cold. At the crossings it reads -1.31% (ss, 1.9 V, -20 C), +1.02% (ff, 1.7 V, 70 C), -6.59% and -2.80% (ss, low resistance, -20 and 70 C), and +2.02% and +7.33% (ff, high resistance, -20 and 70 C). The 3% holds at the five corners, where the `bias_systematic` row judges it in every sign-off run, and the crossings are outside it because the met1 replica resistor follows the metal corner and temperature while the lumped coil does not.
+With the bias law and the drawn chain, `make bias-error` gives M1 against 24 times the law generator's own output on the extracted core (the `mismatch` bench, whose copy of the law cell carries the core's reference current): -0.60% at tt, -2.34% at ss_cold, +1.81% at ss_hot, +2.50% at ff_hot and -2.55% at ff_cold. At the crossings it reads -1.34% (ss, 1.9 V, -20 C), +0.96% (ff, 1.7 V, 70 C), -6.63% and -2.85% (ss, low resistance, -20 and 70 C), and +1.98% and +7.28% (ff, high resistance, -20 and 70 C). The 3% holds at the five corners, where the `bias_systematic` row judges it in every sign-off run, and the crossings are outside it because the met1 replica resistor follows the metal corner and temperature while the lumped coil does not.
 
 The tables below are the schematic runs made while the chain was designed, with the old xmn1 in place of the law cell.
 
