@@ -36,12 +36,11 @@ mismatch-300: build
 
 # M1 against the law generator without mismatch at the locked corners and the crossings, then
 # at typical with the series resistance of Ls halved and doubled
-BIAS_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold,$(CROSSINGS)
 bias-error: build
-	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS); \
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml mismatch --samples 0 --corner $(RANGE_CORNERS); \
 	echo "bias-error: signoff sim exited $$?"
-	python3 report/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(BIAS_CORNERS) law_error_pct,im1_ma,law_ua \
-	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(BIAS_CORNERS). M1's error in percent against the law generator's own output times 24 with no mismatch, M1's current in mA and the generator's output in uA. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml. A configured netlist is the extracted core." \
+	python3 report/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(RANGE_CORNERS) law_error_pct,im1_ma,law_ua \
+	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(RANGE_CORNERS). M1's error in percent against the law generator's own output times 24 with no mismatch, M1's current in mA and the generator's output in uA. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml. A configured netlist is the extracted core." \
 	  > build/bias-error.md
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2; \
 	echo "bias-error: signoff sim exited $$?"

@@ -4,7 +4,7 @@
 * Reference diode, the 10/2 um unit that xmn2 in lna_bias copies
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Widlar leg, twenty units at 175 uA, near n(kT/q)ln(5.7)/R
+* Widlar leg, twenty units at 173 uA, near n(kT/q)ln(5.8)/R
 xmw out iref src vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 * 0.8 kohm of the same layer as Rd1, so the leg falls as Rd1 rises. At 4 um wide the
 * heads' mismatch stays under 0.5%, which the subtraction below multiplies by 1.75.

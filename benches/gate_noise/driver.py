@@ -6,8 +6,6 @@ import sys
 from measure import MeasureError, main
 from measure import bench_run, noise
 
-ROOT = bench_run.ROOT
-
 # The gate nets sit inside the core, where no element outside it is equivalent, so
 # this run draws each resistor into a copy of the run's own core netlist, schematic or
 # extracted. Values from the drawn geometry, in kit poly so that they follow the sheet corner:

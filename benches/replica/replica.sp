@@ -40,9 +40,9 @@ let mirror_a = -@m.xdut.xcore.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
 let m1r_a = @m.xdut.xcore.xbias.xm1r.msky130_fd_pr__nfet_01v8[id]
 let im1_a = i(l.xdut.xls.lcoil)
 
-* Whole chain against 6 times 4, then the PMOS mirror against its drawn 488:80 and the replica against 4
+* Whole chain against 6 times 4, then the PMOS mirror against its drawn 490.08:80 and the replica against 4
 let law_error_pct = 100*(im1_a/(24*law_a) - 1)
-let pmos_error_pct = 100*(mirror_a/(6.1*diode_a) - 1)
+let pmos_error_pct = 100*(mirror_a/(6.126*diode_a) - 1)
 let replica_error_pct = 100*(im1_a/(4*m1r_a) - 1)
 let law_ua = law_a*1e6
 let im1_ma = im1_a*1e3
