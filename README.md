@@ -130,7 +130,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 584 s on all eight cores (32.2 CPU minutes), and ended SIGNOFF PASS for both `lna_core` (with its LEF) and `selkie_lna`, with all four planted faults caught. Pinned to two cores (`taskset -c 0,1`), the same run on the following commit took 1226 s (35.2 CPU minutes), with the same verdicts, inside the specification's 30-minute aim. Both are inside the 60 CPU-minute budget that the design review sets (DR-26). The bias law added about 6 CPU minutes to the 26.0 before it: the gate-noise bench at every corner, the mismatch bench without mismatch at every corner for the `bias_systematic` row, and the larger extracted core. A wake run takes 76 to 79 CPU s since its record was cut to 500 ns (design note "Wake bench cost").
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 504 s on all eight cores (28.1 CPU minutes), and ended SIGNOFF PASS for both `lna_core` (with its LEF) and `selkie_lna`, with all four planted faults caught. Pinned to two cores (`taskset -c 0,1`), the run on an earlier commit of the same design, before the mismatch bench's copy of the cascode diode was corrected, took 1226 s (35.2 CPU minutes), with the same verdicts, inside the specification's 30-minute aim. Both are inside the 60 CPU-minute budget that the design review sets (DR-26). The bias law added about 2 to 6 CPU minutes to the 26.0 before it (runs on this machine vary by a few minutes): the gate-noise bench at every corner, the mismatch bench without mismatch at every corner for the `bias_systematic` row, and the larger extracted core. A wake run takes 76 to 79 CPU s since its record was cut to 500 ns (design note "Wake bench cost").
 
 ## Tools
 

@@ -62,7 +62,7 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Routing and design-rule violations after detailed routing | at most 0 | 0 (routed layout) | 0 | routed gate layout | met | A |
 | Input 1 dB compression at 1.95 GHz, stretch | at least -16 dBm (stretch) | -14.81 dBm (ff_cold) | -14.81 to -13.75 dBm | extracted | met (stretch) | A |
 | Noise figure at 2.14 GHz, stretch | at most 3 dB (stretch) | 2.808 dB (tt) | 2.808 dB | extracted | met (stretch) | A |
-| Power-down current from vdd and into the reference pin together, clk running at 26 MHz | at most 1 uA | 0.5666 uA (ff_hot) | 0.1762 to 0.5666 uA | schematic | met on the schematic | A |
+| Power-down current from vdd and into the reference pin together, clk running at 26 MHz | at most 1 uA | 0.5642 uA (ff_hot) | 0.1725 to 0.5642 uA | schematic | met on the schematic | A |
 | Enable edge to gain within 0.5 dB of settled, en just after a clock edge (the slowest phase) | at most 200 ns | 193 ns (ss_cold) | 192.5 to 193 ns | schematic | met on the schematic | A |
 | Enable edge to gain within 0.5 dB of settled, en 2 ns before a clock edge | at most 200 ns | 157.5 ns (ss_cold en_delay_ns=36.46) | 157.5 ns | schematic | met on the schematic | A |
 | Rdy edge less the moment the gain settled, at the slowest phase | 0 to 100 ns | 76.17 ns (ss_cold) | 75.67 to 76.17 ns | schematic | met on the schematic | A |
@@ -72,8 +72,8 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Input reflection at 2.14 GHz, no worse than before the bias law | at most -10.4 dB | -10.99 dB (ff_hot) | -12.12 to -10.99 dB | extracted | met | A |
 | Input reflection at 2.14 GHz, the aim | at most -11 dB (stretch) | -10.99 dB (ff_hot) | -12.12 to -10.99 dB | extracted | missed (stretch) | A |
 | Enabled supply current, the bias law's legs included | at most 6 mA | 5.899 mA (tt) | 5.899 mA | schematic | met on the schematic | A |
-| Enabled supply current at 70 C, the bias law's legs included | at most 7 mA | 6.99 mA (ff_hot) | 5.706 to 6.99 mA | schematic | met on the schematic | A |
-| M1's current against the law generator's own output times the designed 24, no mismatch | -3 to 3 % | 2.545 % (ff_hot) | -2.514 to 2.545 % | extracted | met | A |
+| Enabled supply current at 70 C, the bias law's legs included | at most 7 mA | 6.992 mA (ff_hot) | 5.706 to 6.992 mA | schematic | met on the schematic | A |
+| M1's current against the law generator's own output times the designed 24, no mismatch | -3 to 3 % | -2.549 % (ff_cold) | -2.549 to 2.502 % | extracted | met | A |
 
 Extracted means that the drawn core was simulated from its own extraction, with the coils and the bench around it. Every RF figure includes M1's gate resistance (1.98 ohm, a kit poly resistor in series with rf_in, where it is equivalent because Cin is in series), the bond wires, and the contact heads of every precision resistor (the replica's source resistor is met1, which has none, and the kit's res_high_po model holds its own heads). M2's and M3's gates sit on inner nodes, so the `gate_noise` bench draws their resistance into a copy of the extracted core, and its row gives the noise figure with them. The rows marked schematic simulate lna_core extracted and 10 standard cells from the kit's SPICE netlists. signoff calls a row schematic whenever any cell of its bench has no extracted layout.
 
@@ -124,12 +124,12 @@ The bias replica copies the DC drop on Ls with a source resistor of four times L
 
 ## Power-down current
 
-With `en` low and `clk` running at 26 MHz, the IP draws at most 0.5666 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, schematic). The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.
+With `en` low and `clk` running at 26 MHz, the IP draws at most 0.5642 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, schematic). The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.
 
 | Corner | vdd current | iref current | Together | Netlist | Run |
 |---|---|---|---|---|---|
 | ss_hot | 0.1914 uA | 0.0002755 uA | 0.1917 uA | schematic | A |
-| ff_hot | 0.5629 uA | 0.003762 uA | 0.5666 uA | schematic | A |
+| ff_hot | 0.5603 uA | 0.003924 uA | 0.5642 uA | schematic | A |
 
 In power-down the IP opens the iref path with a series switch and clamps the mirror's own input to vss, so the reference's output device falls into triode and only leakage flows into the pin. The sequencer's clock is gated by `en`, so a running `clk` costs only the gate's latch. The bench's reference is the output of a PMOS mirror from vdd fed with 50 uA, as a system's is.
 
