@@ -12,7 +12,8 @@ from measure import model_params
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 NGSPICE_MINUTES = 10
-RF_CELL = os.path.join(ROOT, "spice", "lna_rf.spice")
+RF_CELLS = {os.path.join(ROOT, "spice", "lna_rf.spice"): "rf.spice",
+            os.path.join(ROOT, "spice", "lna_rf_bal.spice"): "rf_bal.spice"}
 MODEL_SOURCES = ["model/selkie_lna.sv", "benches/model/model_tb.sv"]
 MODEL_DECKS = ["benches/model/model_ac.sp", "benches/model/model_ramp.sp", "benches/model/model_wake.sp"]
 
@@ -30,25 +31,26 @@ def corner_name(folder):
 
 
 def write_rf(folder):
-    """lna_rf without its schematic core, since the run's netlist brings the core."""
-    with open(RF_CELL, encoding="ascii") as handle:
-        lines = handle.read().splitlines()
-    kept = []
-    for line in lines:
-        words = line.split()
-        if words[:1] == [".include"] and words[1:] == ["lna_core.spice"]:
-            continue
-        if words[:1] == [".include"]:
-            line = f".include {os.path.join(ROOT, 'spice', words[1])}"
-        kept.append(line)
-    if len(kept) != len(lines) - 1:
-        raise MeasureError("spice/lna_rf.spice does not include lna_core.spice exactly once")
-    with open(os.path.join(folder, "rf.spice"), "w", encoding="ascii") as handle:
-        handle.write("\n".join(kept) + "\n")
+    """lna_rf and lna_rf_bal without their schematic core, since the run's netlist brings the core."""
+    for cell, local in RF_CELLS.items():
+        with open(cell, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+        kept = []
+        for line in lines:
+            words = line.split()
+            if words[:1] == [".include"] and words[1:] == ["lna_core.spice"]:
+                continue
+            if words[:1] == [".include"]:
+                line = f".include {os.path.join(ROOT, 'spice', words[1])}"
+            kept.append(line)
+        if len(kept) != len(lines) - 1:
+            raise MeasureError(f"{os.path.relpath(cell, ROOT)} does not include lna_core.spice exactly once")
+        with open(os.path.join(folder, local), "w", encoding="ascii") as handle:
+            handle.write("\n".join(kept) + "\n")
 
 
 def localize(deck, folder):
-    """Copy a bench deck into the run folder with the corner's header, the run's netlist and rf.spice.
+    """Copy a bench deck into the run folder with the corner's header, the run's netlist and the RF cells.
 
     deck is the deck's path from the project's root, and its includes are taken from the deck's own folder."""
     source = os.path.join(ROOT, deck)
@@ -59,7 +61,7 @@ def localize(deck, folder):
         words = line.split()
         if words[:1] == [".include"]:
             path = os.path.normpath(os.path.join(os.path.dirname(source), words[1]))
-            line = ".include rf.spice" if path == RF_CELL else f".include {path}"
+            line = f".include {RF_CELLS.get(path, path)}"
         elif words[:1] == [".param"]:
             # The corner's header sets vdd
             line = " ".join(word for word in words if not word.lower().startswith("vdd="))
@@ -133,9 +135,9 @@ def run_model(binary, folder, params, mode, extra=()):
     return out
 
 
-def transistor_parameters(folder, corner):
+def transistor_parameters(folder, corner, decks=MODEL_DECKS):
     """AC, noise, ramp and wake-up runs on the transistors, the parameter file and the data files."""
-    for deck in MODEL_DECKS:
+    for deck in decks:
         run_deck(folder, deck)
 
     h195, h214 = model_params.ac_gains(os.path.join(folder, "model_ac.txt"))

@@ -83,7 +83,7 @@ def measure(folder):
     waveform = read(os.path.join(folder, "compress.txt"))
     time = waveform.time
     emf = waveform.column("v(emf)")
-    out = waveform.column("v(out)")
+    out = waveform.output()
     currents = {}
     for column in waveform.names:
         if column.lower().startswith(("i(", "i_")):

@@ -65,7 +65,7 @@ def am_table(path):
     waveform = read(path)
     time = waveform.time
     emf = waveform.column("v(emf)")
-    out = waveform.column("v(out)")
+    out = waveform.output()
     current = waveform.column("i_m1")
     half = 0.5 * RAMP_WINDOW_PERIODS / CARRIER_195
 
@@ -125,7 +125,7 @@ def wake_tables(path, h214):
     waveform = read(path)
     time = waveform.time
     emf = waveform.column("v(emf)")
-    out = waveform.column("v(out)")
+    out = waveform.output()
     supply = max(np.max(waveform.column("v(bias_en)")), np.max(waveform.column("v(pre)")))
     if supply < 1.0:
         raise MeasureError(f"{path}: bias_en and pre never reach a logic high")

@@ -110,7 +110,7 @@ def gain_at(centres, gains_db, moment):
 def measure(folder):
     waveform = read(os.path.join(folder, "wake.txt"))
     time = waveform.time
-    centres, gains = cycle_gains(time, waveform.column("v(emf)"), waveform.column("v(out)"))
+    centres, gains = cycle_gains(time, waveform.column("v(emf)"), waveform.output())
 
     edge = rising_edge(time, waveform.column("v(en)"))
     if edge is None:

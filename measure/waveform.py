@@ -31,6 +31,17 @@ class Waveform:
     def time(self):
         return self.column("time")
 
+    def output(self):
+        """The amplifier's output: v(out), or v(out_p) less v(out_n) from the balanced output."""
+        balanced = [name for name in ("v(out_p)", "v(out_n)") if name in self]
+        if "v(out)" in self:
+            if balanced:
+                raise WaveformError(f"{self.path}: both a single-ended and a balanced output")
+            return self.column("v(out)")
+        if len(balanced) != 2:
+            raise WaveformError(f"{self.path}: no v(out), and no v(out_p) with v(out_n)")
+        return self.column("v(out_p)") - self.column("v(out_n)")
+
 
 def _is_number(text):
     try:

@@ -1,4 +1,4 @@
-# Runs outside CI: range crossings, 300-sample mismatch, the bias error without
+# Runs outside CI: range crossings of both outputs, 300-sample mismatch, the bias error without
 # mismatch, the ground inductance allowed, schematic noise shares, and the blocker and intercept records on the model
 
 CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
@@ -10,7 +10,7 @@ SHARE_CORNERS := tt,ss_hot,ff_hot
 SLOW_CROSSINGS := ss_cold_1v9,ss_rclow_cold,ss_rclow_hot
 FAST_PHASE := en_delay_ns=36.46
 
-.PHONY: crossings mismatch-300 bias-error ground-bond noise-shares model-sweeps
+.PHONY: crossings crossings-bal mismatch-300 bias-error ground-bond noise-shares model-sweeps
 
 # signoff sim exits non-zero when a row is missed, and the table records misses too.
 # It empties its run folder first, so a run that made no figures leaves no table.
@@ -26,6 +26,15 @@ crossings: build
 	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml wake --corner $(SLOW_CROSSINGS) --at $(FAST_PHASE), the wake-up with en 2 ns before a clock edge. A configured netlist is the extracted core, and the sequencer is simulated from the kit's cell netlists."; } \
 	  >> build/crossings.md && echo "crossings: signoff sim wake exited $$status"
 	mv build/crossings.md doc/crossings.md
+
+CROSSING_BAL_RUN := build/signoff/crossings_bal.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
+crossings-bal: build
+	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings_bal.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS); \
+	status=$$?; \
+	python3 report/sweep_table.py $(CROSSING_BAL_RUN) --span gain \
+	  "Made by \`make crossings-bal\`: signoff sim sweeps/crossings_bal.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS), the balanced output at the five locked corners and the six crossings. The corners are those of the single-ended output, its rows those of signoff/selkie_lna_bal.toml, and a configured netlist is the extracted core." \
+	  > build/crossings-bal.md && echo "crossings-bal: signoff sim exited $$status"
+	mv build/crossings-bal.md doc/crossings-bal.md
 
 mismatch-300: build
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --corner tt --samples 300; \

@@ -61,14 +61,14 @@ def noise_figure(folder):
     return noise.noise_figure_db(noise.printed_value(text, "nf_sout"), noise.printed_value(text, "nf_habs"))
 
 
-def measure(folder):
+def measure(folder, deck="benches/ac/ac.sp"):
     figures = {}
     for label, with_gates in (("nf_db", False), ("nf_gates_db", True)):
         run = os.path.join(folder, label)
         os.makedirs(run, exist_ok=True)
         bench_run.prepare(run)
         write_core(run, with_gates)
-        bench_run.run_deck(run, "benches/ac/ac.sp")
+        bench_run.run_deck(run, deck)
         figures[label] = noise_figure(run)
     figures["nf_added_db"] = figures["nf_gates_db"] - figures["nf_db"]
     return figures

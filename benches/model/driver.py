@@ -7,8 +7,8 @@ import sys
 from measure import MeasureError, main
 from measure import compress, model_params
 from measure.compress import p1db_from_steps
-from measure.bench_run import MODEL_SOURCES, build_model, corner_name, prepare, run_deck, run_model, \
-    transistor_parameters
+from measure.bench_run import MODEL_DECKS, MODEL_SOURCES, build_model, corner_name, prepare, run_deck, \
+    run_model, transistor_parameters
 from measure.wake import settling
 
 # Read-back tolerances between the model's output and its parameter file
@@ -43,13 +43,13 @@ def read_back(gain_csv, sweep_csv, transistors):
     return gain_row[0], gain_row[1], sweep, expected_214
 
 
-def measure(folder):
+def measure(folder, decks=MODEL_DECKS, compress_deck="benches/compress/compress.sp"):
     folder = os.path.abspath(folder)
     prepare(folder)
     corner = corner_name(folder)
 
-    params, transistors = transistor_parameters(folder, corner)
-    run_deck(folder, "benches/compress/compress.sp")
+    params, transistors = transistor_parameters(folder, corner, decks)
+    run_deck(folder, compress_deck)
     steps = compress.measure(folder)
 
     binary = build_model(folder, MODEL_SOURCES, "model_tb")
