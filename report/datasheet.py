@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from datasheet_plots import compression_plot, frequency_plot, stability_plot, wake_plot  # noqa: E402
+from datasheet_plots import balance_plot, compression_plot, frequency_plot, stability_plot, wake_plot  # noqa: E402
 from measure import MeasureError, wake  # noqa: E402
 from measure.waveform import read  # noqa: E402
 from signoff_run import (PRE_COLUMN, SUPPLY_COLUMN, DatasheetError, Run, Spec, compress_steps,  # noqa: E402
@@ -325,13 +325,52 @@ def stability_section(spec, runs, path):
                                  "the mixer removed."))
 
 
-def runs_table(runs):
-    main = runs[0]
-    lines = ["| Run | Command | Kind |", "|---|---|---|",
-             f"| {main.letter} | {main.command} | whole sign-off, verdict SIGNOFF {main.report.get('verdict', '?')} "
-             f"(signoff {main.report.get('version', '?')}) |"]
+def whole_run_row(run, what):
+    return (f"| {run.letter} | {run.command} | {what}, verdict SIGNOFF {run.report.get('verdict', '?')} "
+            f"(signoff {run.report.get('version', '?')}) |")
+
+
+def runs_table(runs, balanced=None):
+    lines = ["| Run | Command | Kind |", "|---|---|---|", whole_run_row(runs[0], "whole sign-off")]
     lines += [f"| {run.letter} | {run.command} | benches outside the sign-off |" for run in runs[1:]]
+    if balanced is not None:
+        lines.append(whole_run_row(balanced, "whole sign-off of the balanced output"))
     return "\n".join(lines)
+
+
+def balanced_section(args, letter, plots):
+    """Figures of the balanced output from its own sign-off run, and its balance plot."""
+    if args.balanced is None:
+        return None, ("This datasheet was written without a sign-off run of the balanced output, "
+                      "so it gives none of its figures.")
+    spec = Spec(load_config(ROOT / args.balanced_config))
+    report = Path(args.balanced) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: missing, so {args.balanced} is no whole sign-off run")
+    run = Run(args.balanced, letter, args.balanced_name, json.loads(report.read_text()))
+    lines, details, _ = figure_rows(spec, [run], read_values(run), read_status_table(run))
+    notes = [f"The rows marked schematic simulate {detail}." for detail in details]
+
+    records, words = {}, []
+    for corner in spec.corners:
+        path = run.path("ac", corner, "balance.txt")
+        if not path.is_file():
+            raise DatasheetError(f"{path}: missing, so the balance plot has no {corner}")
+        try:
+            records[corner] = read(str(path), scale="frequency")
+            records[corner].column("balance_db")
+            records[corner].column("balance_deg")
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        words.append(netlist_word([path.parent])[0])
+    path = plots / "datasheet_balance.png"
+    balance_plot(spec, records, path)
+    first = records[spec.corners[0]]
+    text = ("\n".join(lines) + "\n\n" + " ".join(notes) + "\n\n" + image(path, "Balance against frequency") + "\n\n" +
+            caption([run], words, f"out_p over out_n in amplitude and phase from {fmt(first.column('frequency')[0] / 1e9)} "
+                                  f"to {fmt(first.column('frequency')[-1] / 1e9)} GHz at every corner, from the ac bench. "
+                                  "Dashed lines are the limits of the balance rows, dotted lines the two carriers."))
+    return run, text
 
 
 def make(args):
@@ -353,8 +392,11 @@ def make(args):
     model = model_data(spec, main_run, args.allow_missing_model)
     compression, supply = compression_section(spec, runs, worst, model, plots / "datasheet_compression.png")
 
+    balanced_run, balanced = balanced_section(args, chr(ord("B") + len(args.also)), plots)
+
     fields = {
-        "runs": runs_table(runs),
+        "runs": runs_table(runs, balanced_run),
+        "balanced": balanced,
         "conditions": conditions_table(spec),
         "figures": "\n".join(figure_lines),
         "figure_notes": "\n\n".join(notes),
@@ -384,6 +426,9 @@ def main(argv=None):
     parser.add_argument("--also", action="append", default=[],
                         help="folder of a signoff sim run for what the main run lacks (repeatable)")
     parser.add_argument("--config", default="signoff/selkie_lna.toml")
+    parser.add_argument("--balanced", help="folder of a whole signoff run of the balanced output")
+    parser.add_argument("--balanced-config", default="signoff/selkie_lna_bal.toml")
+    parser.add_argument("--balanced-name", default="`signoff run signoff/selkie_lna_bal.toml`")
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "lna_core.gds"))
     parser.add_argument("--klayout-python", default=os.environ.get("PYTHON_EXE"))
     parser.add_argument("--template", default=str(TEMPLATE))

@@ -112,3 +112,23 @@ def stability_plot(records, path):
     save(figure, path)
 
 
+
+
+def balance_plot(spec, records, path):
+    plt = pyplot()
+    figure, (amplitude_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=PLOT_SIZE)
+    for corner, sweep in records.items():
+        frequency = sweep.column("frequency") / 1e9
+        amplitude_axis.plot(frequency, sweep.column("balance_db"), label=corner)
+        phase_axis.plot(frequency, sweep.column("balance_deg"), label=corner)
+    for axis, row in ((amplitude_axis, "amplitude_balance_2g14"), (phase_axis, "phase_balance_2g14")):
+        for key in ("min", "max"):
+            if key in spec.rows.get(row, {}):
+                axis.axhline(spec.rows[row][key], color="r", linestyle="--", linewidth=0.8)
+        for carrier in (1.95, 2.14):
+            axis.axvline(carrier, color="0.5", linestyle=":")
+    amplitude_axis.set_ylabel("out_p over out_n (dB)")
+    phase_axis.set_ylabel("Phase, out_p to out_n (deg)")
+    phase_axis.set_xlabel("Frequency (GHz)")
+    amplitude_axis.legend(fontsize=7, ncol=5)
+    save(figure, path)

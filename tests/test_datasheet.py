@@ -321,3 +321,59 @@ def test_supply_column_missing_fails(run, gds, capsys):
         wave.write_text("\n".join(line.rsplit(None, 1)[0] for line in lines) + "\n")
     assert write_datasheet(run, gds) == 1
     assert "no run given has the compress bench's vdd#branch column at tt" in capsys.readouterr().err
+
+
+# The balanced output's section, from its own whole run
+
+@pytest.fixture
+def balanced(run):
+    folder = run / "balanced"
+    (folder / "spec").mkdir(parents=True)
+    cases = CASES / "balanced"
+    shutil.copy(cases / "report.json", folder)
+    for name in ("values.csv", "table.md"):
+        shutil.copy(cases / name, folder / "spec")
+    for corner in CORNERS:
+        shutil.copy(cases / "balance.txt", bench(folder, "ac", corner))
+    return folder
+
+
+def write_with_balanced(run, gds, folder):
+    return write_datasheet(run, gds, "--balanced", str(folder), "--balanced-config",
+                           str(CASES / "balanced" / "small_bal.toml"), "--balanced-name", "balanced test run")
+
+
+def test_balanced_section(run, gds, balanced, capsys):
+    assert write_with_balanced(run, gds, balanced) == 0, capsys.readouterr().err
+    text = (run / "doc" / "datasheet.md").read_text()
+    assert "| B | balanced test run | whole sign-off of the balanced output, verdict SIGNOFF PASS (signoff test) |" in text
+    assert ("| Amplitude of out_p over out_n at 2.14 GHz | -1 to 1 dB | -0.23 dB (ss_hot) | -0.23 to -0.14 dB | extracted | met | B |"
+            in text)
+    assert "from 1.5 to 3 GHz at every corner, from the ac bench." in text
+    assert "$" not in text
+    (width, height), size = png_size(run / "doc" / "datasheet_balance.png")
+    assert (width, height) == (640, 400) and size < 100_000
+
+
+def test_balanced_section_absent_says_so(run, gds, capsys):
+    assert write_datasheet(run, gds) == 0, capsys.readouterr().err
+    assert "without a sign-off run of the balanced output" in (run / "doc" / "datasheet.md").read_text()
+
+
+def test_balanced_sweep_missing_fails(run, gds, balanced, capsys):
+    (balanced / "spec" / "ac" / "ff_hot" / "balance.txt").unlink()
+    assert write_with_balanced(run, gds, balanced) == 1
+    assert "the balance plot has no ff_hot" in capsys.readouterr().err
+
+
+def test_balanced_sweep_garbled_fails(run, gds, balanced, capsys):
+    path = balanced / "spec" / "ac" / "tt" / "balance.txt"
+    path.write_text(path.read_text().replace("balance_deg", "phase"))
+    assert write_with_balanced(run, gds, balanced) == 1
+    assert "no column balance_deg" in capsys.readouterr().err
+
+
+def test_balanced_run_without_report_fails(run, gds, balanced, capsys):
+    (balanced / "report.json").unlink()
+    assert write_with_balanced(run, gds, balanced) == 1
+    assert "is no whole sign-off run" in capsys.readouterr().err

@@ -78,6 +78,10 @@ The bench also prints the model's gain, NF and wake time beside the transistors'
 
 The ramp and the steps are two measurements of the same circuit. Both are fast against nothing slower than the gate feeds (Rb1 with Cin and Cgs, about 41 ns, and Rb2 with Cc, about 22 ns), and the ramp spends about 33 ns on each 3 dB. Agreement between them therefore does not show that the AM-AM curve is quasi-static, and the curve must not be used for envelopes that change slower than the ramp did.
 
+## The balanced output
+
+The same model serves the balanced output with its own parameter file. The `model` bench of `signoff/selkie_lna_bal.toml` (`benches/balanced/model_driver.py`) runs the same five transistor runs on `lna_rf_bal` with the double-balanced mixer load, from the decks in `benches/balanced/`. There the output is the differential voltage between the two mixer gates, so H195, H214, the AM-AM table and the wake tables are taken from v(out_p) - v(out_n), and the noise from the differential output noise. The model's envelope output then stands for that differential voltage. The model itself is unchanged, and its P1dB is held to the balanced steps by the same `p1db_error_db` row.
+
 ## Logic bench
 
 The `logic` bench runs once at typical. Benches share no results, so it repeats the AC, noise, ramp and wake runs on the extracted core at typical, writes its own parameter file and builds `benches/logic/logic_tb.sv` with `rtl/lna_wake.sv` and the model in Verilator. The ramp is not needed by a -40 dBm tone, but it keeps the parameter file whole and costs about 25 CPU seconds. The bench drives a -40 dBm tone at 2.14 GHz and a 26 MHz clock, and counts failures:
