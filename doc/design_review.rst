@@ -298,7 +298,7 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - serious
      - At ff_cold the bonds took K from 84 to 0.40, and a plain 20 pF decoupling capacitor to -49, through its resonance with the bonds. The run returned port 2 to board ground.
      - Ls on its own ground bond, absorbed into its 0.85 nH. The mixer load and the stability bench's port 2 return to the on-chip vss. Damped decoupling as in R-8.
-     - ``stability``, ``ac`` and ``compress`` benches with the bonds at every corner, and ``make crossings``.
+     - ``stability``, ``ac`` and ``compress`` benches with the bonds at every corner, and ``make crossings``. For the balanced output, the same three benches of ``signoff/selkie_lna_bal.toml`` at every corner in every sign-off run, with the mixer pair on the on-chip vss and the stability bench's differential port made by an ideal 1:1 transformer whose return is the on-chip vss, and ``make crossings-bal`` at the five corners and the six crossings (``doc/crossings-bal.md``).
    * - DR-25
      - minor
      - Gates contacted at both ends with one licon a head give 2.19 ohm for M1, over a 2 ohm budget.
@@ -414,4 +414,12 @@ These repairs come from the review of the parasitics work and from the review of
      - The -11 dB S11 budget was missed with the law and by the experiment that the plan quoted.
      - As R-19.
      - As R-19.
+
+Balanced output
+---------------
+
+The balanced output was built to the plan's section "Balanced output", which the third round reviewed, and no separate review of the built circuit was held. It adds no finding to the tables above. The runs that cover the plan's findings for it are these:
+
+- DR-24: the ``ac``, ``compress`` and ``stability`` benches of ``signoff/selkie_lna_bal.toml`` carry the 1 nH and 0.3 nH bonds, Ls on its own ground bond, the damped decoupling, and the mixer pair's return on the on-chip vss, at the five corners in every sign-off run. Stability is taken at a differential port through an ideal 1:1 transformer, an instrument outside the IP, returned to the on-chip vss, with the mixer removed. ``make crossings-bal`` repeats them at the six crossings, where K stays above 92 and B1 above 0.17.
+- DR-26: the CPU minutes that the balanced configuration adds to a whole CI run are in the README, beside the total.
 

@@ -18,7 +18,7 @@ crossings: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS); \
 	status=$$?; \
 	python3 report/sweep_table.py $(CROSSING_RUN) --span gain \
-	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS), the five locked corners and the six crossings. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml, and a configured netlist is the extracted core." \
+	  "Made by \`make crossings\`: signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS), the five locked corners and the six crossings. The locked corners are defined in the locked limits and the crossings in sweeps/range_crossings.toml, and a configured netlist is the extracted core." \
 	  > build/crossings.md && echo "crossings: signoff sim exited $$status"
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml wake --corner $(SLOW_CROSSINGS) --at $(FAST_PHASE); \
 	status=$$?; \
@@ -49,7 +49,7 @@ bias-error: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings.toml mismatch --samples 0 --corner $(RANGE_CORNERS); \
 	echo "bias-error: signoff sim exited $$?"
 	python3 report/log_table.py build/signoff/crossings.sim.mismatch/spec/mismatch $(RANGE_CORNERS) law_error_pct,im1_ma,law_ua \
-	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(RANGE_CORNERS). M1's error in percent against the law generator's own output times 24 with no mismatch, M1's current in mA and the generator's output in uA. The locked corners are defined in the locked limits and the crossings in sweeps/crossings.toml. A configured netlist is the extracted core." \
+	  "Made by \`make bias-error\`: signoff sim sweeps/crossings.toml mismatch --samples 0 --corner $(RANGE_CORNERS). M1's error in percent against the law generator's own output times 24 with no mismatch, M1's current in mA and the generator's output in uA. The locked corners are defined in the locked limits and the crossings in sweeps/range_crossings.toml. A configured netlist is the extracted core." \
 	  > build/bias-error.md
 	signoff sim -j $(SIGNOFF_JOBS) signoff/selkie_lna.toml mismatch --samples 0 --corner tt --at ls_rscale=0.5,1,2; \
 	echo "bias-error: signoff sim exited $$?"

@@ -41,7 +41,7 @@ Every RF figure includes the parasitics that the kit's models and the extraction
 | Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 63.5 (ff_cold) | 63.5 to 91.6 | extracted |
 | Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
 | Whole-circuit settled transient gain | at least 12 dB | 19.89 dB (ff_hot) | 19.89 to 21.27 dB | extracted core, sequencer from the kit's cell netlists |
-| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.566 uA (ff_hot) | 0.169 to 0.566 uA | extracted core, sequencer from the kit's cell netlists |
+| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.572 uA (ff_hot) | 0.174 to 0.572 uA | extracted core, sequencer from the kit's cell netlists |
 | Wake-up, `en` 1 ns after a clock edge (design review budget) | at most 200 ns | 193.0 ns (ss_cold) | 192.5 to 193.0 ns | extracted core, sequencer from the kit's cell netlists |
 | Wake-up, `en` 2 ns before a clock edge, ss_cold (design review budget) | at most 200 ns | 157.5 ns | | extracted core, sequencer from the kit's cell netlists |
 | `rdy` after the gain has settled, either phase (design review budget) | 0 to 100 ns | 76.2 ns (ss_cold) | 75.7 to 76.2 ns | extracted core, sequencer from the kit's cell netlists |
@@ -98,6 +98,44 @@ The `logic` bench runs `rtl/lna_wake.sv` around the model in Verilator (`benches
 
 Each block's shortest bench (ac, stability, supply, compress and the gate-noise run) was run on the extracted core at the five corners and at the crossings that the ranges allow: slow transistors at 1.9 V and -20 C, fast transistors at 1.7 V and 70 C, and slow transistors with low resistance and capacitance at 1.7 V, fast ones with high resistance and capacitance at 1.9 V, each at -20 and 70 C. The wake bench ran at the three slow crossings with `en` 2 ns before a clock edge, which gives the shortest precharge. The tables, with the commands that made them, are in `doc/crossings.md`. Every binding row and the standby and wake budgets hold there. S11 misses its budget of the gain held over the range at one crossing, as above, and the stretch noise figure of 3.0 dB is missed at the hot corners.
 
+## Balanced output
+
+The balanced version, `selkie_lna_bal`, drives both gates of a double-balanced mixer's transconductor pair from an on-chip balun in place of L2. It uses the same drawn core, input coils and sequencer. `lna_balun` is a lumped transformer: a 7 nH primary from d2 to vss as stage 2's load, a centre-tapped 13 nH secondary, coupling factor 0.7, both coils of Q 4, with 130 fF of interwinding capacitance and the capacitance to substrate split at the winding ends. `lna_rf_bal` is the core with Ls, L1 and the balun, with rf_out left open so that Cout hangs on d2 (30 kohm of kit poly holds it at vss for the operating point), and a 1.25 pF MIM bypass on the centre tap, which carries the mixer's gate bias. Gain is the differential voltage between the two mixer gates over half the source EMF.
+
+```
+                    lna_core                          lna_balun
+ rf_in --> stage 1 --> stage 2 -- d2 --+------.   .------------ out_p --> mixer gate
+                                       |      )   (
+                                 Cout -+ 7 nH )   ( 13 nH ----- ct <-- mixer bias, 1.25 pF to vss
+                           rf_out, open       )   (
+                                        vss --'   '------------ out_n --> mixer gate
+```
+
+It has its own configuration, `signoff/selkie_lna_bal.toml`, of kind models on the extracted core, at the five locked corners, which includes its own limits file `signoff/selkie_lna_bal.limits.toml` (no locked file of that name exists). That file holds the five corners as the locked limits give them and the specification's binding rows for this output. The configuration adds rows for the balance at 1.95 and 2.14 GHz (amplitude within 1 dB, phase within 180 +/- 10 degrees), the noise figure with M2's and M3's gate resistance, the stretch rows, and a planted fault. The benches in `benches/balanced/` carry the same parasitics as the single-ended ones. Each mixer gate is an nfet_01v8 of 40/0.15 um biased at 200 uA from a 1:8 mirror through 10 kohm into the centre tap, with its drain through 200 ohm to the mixer's own supply. Stability is measured at a differential port made by an ideal 1:1 transformer across the gates, a measuring instrument returned to the on-chip vss, with the mixer removed. The model bench writes a parameter set for this output from the same kind of runs (`doc/model.md`).
+
+Every figure below comes from the whole sign-off run of the balanced configuration in CI (`signoff run signoff/selkie_lna_bal.toml`), at the five corners, on the extracted core with its coils, the balun and the mixer pair:
+
+| Figure | Specification or own limit | Worst (corner) | Range over corners | Source |
+|---|---|---|---|---|
+| Gain at 2.14 GHz, mixer gates differentially over half the EMF | at least 12 dB | 18.37 dB (ss_hot) | 18.37 to 20.01 dB | extracted |
+| Noise figure at 2.14 GHz | at most 4.0 dB | 3.47 dB (ss_hot) | 2.03 to 3.47 dB | extracted |
+| Noise figure with M2's and M3's gate resistance | at most 4.0 dB | 3.51 dB (ss_hot) | 2.06 to 3.51 dB | extracted |
+| S11 at 2.14 GHz | at most -8 dB | -9.99 dB (ff_hot) | -10.63 to -9.99 dB | extracted |
+| Input P1dB at 1.95 GHz | at least -20 dBm | -14.82 dBm (ff_cold) | -14.82 to -11.59 dBm | extracted |
+| Gain expansion below P1dB | at most 0.5 dB | 0 dB | 0 dB | extracted |
+| Enabled supply current at 1.8 V, sequencer included | at most 7.5 mA | 5.90 mA (tt) | | extracted core, sequencer from the kit's cell netlists |
+| Least Rollett K, 0.1 to 10 GHz, differential port, mixer removed | above 1 | 99.4 (ff_cold) | 99.4 to 156.6 | extracted |
+| Least B1, 0.1 to 10 GHz | above 0 | 0.178 (ff_cold) | 0.178 | extracted |
+| out_p over out_n at 1.95 GHz (own row) | within 1 dB | -0.42 dB (ss_hot) | -0.42 to -0.18 dB | extracted |
+| out_p over out_n at 2.14 GHz (own row) | within 1 dB | -0.23 dB (ss_hot) | -0.23 to -0.02 dB | extracted |
+| Phase of out_p against out_n at 1.95 GHz (own row) | 180 +/- 10 degrees | 178.0 deg (ff_hot) | 178.0 to 178.4 deg | extracted |
+| Phase of out_p against out_n at 2.14 GHz (own row) | 180 +/- 10 degrees | 177.5 deg (ff_hot) | 177.5 to 177.9 deg | extracted |
+| Model P1dB less the transistors' steps | within 1.0 dB | +0.29 dB (ff_cold) | +0.12 to +0.29 dB | model against extracted |
+
+Both stretch rows are met: P1dB is at least -14.82 dBm and the noise figure at tt is 2.84 dB. The balanced gain is 1.2 to 1.8 dB below the single-ended one at the same corner, the balun's loss less its step-up. Its S11 is up to 1 dB worse than the single-ended one at ff_hot, because the output's load current reaches the input through the shared vdd bond (design note "Input match with the balanced output"). The balun's primary is 7 nH rather than L2's 8.5 nH so that stage 2 does not compress first at ff_cold (design note "Balun primary and the balanced P1dB"), and the centre-tap bypass was sized for the balance (design note "Balance of the output balun and its centre-tap bypass"). The datasheet's section "Balanced output" has the balance against frequency.
+
+`make crossings-bal` ran the balanced output's ac, stability, supply, compress and gate-noise benches at the five corners and the six crossings, which reach both ends of the temperature range (`doc/crossings-bal.md`). Every row holds there: the gain spans 17.62 to 20.73 dB, the noise figure with the gate resistance is at most 3.51 dB, S11 at most -9.22 dB (ff, high resistance and capacitance, 1.9 V, 70 C), P1dB at least -14.82 dBm, K at least 92.6 and B1 at least 0.178, and the gates lie within 0.46 dB and 176.4 to 179.3 degrees of each other.
+
 ## Layout
 
 `layout/lna_core.tcl` draws the core in Magic from the kit's device generators, and `layout/lna_mirror.tcl` draws the bias mirrors as a subcell that it places. Both are hand-written, and every wire is placed by coordinates. `make layout` writes `build/layout/lna_core.gds`, and `make layout-png` redraws `doc/lna_core_layout.png` with `layout/layout_png.py`. From the same GDS, `make layout` also writes the LEF abstract `build/layout/lna_core.lef` (`layout/lef_core.tcl`), in which every port is a pin over all of its net's metal and every other piece of metal, the MIM capacitors' plate metal and the replica's met1 resistor included, is an obstruction. The build stops if a port of the schematic is missing from it, and the sign-off's `lef` item checks it against the layout.
@@ -126,11 +164,11 @@ The datasheet and its plots, from the last `make signoff` run:
 
     make datasheet
 
-Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make mismatch-300` (`doc/mismatch-300.md`), `make model-sweeps` (`doc/model-sweeps.md`), `make ground-bond` (`doc/ground-bond.md`), `make bias-error` and `make noise-shares` (their figures are in this README and the design notes), and `make flow` (the OpenROAD flow alone, into build/flow).
+Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.md`), `make crossings-bal` for the balanced output (`doc/crossings-bal.md`), `make mismatch-300` (`doc/mismatch-300.md`), `make model-sweeps` (`doc/model-sweeps.md`), `make ground-bond` (`doc/ground-bond.md`), `make bias-error` and `make noise-shares` (their figures are in this README and the design notes), and `make flow` (the OpenROAD flow alone, into build/flow).
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 504 s on all eight cores (28.1 CPU minutes), and ended SIGNOFF PASS for both `lna_core` (with its LEF) and `selkie_lna`, with all four planted faults caught. Pinned to two cores (`taskset -c 0,1`), the run on an earlier commit of the same design, before the mismatch bench's copy of the cascode diode was corrected, took 1226 s (35.2 CPU minutes), with the same verdicts, inside the specification's 30-minute aim. Both are inside the 60 CPU-minute budget that the design review sets (DR-26). The bias law added about 2 to 6 CPU minutes to the 26.0 before it (runs on this machine vary by a few minutes): the gate-noise bench at every corner, the mismatch bench without mismatch at every corner for the `bias_systematic` row, and the larger extracted core. A wake run takes 76 to 79 CPU s since its record was cut to 500 ns (design note "Wake bench cost").
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 706 s on all eight cores (41.6 CPU minutes), and ended SIGNOFF PASS for `lna_core` (with its LEF), `selkie_lna` and `selkie_lna_bal`, with all five planted faults caught. The balanced configuration added 13.5 CPU minutes to the 28.1 of the run before it, and its own sign-off run took 11.3 CPU minutes when run alone (145 s of its benches in the CI run). Pinned to two cores (`taskset -c 0,1`), the same commit took 1652 s (46.7 CPU minutes) with the same verdicts, inside the specification's 30-minute aim by 2.5 minutes. Both runs are inside the 60 CPU-minute budget that the design review sets (DR-26). A wake run takes 76 to 79 CPU s since its record was cut to 500 ns (design note "Wake bench cost").
 
 ## Tools
 
@@ -140,7 +178,7 @@ The project needs these on the machine: the `signoff` command, which is the proj
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_law`, `lna_bias`, `lna_enable`, `lna_decap`, `lna_core`, `lna_coil`, `lna_rf`, `lna_logic_supply`, `selkie_lna` |
+| `spice/` | One hand-written subcircuit a block: `lna_stage1`, `lna_stage2`, `lna_law`, `lna_bias`, `lna_enable`, `lna_decap`, `lna_core`, `lna_coil`, `lna_rf`, `lna_logic_supply`, `selkie_lna`, and for the balanced output `lna_balun`, `lna_rf_bal` and `selkie_lna_bal` |
 | `layout/` | The Magic scripts of the core and its bias mirror cell, the extraction and its finger merge, the LEF writer and the layout picture |
 | `rtl/` | `lna_wake.sv`, the wake-up sequencer |
 | `synth/` | Yosys synthesis of the sequencer and the generator of its gate-level SPICE netlist |
@@ -148,8 +186,8 @@ The project needs these on the machine: the `signoff` command, which is the proj
 | `benches/` | One folder a bench, each with its decks, its SystemVerilog bench and its driver, and the parts that several decks include (table below) |
 | `measure/` | The measurement library: compression, wake-up, noise-figure and blocker extraction that the benches run after ngspice, the model's parameter writer, and the runs that the command benches share |
 | `report/` | The datasheet generator and its template, the sweep and log tables, and the model sweeps |
-| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | The configurations of the range crossings, the schematic-only noise shares and the transistor blocker runs |
+| `signoff/` | The three sign-off configurations, the locked limits, the balanced output's own limits and the pending list |
+| `sweeps/` | The range crossings shared by both outputs, the configurations that run them with the schematic-only noise shares, and the transistor blocker runs |
 | `mk/` | Make fragments for the sequencer, the layout, the flow, the datasheet and the sweeps |
 | `tests/` | Python tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | The datasheet and its plots, the model's description, the design review table, the crossings, mismatch and model sweep records, the layout picture and short notes on design failures |
@@ -158,7 +196,7 @@ The benches' own folders:
 
 | Folder | Bench |
 |---|---|
-| `benches/common/` | The mixer load, the supplies with their bonds and the reference source, and the enable held on, which several decks include |
+| `benches/common/` | The mixer loads of both outputs, the supplies with their bonds and the reference source, and the enable held on, which several decks include |
 | `benches/ac/` | Gain, noise figure and S11 at 2.14 GHz |
 | `benches/compress/` | Input P1dB from six power steps at 1.95 GHz |
 | `benches/stability/` | Rollett K and B1 from 0.1 to 10 GHz |
@@ -174,6 +212,7 @@ The benches' own folders:
 | `benches/law/` | The bias-law cell alone, against the ideal T/R law, run by `sweeps/crossings.toml` |
 | `benches/replica/` | The replica chain on the schematic, stage by stage, with its loop step, run by `sweeps/crossings.toml` |
 | `benches/sequencer/` | The sequencer's Icarus smoke bench (`make test-rtl`) |
+| `benches/balanced/` | The balanced output's ac (with the balance), compress, supply, stability and model decks, and the drivers of its model and gate-noise runs |
 
 ## Ports
 
@@ -187,17 +226,25 @@ The benches' own folders:
 | en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset |
 | rdy | out | 1.8 V | Gain settled, 6 to 7 clock cycles after `en` (READY_CYCLES + 2 to + 3) |
 
+The balanced version `selkie_lna_bal` has out_p, out_n and ct in place of rf_out:
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| out_p, out_n | out | DC at the centre tap | The two transconductor gates of a double-balanced mixer |
+| ct | in | the mixer's gate bias | Centre tap of the balun's secondary, bypassed on chip by 1.25 pF |
+
 ## Tests
 
-`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, synthetic wake-ups of known wake time and `rdy` edge at two time constants, a gain step that tells the 100 ns settled window from a longer one, one whose `rdy` never rises, a record too short for it, and the model's wake tables read by the same rule), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, a metal resistor split at its body node and one whose body the `.ext` does not name, a plate with no DC path to a port, the gate-resistance insertion on an extraction with a dummy across its port and with two or no devices there, the gain span of the crossings table, the sequencer's Icarus smoke bench, its gate netlist in ngspice, its standby current with `en` low and the clock running (`make wake-standby`), and the netlist generator against broken inputs. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet copies each row's worst value, its corner and its status from signoff's own table, and keeps a worst-corner pick of its own only for figures that signoff does not judge (the power-down current at 70 C and the model's differences). Its tests give that pick unequal values in both orders, and missing or garbled figures, and check that a row of signoff's table is copied as printed and that one without its corner fails. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run. The flow's report reading picks the worst slack over the slow and fast corners with either corner worse, and fails on a missing corner, a garbled slack, a slack that disagrees with the flow's own worst, and a violation count that the route's DRC report does not list. The blocker reading is tested on synthetic two-tone records through a memoryless cubic, whose wanted gain it must give within 0.002 dB, and fails on a record with no blocker. The model sweeps' intercept fit must give the closed-form IIP3 of a cubic within 0.01 dB, and the AM-AM ripple that their record quotes is tested on a table of known ripple.
+`make test` runs the extraction tests (tanh-compressed tones of known P1dB, unequal step gains in both orders for the expansion's greatest-rise pick, truncated and garbled waveform files, a record that never compresses, synthetic wake-ups of known wake time and `rdy` edge at two time constants, a gain step that tells the 100 ns settled window from a longer one, one whose `rdy` never rises, a record too short for it, and the model's wake tables read by the same rule), the noise-figure calculation on a matched 6 dB pad at 70, 27 and -20 C, the finger merge on a small extraction of known areas and on broken ones, a metal resistor split at its body node and one whose body the `.ext` does not name, a plate with no DC path to a port, the gate-resistance insertion on an extraction with a dummy across its port and with two or no devices there, the gain span of the crossings table, the sequencer's Icarus smoke bench, its gate netlist in ngspice, its standby current with `en` low and the clock running (`make wake-standby`), and the netlist generator against broken inputs. The balanced output's records are read as v(out_p) less v(out_n): a balanced compression record must give the P1dB and gain of the same single-ended one, out_p alone (3.7 dB low) must not pass for the pair, and a record with one gate, with both outputs or with none fails. Both RF cells must be written without their core for the command benches. The model's tests build it in Verilator and drive it: tanh compression curves of known P1dB (at -18 and -12.5 dBm) must come back within 0.05 dB through the model and the P1dB pick, gain and phase at both carriers and the noise figure must read back from the parameter file, the wake-up tables must gate the gain, and truncated, garbled or missing parameter files must stop the model with a message naming the file and the item. The parameter writer is tested on a synthetic ramp of known compression with its phase crossing 180 degrees, on truncated and garbled waveforms and on bad values. The datasheet copies each row's worst value, its corner and its status from signoff's own table, and keeps a worst-corner pick of its own only for figures that signoff does not judge (the power-down current at 70 C and the model's differences). Its balanced section copies the balanced run's rows and draws the balance from every corner's sweep, and fails on a missing or garbled sweep or a run without its report. Its tests give that pick unequal values in both orders, and missing or garbled figures, and check that a row of signoff's table is copied as printed and that one without its corner fails. The table of figures that `make bias-error` and `make ground-bond` read from the ngspice logs is tested on logs with a figure missing, repeated or garbled, and on a missing run. The flow's report reading picks the worst slack over the slow and fast corners with either corner worse, and fails on a missing corner, a garbled slack, a slack that disagrees with the flow's own worst, and a violation count that the route's DRC report does not list. The blocker reading is tested on synthetic two-tone records through a memoryless cubic, whose wanted gain it must give within 0.002 dB, and fails on a record with no blocker. The model sweeps' intercept fit must give the closed-form IIP3 of a cubic within 0.01 dB, and the AM-AM ripple that their record quotes is tested on a table of known ripple.
 
 The compression reading is tested on tanh curves with P1dB from -22 to -6 dBm in 0.1 dB steps, each read within 0.1 dB, and on a record of only two steps, where a line in mW stands in for the parabola. No case is a listed miss.
 
-Four faults are planted, each a patch that the sign-off run applies to a copy (rebuilding the layout and the extraction there where the patch touches them):
+Five faults are planted, each a patch that the sign-off run applies to a copy (rebuilding the layout and the extraction there where the patch touches them):
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/mirror_length.patch` | The M3-replica leg of the NMOS mirror drawn at 0.5 um in the schematic and the layout | The supply-current row (9.28 mA at typical) |
 | `tests/faults/l1_decade.patch` | L1 entered as 0.8 nH in `lna_rf`, which moves the gain that the model takes from the AC run | The gain row (0.34 to 4.05 dB) |
 | `tests/faults/logic_sync_stage.patch` | The sequencer's counter started from the first synchronizer flop | The logic bench (28 failed checks) |
+| `tests/faults/balun_half_reversed.patch` | The balun's second secondary half written from its end to the centre tap, as the first, which winds it against the first half (balanced configuration) | The phase balance row at 2.14 GHz (3.7 to 3.9 degrees at the five corners, with the gain near -10 dB) |
 | `tests/faults/layout_replica_via.patch` | The via that drops the vb1 strap onto the gate ring of the left M1r half left off, so 12 replica fingers float | LVS of `lna_core`, on the faulted layout (the extraction's own DC-path check would stop at the floating gates first) |

@@ -37,6 +37,7 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Run | Command | Kind |
 |---|---|---|
 | A | `signoff run signoff/selkie_lna.toml` | whole sign-off, verdict SIGNOFF PASS (signoff 1.6c) |
+| B | `signoff run signoff/selkie_lna_bal.toml` | whole sign-off of the balanced output, verdict SIGNOFF PASS (signoff 1.6c) |
 
 ## Figures
 
@@ -62,7 +63,7 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Routing and design-rule violations after detailed routing | at most 0 | 0 (routed layout) | 0 | routed gate layout | met | A |
 | Input 1 dB compression at 1.95 GHz, stretch | at least -16 dBm (stretch) | -14.81 dBm (ff_cold) | -14.81 to -13.75 dBm | extracted | met (stretch) | A |
 | Noise figure at 2.14 GHz, stretch | at most 3 dB (stretch) | 2.808 dB (tt) | 2.808 dB | extracted | met (stretch) | A |
-| Power-down current from vdd and into the reference pin together, clk running at 26 MHz | at most 1 uA | 0.5642 uA (ff_hot) | 0.1725 to 0.5642 uA | schematic | met on the schematic | A |
+| Power-down current from vdd and into the reference pin together, clk running at 26 MHz | at most 1 uA | 0.5718 uA (ff_hot) | 0.1738 to 0.5718 uA | schematic | met on the schematic | A |
 | Enable edge to gain within 0.5 dB of settled, en just after a clock edge (the slowest phase) | at most 200 ns | 193 ns (ss_cold) | 192.5 to 193 ns | schematic | met on the schematic | A |
 | Enable edge to gain within 0.5 dB of settled, en 2 ns before a clock edge | at most 200 ns | 157.5 ns (ss_cold en_delay_ns=36.46) | 157.5 ns | schematic | met on the schematic | A |
 | Rdy edge less the moment the gain settled, at the slowest phase | 0 to 100 ns | 76.17 ns (ss_cold) | 75.67 to 76.17 ns | schematic | met on the schematic | A |
@@ -124,14 +125,50 @@ The bias replica copies the DC drop on Ls with a source resistor of four times L
 
 ## Power-down current
 
-With `en` low and `clk` running at 26 MHz, the IP draws at most 0.5642 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, schematic). The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.
+With `en` low and `clk` running at 26 MHz, the IP draws at most 0.5718 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, schematic). The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.
 
 | Corner | vdd current | iref current | Together | Netlist | Run |
 |---|---|---|---|---|---|
 | ss_hot | 0.1914 uA | 0.0002755 uA | 0.1917 uA | schematic | A |
-| ff_hot | 0.5603 uA | 0.003924 uA | 0.5642 uA | schematic | A |
+| ff_hot | 0.5678 uA | 0.004018 uA | 0.5718 uA | schematic | A |
 
 In power-down the IP opens the iref path with a series switch and clamps the mirror's own input to vss, so the reference's output device falls into triode and only leakage flows into the pin. The sequencer's clock is gated by `en`, so a running `clk` costs only the gate's latch. The bench's reference is the output of a PMOS mirror from vdd fed with 50 uA, as a system's is.
+
+## Balanced output
+
+The balanced version drives both gates of a double-balanced mixer's transconductor pair from an on-chip balun, `lna_balun`, in place of L2. Its primary (7 nH) runs from d2 to vss as stage 2's load, and its centre-tapped secondary (13 nH end to end, coupling factor 0.7) drives the two gates. Both coils are lumped models of Q 4, with the interwinding capacitance and the capacitance to substrate split at their ends. The centre tap carries the mixer's gate bias and is bypassed on chip by 1.25 pF, which also sets the balance: held at a hard AC ground, the secondary would put out_p 1.8 dB below out_n, because the interwinding capacitance feeds out_p from d2. rf_out is left open, so Cout hangs on d2, and 30 kohm of kit poly holds it at vss. The core, the input coils and the sequencer are those of the single-ended IP, as `selkie_lna_bal`.
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| out_p, out_n | out | DC at the centre tap | The two transconductor gates of a double-balanced mixer |
+| ct | in | the mixer's gate bias | Centre tap of the balun's secondary, bypassed on chip |
+
+Every other port is as above. Gain is the differential voltage between the mixer gates over half the source EMF. The benches load the gates with two nfet_01v8 transconductors of 40/0.15 um, biased at 200 uA each from a 1:8 mirror through 10 kohm into the centre tap, with their drains through 200 ohm to the mixer's own supply. Stability is measured at a differential port made by an ideal 1:1 transformer across the two gates, a measuring instrument returned to the on-chip vss, with the mixer removed and the centre tap held by 10 kohm. The balanced output has its own sign-off configuration, `signoff/selkie_lna_bal.toml`, with the specification's binding rows and its own rows for balance, at the same five corners.
+
+| Figure | Limit | Worst (corner) | Range | Netlist | Status | Run |
+|---|---|---|---|---|---|---|
+| Gain at 2.14 GHz, differential voltage between the mixer gates over half the source EMF | at least 12 dB | 18.36 dB (ss_hot) | 18.36 to 20.01 dB | extracted | met | B |
+| Noise figure at 2.14 GHz from .noise, differential output | at most 4 dB | 3.469 dB (ss_hot) | 2.031 to 3.469 dB | extracted | met | B |
+| Input reflection S11 at 2.14 GHz | at most -8 dB | -9.995 dB (ff_hot) | -10.63 to -9.995 dB | extracted | met | B |
+| Input 1 dB compression at 1.95 GHz, six 40 ns power steps, differential output | at least -20 dBm | -14.82 dBm (ff_cold) | -14.82 to -11.59 dBm | extracted | met | B |
+| Gain expansion below the 1 dB compression point | at most 0.5 dB | 0 dB (tt) | 0 dB | extracted | met | B |
+| Enabled supply current at 1.8 V | at most 7.5 mA | 5.903 mA (tt) | 5.903 mA | schematic | met on the schematic | B |
+| Least Rollett K from 0.1 to 10 GHz, differential output port | at least 1 | 99.37 (ff_cold) | 99.37 to 156.6 | extracted | met | B |
+| Least B1 from 0.1 to 10 GHz, differential output port | at least 0 | 0.1776 (ff_cold) | 0.1776 to 0.178 | extracted | met | B |
+| Model input P1dB at 1.95 GHz less the transistors' value, balanced output | -1 to 1 dB | 0.2879 dB (ff_cold) | 0.1193 to 0.2879 dB | model | met | B |
+| Amplitude of out_p over out_n at 1.95 GHz | -1 to 1 dB | -0.4152 dB (ss_hot) | -0.4152 to -0.1774 dB | extracted | met | B |
+| Amplitude of out_p over out_n at 2.14 GHz | -1 to 1 dB | -0.2282 dB (ss_hot) | -0.2282 to -0.02217 dB | extracted | met | B |
+| Phase of out_p against out_n at 1.95 GHz | 170 to 190 deg | 178 deg (ff_hot) | 178 to 178.4 deg | extracted | met | B |
+| Phase of out_p against out_n at 2.14 GHz | 170 to 190 deg | 177.5 deg (ff_hot) | 177.5 to 177.9 deg | extracted | met | B |
+| Noise figure at 2.14 GHz with M2's and M3's gate resistance drawn into the core | at most 4 dB | 3.508 dB (ss_hot) | 2.058 to 3.508 dB | extracted | met | B |
+| Input 1 dB compression at 1.95 GHz, stretch | at least -16 dBm (stretch) | -14.82 dBm (ff_cold) | -14.82 to -11.59 dBm | extracted | met (stretch) | B |
+| Noise figure at 2.14 GHz, stretch | at most 3 dB (stretch) | 2.841 dB (tt) | 2.841 dB | extracted | met (stretch) | B |
+
+The rows marked schematic simulate lna_core extracted and 10 standard cells from the kit's SPICE netlists.
+
+![Balance against frequency](datasheet_balance.png)
+
+out_p over out_n in amplitude and phase from 1.5 to 3 GHz at every corner, from the ac bench. Dashed lines are the limits of the balance rows, dotted lines the two carriers. Run B, extracted.
 
 ## Layout and area
 
