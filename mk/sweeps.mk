@@ -4,7 +4,8 @@
 CROSSINGS := ss_cold_1v9,ff_hot_1v7,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 RANGE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold,$(CROSSINGS)
 CROSSING_BENCHES := ac stability supply compress gate_noise
-CROSSING_RUN := build/signoff/crossings.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
+CROSSING_FOLDER := sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
+CROSSING_RUN := build/signoff/crossings.$(CROSSING_FOLDER)
 SHARE_CORNERS := tt,ss_hot,ff_hot
 # The fastest phase of en gives the shortest precharge, so it runs where the plateau is slowest
 SLOW_CROSSINGS := ss_cold_1v9,ss_rclow_cold,ss_rclow_hot
@@ -27,7 +28,7 @@ crossings: build
 	  >> build/crossings.md && echo "crossings: signoff sim wake exited $$status"
 	mv build/crossings.md doc/crossings.md
 
-CROSSING_BAL_RUN := build/signoff/crossings_bal.sim.$(subst $(eval) ,+,$(CROSSING_BENCHES))/spec
+CROSSING_BAL_RUN := build/signoff/crossings_bal.$(CROSSING_FOLDER)
 crossings-bal: build
 	signoff sim -j $(SIGNOFF_JOBS) sweeps/crossings_bal.toml $(CROSSING_BENCHES) --corner $(RANGE_CORNERS); \
 	status=$$?; \

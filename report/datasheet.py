@@ -325,6 +325,13 @@ def stability_section(spec, runs, path):
                                  "the mixer removed."))
 
 
+def whole_run(folder, letter, name):
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: missing, so {folder} is no whole sign-off run")
+    return Run(folder, letter, name, json.loads(report.read_text()))
+
+
 def whole_run_row(run, what):
     return (f"| {run.letter} | {run.command} | {what}, verdict SIGNOFF {run.report.get('verdict', '?')} "
             f"(signoff {run.report.get('version', '?')}) |")
@@ -344,10 +351,7 @@ def balanced_section(args, letter, plots):
         return None, ("This datasheet was written without a sign-off run of the balanced output, "
                       "so it gives none of its figures.")
     spec = Spec(load_config(ROOT / args.balanced_config))
-    report = Path(args.balanced) / "report.json"
-    if not report.is_file():
-        raise DatasheetError(f"{report}: missing, so {args.balanced} is no whole sign-off run")
-    run = Run(args.balanced, letter, args.balanced_name, json.loads(report.read_text()))
+    run = whole_run(args.balanced, letter, args.balanced_name)
     lines, details, _ = figure_rows(spec, [run], read_values(run), read_status_table(run))
     notes = [f"The rows marked schematic simulate {detail}." for detail in details]
 
@@ -375,10 +379,7 @@ def balanced_section(args, letter, plots):
 
 def make(args):
     spec = Spec(load_config(ROOT / args.config))
-    report = Path(args.run) / "report.json"
-    if not report.is_file():
-        raise DatasheetError(f"{report}: missing, so {args.run} is no whole sign-off run")
-    runs = [Run(args.run, "A", args.name, json.loads(report.read_text()))]
+    runs = [whole_run(args.run, "A", args.name)]
     for index, folder in enumerate(args.also):
         runs.append(Run(folder, chr(ord("B") + index), f"`{sim_command(folder, args.config, spec)}`"))
     main_run = runs[0]

@@ -112,8 +112,6 @@ def stability_plot(records, path):
     save(figure, path)
 
 
-
-
 def balance_plot(spec, records, path):
     plt = pyplot()
     figure, (amplitude_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=PLOT_SIZE)
