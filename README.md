@@ -111,7 +111,7 @@ The balanced version, `selkie_lna_bal`, drives both gates of a double-balanced m
                                         vss --'   '------------ out_n --> mixer gate
 ```
 
-It has its own configuration, `signoff/selkie_lna_bal.toml`, of kind models on the extracted core, at the five locked corners, which includes its own limits file `signoff/selkie_lna_bal.limits.toml` (no locked file of that name exists). That file holds the five corners as the locked limits give them and the specification's binding rows for this output. The configuration adds rows for the balance at 1.95 and 2.14 GHz (amplitude within 1 dB, phase within 180 +/- 10 degrees), the noise figure with M2's and M3's gate resistance, the stretch rows, and a planted fault. The benches in `benches/balanced/` carry the same parasitics as the single-ended ones. Each mixer gate is an nfet_01v8 of 40/0.15 um biased at 200 uA from a 1:8 mirror through 10 kohm into the centre tap, with its drain through 200 ohm to the mixer's own supply. Stability is measured at a differential port made by an ideal 1:1 transformer across the gates, a measuring instrument returned to the on-chip vss, with the mixer removed. The model bench writes a parameter set for this output from the same kind of runs (`doc/model.md`).
+It has its own configuration, `signoff/selkie_lna_bal.toml`, of kind models on the extracted core, at the five locked corners, which includes the locked limits file `signoff/selkie_lna_bal.limits.toml`. That file holds the five corners of the single-ended output's limits and the specification's binding rows for this output. The configuration adds rows for the balance at 1.95 and 2.14 GHz (amplitude within 1 dB, phase within 180 +/- 10 degrees), the noise figure with M2's and M3's gate resistance, the stretch rows, and a planted fault. The benches in `benches/balanced/` carry the same parasitics as the single-ended ones. Each mixer gate is an nfet_01v8 of 40/0.15 um biased at 200 uA from a 1:8 mirror through 10 kohm into the centre tap, with its drain through 200 ohm to the mixer's own supply. Stability is measured at a differential port made by an ideal 1:1 transformer across the gates, a measuring instrument returned to the on-chip vss, with the mixer removed. The model bench writes a parameter set for this output from the same kind of runs (`doc/model.md`).
 
 Every figure below comes from the whole sign-off run of the balanced configuration in CI (`signoff run signoff/selkie_lna_bal.toml`), at the five corners, on the extracted core with its coils, the balun and the mixer pair:
 
