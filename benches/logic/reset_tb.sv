@@ -23,6 +23,10 @@ module reset_tb;
     .rdy    (rdy)
   );
 
+  // en low first, rst_n at time zero and from unknown at 1 ps
+  reset_en_low_first #(.RESET_AT(0.0))   zero_case ();
+  reset_en_low_first #(.RESET_AT(0.001)) late_case ();
+
   // The clock stays X until it first runs, then stops low
   always begin
     #(PERIOD / 2);
@@ -109,9 +113,79 @@ module reset_tb;
     #(2 * PERIOD);
     sample("released, en low, clock stopped");
 
+    wait (zero_case.done && late_case.done);
+    samples += zero_case.samples + late_case.samples;
+    unknowns += zero_case.unknowns + late_case.unknowns;
     $display("%0d samples of 3 outputs", samples);
     $display("reset_unknowns = %0d", unknowns);
     $finish(0);
+  end
+
+endmodule
+
+// Reset taken while en is already low
+// en is low before anything moves and the clock runs from time zero. rst_n
+// falls at RESET_AT and is released at 200 ns, en rises 100 ns later, and the
+// first wake is sampled once a period until rdy rises or 12 periods pass.
+module reset_en_low_first #(
+  parameter realtime RESET_AT = 0.0
+);
+
+  localparam realtime PERIOD = 38.4615;
+
+  logic clk = 1'b0;
+  logic en  = 1'b0;
+  logic rst_n;
+  logic bias_en, pre, rdy;
+
+  int samples = 0;
+  int unknowns = 0;
+  bit done = 1'b0;
+
+  lna_wake dut (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .en     (en),
+    .bias_en(bias_en),
+    .pre    (pre),
+    .rdy    (rdy)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  task automatic sample(input string moment);
+    int found;
+    found = $isunknown(bias_en) + $isunknown(pre) + $isunknown(rdy);
+    samples++;
+    unknowns += found;
+    if (found != 0)
+      $display("%t rst_n at %0.3f ns, %s: bias_en=%b pre=%b rdy=%b", $realtime, RESET_AT,
+               moment, bias_en, pre, rdy);
+  endtask
+
+  initial begin
+    int cycles;
+
+    if (RESET_AT > 0.0) #(RESET_AT);
+    rst_n = 1'b0;
+    #(200.0 - RESET_AT);
+    sample("reset, en low");
+
+    rst_n = 1'b1;
+    #100;
+    sample("released, en low");
+
+    en = 1'b1;
+    for (cycles = 1; cycles <= 12; cycles++) begin
+      #(PERIOD);
+      sample("first wake");
+      if (rdy === 1'b1) break;
+    end
+    if (cycles > 12)
+      $display("rst_n at %0.3f ns: rdy not high within 12 periods of en", RESET_AT);
+    else
+      $display("rst_n at %0.3f ns: rdy high %0d periods after en", RESET_AT, cycles);
+    done = 1'b1;
   end
 
 endmodule
