@@ -324,6 +324,11 @@ These repairs came from a review of the drawn core, the model and the logic on a
      - Measurement code that makes gating or published figures had no tests: the flow report parser inside ``benches/flow/flow_wake.sh``, ``measure/blocker.py`` (which printed -200 with no blocker) and the model sweeps' intercept fit. The sweeps record gave its ripple figure as fixed text.
      - The parser is ``benches/flow/flow_report.py`` with report cases. The blocker reading fails with no blocker. The intercept takes the small-signal gain from the fundamental's gain taken back to zero drive, because a test on a known cubic read 0.11 dB low with the old fit (design note "Intercept fit pulled down by a compressed fundamental"). The ripple is computed from the AM-AM tables.
      - ``make test``: report cases with either corner worse, a missing corner, a garbled slack and a violation count that disagrees; synthetic two-tone records of known wanted gain within 0.002 dB; known cubics within 0.01 dB of their IIP3; a table of known ripple. ``flow`` bench in the sign-off run.
+   * - R-20
+     - minor
+     - With ``en`` low before ``rst_n`` fell, the RTL's flops were never cleared, and ``pre`` and ``rdy`` stayed unknown.
+     - ``clear_n`` in ``always_comb`` (design note "Reset taken while en is already low").
+     - ``logic`` bench, Icarus reset test.
 
 Standby and wake
 ----------------

@@ -36,7 +36,11 @@ module lna_wake #(
   // en itself releases the clear, so recovery time can be missed at any phase
   // of clk. That is safe because only the first synchronizer flop then sees a
   // changing input. Every other flop holds a D of 0 until sync[1] rises.
-  assign clear_n = rst_n & en;
+  // The clear is computed in always_comb, which runs once at time zero after
+  // the flops wait on it. When en is low from the start, clear_n then falls as
+  // an edge that clears them, where an assign would settle before they wait
+  // and a later fall of rst_n would make no edge at all.
+  always_comb clear_n = rst_n & en;
 
   // Clock gate
   // The latch is transparent while clk is low, so gated_clk starts and stops

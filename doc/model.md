@@ -95,7 +95,7 @@ The `logic` bench runs once at typical. Benches share no results, so it repeats 
 | Clock starting 1 us after `en` | `bias_en` and `pre` high and `rdy` low until the clock starts, then normal timing counted from the first edge |
 | Every case | no rising edge of the sequencer's gated clock while `en` is low |
 
-The same bench runs the Icarus reset test (`benches/logic/reset_tb.sv`), which starts with every input and flop unknown, asserts reset and counts the outputs that are X or Z.
+The same bench runs the Icarus reset test (`benches/logic/reset_tb.sv`), which starts with every input and flop unknown, asserts reset and counts the outputs that are X or Z. Two more copies of the sequencer have `en` low from the start and `rst_n` falling at time zero and 1 ps later, and are sampled in reset, after its release and through the first wake until `rdy` rises.
 
 ## Blocker and intercept on the model
 
