@@ -135,7 +135,8 @@ def power_down(spec, runs):
     run, word = sources[standby[0]]
     text = (f"With `en` low and `clk` running at 26 MHz, the IP draws at most {fmt(standby[1])} uA at {fmt(hottest)} C "
             f"from vdd and into the iref pin together ({standby[0]}, run {run.letter}, {word}). "
-            "The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.")
+            "The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls. "
+            "The sequencer's cells carry no wiring capacitance in this run, so the clock's share of these figures is understated.")
     return text + "\n\n" + "\n".join(lines)
 
 

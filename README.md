@@ -41,7 +41,7 @@ Every RF figure includes the parasitics that the kit's models and the extraction
 | Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 63.5 (ff_cold) | 63.5 to 91.6 | extracted |
 | Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
 | Whole-circuit settled transient gain | at least 12 dB | 19.89 dB (ff_hot) | 19.89 to 21.27 dB | extracted core, sequencer from the kit's cell netlists |
-| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.572 uA (ff_hot) | 0.174 to 0.572 uA | extracted core, sequencer from the kit's cell netlists |
+| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.572 uA (ff_hot) | 0.174 to 0.572 uA | extracted core, sequencer from the kit's cell netlists without wiring capacitance, so the clock's share is understated |
 | Wake-up, `en` 1 ns after a clock edge (design review budget) | at most 200 ns | 193.0 ns (ss_cold) | 192.5 to 193.0 ns | extracted core, sequencer from the kit's cell netlists |
 | Wake-up, `en` 2 ns before a clock edge, ss_cold (design review budget) | at most 200 ns | 157.5 ns | | extracted core, sequencer from the kit's cell netlists |
 | `rdy` after the gain has settled, either phase (design review budget) | 0 to 100 ns | 76.2 ns (ss_cold) | 75.7 to 76.2 ns | extracted core, sequencer from the kit's cell netlists |
@@ -223,7 +223,7 @@ The benches' own folders:
 | rf_out | out | AC-coupled | Mixer transconductor gate, biased by the mixer |
 | iref | in | 50 uA into the pin | Reference current, from a source whose compliance ends at vdd (a PMOS mirror output in the benches). The IP opens the path in power-down |
 | clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high. The sequencer gates it off inside while `en` is low |
-| en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset |
+| en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset. Hold `rst_n` low until vdd is within 1.7 to 1.9 V. `rdy` is valid only after a reset or a low `en` |
 | rdy | out | 1.8 V | Gain settled, 6 to 7 clock cycles after `en` (READY_CYCLES + 2 to + 3) |
 
 The balanced version `selkie_lna_bal` has out_p, out_n and ct in place of rf_out:
