@@ -172,7 +172,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## Tools
 
-The project needs these on the machine: the `signoff` command, which is the project's sign-off, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, GNU make and patch, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). The layout picture and the datasheet's area use KLayout's Python module (`$PYTHON_EXE`). `.ci/run` installs the Debian and PyPI packages and checks that the rest is there. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and a run that ends `SIGNOFF FAIL` has failures that are not.
+The project needs these on the machine: the `signoff` command, which is the project's sign-off, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib, GNU make and patch, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd). The layout picture and the datasheet's area use KLayout's Python module (`$PYTHON_EXE`). `.ci/run` installs the Debian packages, puts the PyPI ones in a venv under `build/`, and checks that the rest is there. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`, and a run that ends `SIGNOFF FAIL` has failures that are not.
 
 ## Layout of the repository
 
