@@ -41,7 +41,7 @@ Every RF figure includes the parasitics that the kit's models and the extraction
 | Least Rollett K, 0.1 to 10 GHz, mixer removed | above 1 | 63.5 (ff_cold) | 63.5 to 91.6 | extracted |
 | Least B1, 0.1 to 10 GHz | above 0 | 0.0126 (ff_cold) | 0.0126 to 0.0200 | extracted |
 | Whole-circuit settled transient gain | at least 12 dB | 19.89 dB (ff_hot) | 19.89 to 21.27 dB | extracted core, sequencer from the kit's cell netlists |
-| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.572 uA (ff_hot) | 0.174 to 0.572 uA | extracted core, sequencer from the kit's cell netlists without wiring capacitance, so the clock's share is understated |
+| Standby, vdd and the iref pin together, `clk` running (design review budget) | at most 1 uA | 0.569 uA (ff_hot) | 0.175 to 0.569 uA | extracted core, sequencer from the kit's cell netlists without wiring capacitance, so the clock's share is understated |
 | Wake-up, `en` 1 ns after a clock edge (design review budget) | at most 200 ns | 193.0 ns (ss_cold) | 192.5 to 193.0 ns | extracted core, sequencer from the kit's cell netlists |
 | Wake-up, `en` 2 ns before a clock edge, ss_cold (design review budget) | at most 200 ns | 157.5 ns | | extracted core, sequencer from the kit's cell netlists |
 | `rdy` after the gain has settled, either phase (design review budget) | 0 to 100 ns | 76.2 ns (ss_cold) | 75.7 to 76.2 ns | extracted core, sequencer from the kit's cell netlists |
@@ -168,7 +168,7 @@ Runs outside CI, whose results are committed: `make crossings` (`doc/crossings.m
 
 ## CI
 
-`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true and an empty HOME took 706 s on all eight cores (41.6 CPU minutes), and ended SIGNOFF PASS for `lna_core` (with its LEF), `selkie_lna` and `selkie_lna_bal`, with all five planted faults caught. The balanced configuration added 13.5 CPU minutes to the 28.1 of the run before it, and its own sign-off run took 11.3 CPU minutes when run alone (145 s of its benches in the CI run). Pinned to two cores (`taskset -c 0,1`), the same commit took 1652 s (46.7 CPU minutes) with the same verdicts, inside the specification's 30-minute aim by 2.5 minutes. Both runs are inside the 60 CPU-minute budget that the design review sets (DR-26). A wake run takes 76 to 79 CPU s since its record was cut to 500 ns (design note "Wake bench cost").
+`.ci/run` builds everything from source, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. A whole `.ci/run` on a clean clone with a read-only copy of shared/ beside it, CI=true, an empty HOME and a PATH of system directories only took 527 s on all eight cores (31.8 CPU minutes), and ended SIGNOFF PASS for `lna_core` (with its LEF), `selkie_lna` and `selkie_lna_bal`, with all five planted faults caught. On the commit that added the balanced output, its configuration added 13.5 CPU minutes to the 28.1 of the run before it, its own sign-off run took 11.3 CPU minutes when run alone (145 s of its benches in that CI run), and the whole run pinned to two cores (`taskset -c 0,1`) took 1652 s (46.7 CPU minutes) with the same verdicts, inside the specification's 30-minute aim by 2.5 minutes. Each of these runs is inside the 60 CPU-minute budget that the design review sets (DR-26). A wake run takes 76 to 79 CPU s since its record was cut to 500 ns (design note "Wake bench cost").
 
 ## Tools
 

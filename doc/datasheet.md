@@ -2,7 +2,7 @@
 
 selkie-lna is a 2.14 GHz low-noise amplifier IP on SKY130 for the cellular modem of a wearable cardiac monitor. The modem's own transmitter leaks up to -27 dBm into the amplifier's input in the 1.92 to 1.98 GHz band, so the amplifier is built for a high input 1 dB compression point while it keeps its gain, noise figure and input match. It wakes from power-down in well under a microsecond for duty-cycled reception, and runs from one 1.7 to 1.9 V supply from -20 to 70 C.
 
-The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. A pfet_01v8 common-source second stage with an inductive load restores the gain. The bias generator makes M1's current from the 50 uA reference through a bias law, a Widlar leg over a res_high_po resistor less a constant current, so that it rises with temperature and falls with the resistance of Rd1's layer and the gain holds over the range. It mirrors that current into a replica of M1, whose cascode sits on its own node shifted down to M1's gate feed by a follower, and the reference itself into a replica of M3, and an enable network clamps every bias node in power-down and precharges the gate feeds on wake-up. The sequencer `lna_wake` drives that network from `en` and the modem clock, and raises `rdy` once the gain has settled. It runs from its own supply node, filtered from vdd by about 19 ohm and 10.4 pF, so that its clock edges stay off the RF path.
+The first stage is an inductively degenerated nfet_01v8 cascode biased near threshold (deep class AB), so a large signal lifts its own average current instead of clipping it. A pfet_01v8 common-source second stage with an inductive load restores the gain. The bias generator makes M1's current from the 50 uA reference through a bias law, a Widlar leg over a res_high_po resistor less a constant current, so that it rises with temperature and falls with the resistance of Rd1's layer and the gain holds over the range. It mirrors that current into a replica of M1, whose cascode sits on its own node shifted down to M1's gate feed by a follower, and the reference itself into a replica of M3, and an enable network clamps every bias node in power-down and precharges the gate feeds on wake-up. The sequencer `lna_wake` drives that network from `en` and the modem clock, and raises `rdy` once the gain has settled. It runs from its own supply node, filtered from vdd by about 19 ohm and 10.4 pF, which reduces the coupling of its clock edges into the RF path. The 82nd and 83rd harmonics of the 26 MHz clock (2.132 and 2.158 GHz) fall in the receive band, and their level at rf_out is not characterised.
 
 The IP `selkie_lna` is the drawn core `lna_core`, the three on-chip coils Ls (0.85 nH with its own ground bond), L1 (8 nH) and L2 (8.5 nH), and `lna_wake`. The coils are simulated as lumped models of Q 4, and no inductor is drawn. Every bench drives rf_in through an off-chip gate coil of 8.5 nH and Q 50 from a 50 ohm port. It loads rf_out with the mixer's transconductor (nfet_01v8, 40/0.15 um), biased from a 1:8 mirror at a fixed 200 uA, with its drain on its own supply and its source on the IP's on-chip vss, so that only the IP's own vdd is measured. The supply reaches vdd through a 1 nH bond and vss reaches board ground through 0.3 nH, both lossless.
 
@@ -15,7 +15,7 @@ The IP `selkie_lna` is the drawn core `lna_core`, the three on-chip coils Ls (0.
 | rf_out | out | AC-coupled | Mixer transconductor gate, biased by the mixer |
 | iref | in | 50 uA into the pin | Reference current from a source whose compliance ends at vdd. The IP opens it in power-down |
 | clk | in | 26 MHz, 1.8 V | Ends the precharge, so it must run whenever `en` is high. Gated inside the IP while `en` is low |
-| en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset |
+| en, rst_n | in | 1.8 V | Enable (asynchronous) and sequencer reset. Hold `rst_n` low until vdd is within 1.7 to 1.9 V. `rdy` is valid only after a reset or a low `en` |
 | rdy | out | 1.8 V | Gain settled, 6 to 7 clock cycles after `en` |
 
 ## Operating conditions
@@ -63,7 +63,7 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Routing and design-rule violations after detailed routing | at most 0 | 0 (routed layout) | 0 | routed gate layout | met | A |
 | Input 1 dB compression at 1.95 GHz, stretch | at least -16 dBm (stretch) | -14.81 dBm (ff_cold) | -14.81 to -13.75 dBm | extracted | met (stretch) | A |
 | Noise figure at 2.14 GHz, stretch | at most 3 dB (stretch) | 2.808 dB (tt) | 2.808 dB | extracted | met (stretch) | A |
-| Power-down current from vdd and into the reference pin together, clk running at 26 MHz | at most 1 uA | 0.5718 uA (ff_hot) | 0.1738 to 0.5718 uA | schematic | met on the schematic | A |
+| Power-down current from vdd and into the reference pin together, clk running at 26 MHz | at most 1 uA | 0.5693 uA (ff_hot) | 0.1748 to 0.5693 uA | schematic | met on the schematic | A |
 | Enable edge to gain within 0.5 dB of settled, en just after a clock edge (the slowest phase) | at most 200 ns | 193 ns (ss_cold) | 192.5 to 193 ns | schematic | met on the schematic | A |
 | Enable edge to gain within 0.5 dB of settled, en 2 ns before a clock edge | at most 200 ns | 157.5 ns (ss_cold en_delay_ns=36.46) | 157.5 ns | schematic | met on the schematic | A |
 | Rdy edge less the moment the gain settled, at the slowest phase | 0 to 100 ns | 76.17 ns (ss_cold) | 75.67 to 76.17 ns | schematic | met on the schematic | A |
@@ -73,7 +73,7 @@ Each figure names the run that made it by its letter. The datasheet is written b
 | Input reflection at 2.14 GHz, no worse than before the bias law | at most -10.4 dB | -10.99 dB (ff_hot) | -12.12 to -10.99 dB | extracted | met | A |
 | Input reflection at 2.14 GHz, the aim | at most -11 dB (stretch) | -10.99 dB (ff_hot) | -12.12 to -10.99 dB | extracted | missed (stretch) | A |
 | Enabled supply current, the bias law's legs included | at most 6 mA | 5.899 mA (tt) | 5.899 mA | schematic | met on the schematic | A |
-| Enabled supply current at 70 C, the bias law's legs included | at most 7 mA | 6.992 mA (ff_hot) | 5.706 to 6.992 mA | schematic | met on the schematic | A |
+| Enabled supply current at 70 C, the bias law's legs included | at most 7 mA | 6.993 mA (ff_hot) | 5.706 to 6.993 mA | schematic | met on the schematic | A |
 | M1's current against the law generator's own output times the designed 24, no mismatch | -3 to 3 % | -2.549 % (ff_cold) | -2.549 to 2.502 % | extracted | met | A |
 
 Extracted means that the drawn core was simulated from its own extraction, with the coils and the bench around it. Every RF figure includes M1's gate resistance (1.98 ohm, a kit poly resistor in series with rf_in, where it is equivalent because Cin is in series), the bond wires, and the contact heads of every precision resistor (the replica's source resistor is met1, which has none, and the kit's res_high_po model holds its own heads). M2's and M3's gates sit on inner nodes, so the `gate_noise` bench draws their resistance into a copy of the extracted core, and its row gives the noise figure with them. The rows marked schematic simulate lna_core extracted and 10 standard cells from the kit's SPICE netlists. signoff calls a row schematic whenever any cell of its bench has no extracted layout.
@@ -125,12 +125,12 @@ The bias replica copies the DC drop on Ls with a source resistor of four times L
 
 ## Power-down current
 
-With `en` low and `clk` running at 26 MHz, the IP draws at most 0.5718 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, schematic). The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls.
+With `en` low and `clk` running at 26 MHz, the IP draws at most 0.5693 uA at 70 C from vdd and into the iref pin together (ff_hot, run A, schematic). The supply bench simulates the whole circuit with its sequencer and averages from 0.7 to 1 us after `en` falls. The sequencer's cells carry no wiring capacitance in this run, so the clock's share of these figures is understated.
 
 | Corner | vdd current | iref current | Together | Netlist | Run |
 |---|---|---|---|---|---|
-| ss_hot | 0.1914 uA | 0.0002755 uA | 0.1917 uA | schematic | A |
-| ff_hot | 0.5678 uA | 0.004018 uA | 0.5718 uA | schematic | A |
+| ss_hot | 0.1914 uA | 0.0002756 uA | 0.1917 uA | schematic | A |
+| ff_hot | 0.5653 uA | 0.004023 uA | 0.5693 uA | schematic | A |
 
 In power-down the IP opens the iref path with a series switch and clamps the mirror's own input to vss, so the reference's output device falls into triode and only leakage flows into the pin. The sequencer's clock is gated by `en`, so a running `clk` costs only the gate's latch. The bench's reference is the output of a PMOS mirror from vdd fed with 50 uA, as a system's is.
 
@@ -172,7 +172,7 @@ out_p over out_n in amplitude and phase from 1.5 to 3 GHz at every corner, from 
 
 ## Layout and area
 
-The core `lna_core` covers 55,454 um^2, a bounding box of 380.6 x 145.7 um read with KLayout from build/layout/lna_core.gds as `make layout` wrote it. That file is not byte for byte the GDS that run A read. No inductor is drawn, so the area holds no coil.
+The core `lna_core` covers 55,454 um^2, a bounding box of 380.6 x 145.7 um read with KLayout from the GDS that run A extracted (build/layout/lna_core.gds). No inductor is drawn, so the area holds no coil.
 
 ![lna_core layout](lna_core_layout.png)
 
